@@ -1,0 +1,35 @@
+* Pattern: checkerboard and inverse on all rows at 20 ns
+
+.include power.inc
+.include pins.inc
+.include stimulus/pattern.inc
+.include ../cir/edram_macro.sp
+.include ../cir/edram_core.sp
+
+.param vdd=3.3 vio=1.8
+
+* Macro under test
+xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_macro
+
+* Keep only what the figures need
+.save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
++ v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.vpark)
+
+* Power up for 22 us, then 64 cycles from standby; only the cycles are stored
+.tran 0.1n 23.29u 21.99u
+
+* Judge VINT from the first cycle on
+.meas tran vint_min_v min v(vint) from=22u to=23.28u
+.meas tran vint_max_v max v(vint) from=22u to=23.28u
+.meas tran vpark_max_v max v(xdut.xcore.vpark) from=22u to=23.28u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata pattern.dat v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.end

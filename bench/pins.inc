@@ -1,0 +1,43 @@
+* Macro pins: host drive and output loads
+
+* Drive every input from vio through 1 kOhm
+rsrc_clk src_clk clk 1k
+rsrc_we src_we we 1k
+rsrc_a0 src_a0 a0 1k
+rsrc_a1 src_a1 a1 1k
+rsrc_a2 src_a2 a2 1k
+rsrc_a3 src_a3 a3 1k
+rsrc_d0 src_d0 d0 1k
+rsrc_d1 src_d1 d1 1k
+rsrc_d2 src_d2 d2 1k
+rsrc_d3 src_d3 d3 1k
+rsrc_d4 src_d4 d4 1k
+rsrc_d5 src_d5 d5 1k
+rsrc_d6 src_d6 d6 1k
+rsrc_d7 src_d7 d7 1k
+rsrc_d8 src_d8 d8 1k
+rsrc_d9 src_d9 d9 1k
+rsrc_d10 src_d10 d10 1k
+rsrc_d11 src_d11 d11 1k
+rsrc_d12 src_d12 d12 1k
+rsrc_d13 src_d13 d13 1k
+rsrc_d14 src_d14 d14 1k
+rsrc_d15 src_d15 d15 1k
+
+* Load each Q with 20 fF
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
+cq4 q4 0 20f
+cq5 q5 0 20f
+cq6 q6 0 20f
+cq7 q7 0 20f
+cq8 q8 0 20f
+cq9 q9 0 20f
+cq10 q10 0 20f
+cq11 q11 0 20f
+cq12 q12 0 20f
+cq13 q13 0 20f
+cq14 q14 0 20f
+cq15 q15 0 20f

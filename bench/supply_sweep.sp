@@ -1,0 +1,92 @@
+* VINT over the VEXT range
+.param vdd=3.3
+.include ../cir/edram_macro.sp
+.include ../build/dev/edram_core_idle.sp
+
+* Sweep VEXT: power-up to 3.6 V in 10 us, down to 1.6 V and up again at 0.2 V/us
+vext vext 0 pwl 0 0 10u 3.6 22u 3.6 32u 1.6 40u 1.6 50u 3.6 60u 3.6
+vrefsrc vrefs 0 pwl 0 0 3.333u 1.2
+rref vrefs vref 10k
+
+* Step the load to 200 uA for 2 us over a 1 uA base.
+* Each mode-change pulse starts 1 us after the typical switching time: rising point
+* 1.75 V at 4.93 us and 40.82 us, falling point 1.68 V at 31.64 us, 60 ns detector delay.
+iload vint 0 pwl 0 1u
++ 5.93u 1u 5.94u 200u 7.94u 200u 7.95u 1u
++ 16u 1u 16.01u 200u 18.01u 200u 18.02u 1u
++ 32.64u 1u 32.65u 200u 34.65u 200u 34.66u 1u
++ 36u 1u 36.01u 200u 38.01u 200u 38.02u 1u
++ 41.82u 1u 41.83u 200u 43.83u 200u 43.84u 1u
++ 55u 1u 55.01u 200u 57.01u 200u 57.02u 1u
+
+* Hold the inputs low
+vlow low 0 0
+rclk clk low 1k
+rwe we low 1k
+ra0 a0 low 1k
+ra1 a1 low 1k
+ra2 a2 low 1k
+ra3 a3 low 1k
+rd0 d0 low 1k
+rd1 d1 low 1k
+rd2 d2 low 1k
+rd3 d3 low 1k
+rd4 d4 low 1k
+rd5 d5 low 1k
+rd6 d6 low 1k
+rd7 d7 low 1k
+rd8 d8 low 1k
+rd9 d9 low 1k
+rd10 d10 low 1k
+rd11 d11 low 1k
+rd12 d12 low 1k
+rd13 d13 low 1k
+rd14 d14 low 1k
+rd15 d15 low 1k
+
+* Load the outputs
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
+cq4 q4 0 20f
+cq5 q5 0 20f
+cq6 q6 0 20f
+cq7 q7 0 20f
+cq8 q8 0 20f
+cq9 q9 0 20f
+cq10 q10 0 20f
+cq11 q11 0 20f
+cq12 q12 0 20f
+cq13 q13 0 20f
+cq14 q14 0 20f
+cq15 q15 0 20f
+
+xdut vext 0 vref vint clk we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_macro
+
+.control
+save vint vext xdut.dce
+tran 10n 60u 0 10n
+
+* Judge VINT once VEXT has reached 1.6 V on power-up (4.44 us)
+meas tran vint_min_v min v(vint) from=4.45u to=60u
+meas tran vint_max_v max v(vint) from=4.45u to=60u
+
+* Report the switching times and the worst point of each phase
+meas tran t_lim_s when v(xdut.dce)=0.9 rise=1
+meas tran t_dir_s when v(xdut.dce)=0.8 fall=1
+meas tran t_lim2_s when v(xdut.dce)=0.9 rise=2
+meas tran vint_max_rise_v max v(vint) from=40u to=44u
+meas tran vint_min_takeover_v min v(vint) from=40u to=45u
+meas tran vint_min_step_3v6_v min v(vint) from=15u to=20u
+meas tran vint_min_step_1v6_v min v(vint) from=32u to=40u
+let t_limiter_us = t_lim_s * 1e6
+let t_direct_us = t_dir_s * 1e6
+let t_limiter2_us = t_lim2_s * 1e6
+echo "t_limiter_us = $&t_limiter_us"
+echo "t_direct_us = $&t_direct_us"
+echo "t_limiter2_us = $&t_limiter2_us"
+.endc
+.end

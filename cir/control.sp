@@ -1,0 +1,210 @@
+* Control and strobe timing
+.subckt control VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ PCB WEN SAE REN WPH RPH
+
+* Clock buffers
+xclk0 CLK clkn VINT VSS control_inv wn=0.84 wp=1.68 $ drives the three clock buffers
+xclk1 clkn ck VINT VSS control_inv wn=1 wp=2 $ strobe logic, delay chain and replica
+xclk2 clkn ckf VINT VSS control_inv wn=2 wp=4 $ 84 transmission gates of 21 registers
+xclk3 ckf ckfb VINT VSS control_inv wn=2 wp=4 $ 84 transmission gates of 21 registers
+cckf ckf VSS 10f $ wire estimate
+cckfb ckfb VSS 10f $ wire estimate
+
+* Input registers
+xbwe WE wei VINT VSS control_inbuf
+xrwe wei weq ckf ckfb VINT VSS control_dff
+xiwe weq weqb VINT VSS control_inv wn=0.42 wp=0.84 $ three gate loads
+xba0 A0 ai0 VINT VSS control_inbuf
+xra0 ai0 AQ0 ckf ckfb VINT VSS control_dff
+xba1 A1 ai1 VINT VSS control_inbuf
+xra1 ai1 AQ1 ckf ckfb VINT VSS control_dff
+xba2 A2 ai2 VINT VSS control_inbuf
+xra2 ai2 AQ2 ckf ckfb VINT VSS control_dff
+xba3 A3 ai3 VINT VSS control_inbuf
+xra3 ai3 AQ3 ckf ckfb VINT VSS control_dff
+xbd0 D0 di0 VINT VSS control_inbuf
+xrd0 di0 DQ0 ckf ckfb VINT VSS control_dff
+xbd1 D1 di1 VINT VSS control_inbuf
+xrd1 di1 DQ1 ckf ckfb VINT VSS control_dff
+xbd2 D2 di2 VINT VSS control_inbuf
+xrd2 di2 DQ2 ckf ckfb VINT VSS control_dff
+xbd3 D3 di3 VINT VSS control_inbuf
+xrd3 di3 DQ3 ckf ckfb VINT VSS control_dff
+xbd4 D4 di4 VINT VSS control_inbuf
+xrd4 di4 DQ4 ckf ckfb VINT VSS control_dff
+xbd5 D5 di5 VINT VSS control_inbuf
+xrd5 di5 DQ5 ckf ckfb VINT VSS control_dff
+xbd6 D6 di6 VINT VSS control_inbuf
+xrd6 di6 DQ6 ckf ckfb VINT VSS control_dff
+xbd7 D7 di7 VINT VSS control_inbuf
+xrd7 di7 DQ7 ckf ckfb VINT VSS control_dff
+xbd8 D8 di8 VINT VSS control_inbuf
+xrd8 di8 DQ8 ckf ckfb VINT VSS control_dff
+xbd9 D9 di9 VINT VSS control_inbuf
+xrd9 di9 DQ9 ckf ckfb VINT VSS control_dff
+xbd10 D10 di10 VINT VSS control_inbuf
+xrd10 di10 DQ10 ckf ckfb VINT VSS control_dff
+xbd11 D11 di11 VINT VSS control_inbuf
+xrd11 di11 DQ11 ckf ckfb VINT VSS control_dff
+xbd12 D12 di12 VINT VSS control_inbuf
+xrd12 di12 DQ12 ckf ckfb VINT VSS control_dff
+xbd13 D13 di13 VINT VSS control_inbuf
+xrd13 di13 DQ13 ckf ckfb VINT VSS control_dff
+xbd14 D14 di14 VINT VSS control_inbuf
+xrd14 di14 DQ14 ckf ckfb VINT VSS control_dff
+xbd15 D15 di15 VINT VSS control_inbuf
+xrd15 di15 DQ15 ckf ckfb VINT VSS control_dff
+
+* Delayed clocks
+* ckd gates both word line phases and must rise after the decoder has settled.
+xcka ck cka VINT VSS control_delay
+xckd cka ckd VINT VSS control_delay
+xickab cka ckab VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+
+* Precharge strobe
+* PCB is held high while SAE is high so that precharge starts only after the latch is reset.
+xpcb clkn saen PCB VINT VSS control_nand2 wn=4 wp=4 $ 16 precharge gates and the wire in 0.1 ns
+
+* Write strobes
+xwen weq ckd wenx VINT VSS control_nand2 wn=0.84 wp=0.84 $ fanout of about 3
+xwen1 wenx wenn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 4 into the output stage
+xwen2 wenn wenp VINT VSS control_inv wn=3 wp=6 $ 16 write drivers, the park sink and the wire
+xwen3 wenp WEN VINT VSS control_inv wn=3 wp=6 $ 16 write drivers, the park sink and the wire
+xwph weq ck ckd wphn VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
+xwph1 wphn WPH VINT VSS control_inv wn=2 wp=4 $ 16 word line drivers and the wire
+
+* Read phase
+xrph weqb ck ckd saedn rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
+
+* Replica read path
+* The replica cells are cleared and written with a 1 in every low phase, so they read like
+* a freshly written 1. Two of them discharge a bitline of column load, twice as fast as a cell.
+xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ two write devices
+xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ two write gates
+xrdrv VINT VSS VINT RPH rrwl rwl_driver
+xrpre VINT ck rrbl rbl_precharge
+xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
+xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
+xrcell2 VSS rrbl VSS VINT VSS gc_cell
+xrcell3 VSS rrbl VSS VINT VSS gc_cell
+xrcell4 VSS rrbl VSS VINT VSS gc_cell
+xrcell5 VSS rrbl VSS VINT VSS gc_cell
+xrcell6 VSS rrbl VSS VINT VSS gc_cell
+xrcell7 VSS rrbl VSS VINT VSS gc_cell
+xrcell8 VSS rrbl VSS VINT VSS gc_cell
+xrcell9 VSS rrbl VSS VINT VSS gc_cell
+xrcell10 VSS rrbl VSS VINT VSS gc_cell
+xrcell11 VSS rrbl VSS VINT VSS gc_cell
+xrcell12 VSS rrbl VSS VINT VSS gc_cell
+xrcell13 VSS rrbl VSS VINT VSS gc_cell
+xrcell14 VSS rrbl VSS VINT VSS gc_cell
+xrcell15 VSS rrbl VSS VINT VSS gc_cell
+xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load of a sense input
+crrwl rrwl VSS 30f $ wire estimate
+crrbl rrbl VSS 13f $ wire estimate
+xtrip rrbl trip VINT VSS control_inv wn=0.42 wp=0.84 $ unit inverter senses the replica bitline
+
+* Sense delay
+* Add or remove control_delay stages between trip and sdly to move SAE.
+xsd1 trip sdly VINT VSS control_delay
+xsae weqb ck sdly saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
+xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
+
+* Read word line end
+xsed SAE saed VINT VSS control_delay
+xsedn saed saedn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+
+* Reference enable
+xren weq ckab clkn SAE renx VINT VSS control_nor4 wn=0.42 wp=3.36 $ one gate load
+xren1 renx renn VINT VSS control_inv wn=0.42 wp=0.84 $ fanout of about 3
+xren2 renn REN VINT VSS control_inv wn=1 wp=2 $ reference enable and the wire
+
+.ends control
+
+.subckt control_inv a y vint vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vint vint sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_inv
+
+.subckt control_nand2 a b y vint vss wn=0.84 wp=0.84
+xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_nand2
+
+.subckt control_nand3 a b c y vint vss wn=0.84 wp=0.84
+xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 y c vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_nand3
+
+.subckt control_nand4 a b c d y vint vss wn=0.84 wp=0.84
+xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 n2 c n3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn4 n3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 y c vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp4 y d vint vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_nand4
+
+.subckt control_nor2 a b y vint vss wn=0.84 wp=0.84
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 vint a p1 vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 p1 b y vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_nor2
+
+.subckt control_nor4 a b c d y vint vss wn=0.84 wp=0.84
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn4 y d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 vint a p1 vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 p1 b p2 vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 p2 c p3 vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp4 p3 d y vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends control_nor4
+
+.subckt control_inbuf a y vint vss
+xn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the pin
+xp1 an a vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switches near VINT/2 whether vio is above or below VINT
+xn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one register input
+xp2 y an vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one register input
+.ends control_inbuf
+
+.subckt control_dff d q ck ckb vint vss
+
+* Master latch, open while the clock is low
+xt1n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xt1p d ck m vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xm1n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the slave gate
+xm1p mb m vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave gate
+xm2n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+xm2p mf mb vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+xt2n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate
+xt2p mf ckb m vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate
+
+* Slave latch, open while the clock is high
+xt3n mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xt3p mb ckb s vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xs1n q s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output wire
+xs1p q s vint vint sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the output wire
+xs2n sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+xs2p sf q vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+xt4n sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate
+xt4p sf ck s vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate
+.ends control_dff
+
+.subckt control_delay a y vint vss
+xn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+xp1 an a vint vint sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel for delay, four times the NMOS for equal edges
+xn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge
+xp2 y an vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge
+.ends control_delay

@@ -1,0 +1,75 @@
+"""Bit errors of the pattern bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import stimulus, waves
+
+# Sample Q late in each read cycle, just before the next rising edge.
+SAMPLE_NS = 19.0
+# A Q between these shares of VINT is undecided and counts as an error.
+LOW_SHARE = 0.3
+HIGH_SHARE = 0.7
+
+
+def score(table, reads, first_cycle_ns):
+    """Bit errors and bits read over every expected read.
+
+    A bit whose sample time lies outside the table, or whose level is undecided, is an error and
+    is not counted as read.
+    """
+    time = waves.column(table, "time")
+    vint = waves.column(table, "v(vint)")
+    outputs = [waves.column(table, f"v(q{bit})") for bit in range(stimulus.WORD_BITS)]
+    errors, bits_read, misses = 0, 0, []
+    for start_ns, word in reads:
+        when = (first_cycle_ns + start_ns + SAMPLE_NS) * 1e-9
+        if not time[0] <= when <= time[-1]:
+            errors += stimulus.WORD_BITS
+            misses.append(f"read at {start_ns:g} ns: not sampled")
+            continue
+        rail = waves.value_at(time, vint, when)
+        for bit, values in enumerate(outputs):
+            level = waves.value_at(time, values, when)
+            expected = word >> bit & 1
+            if level >= HIGH_SHARE * rail:
+                got = 1
+            elif level <= LOW_SHARE * rail:
+                got = 0
+            else:
+                errors += 1
+                misses.append(f"read at {start_ns:g} ns, Q{bit}: undecided at {level:.3f} V")
+                continue
+            bits_read += 1
+            if got != expected:
+                errors += 1
+                misses.append(f"read at {start_ns:g} ns, Q{bit}: {got} where {expected} was written")
+    return errors, bits_read, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Count the bit errors of a pattern run.")
+    parser.add_argument("--sequence", default="pattern", choices=sorted(stimulus.SEQUENCES))
+    parser.add_argument("--data", help="wrdata table (default: pattern.dat in $SIGNOFF_DIR)")
+    options = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(options.data or Path(folder, "pattern.dat"))
+    print(f"reading {path}", file=sys.stderr)
+    try:
+        table = waves.read_table(path)
+        reads = stimulus.expected_reads(stimulus.SEQUENCES[options.sequence]())
+        errors, bits_read, misses = score(table, reads, stimulus.START_NS[options.sequence])
+    except (waves.WaveError, ValueError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    for miss in misses[:40]:
+        print(f"miss: {miss}", file=sys.stderr)
+    print(f"bit_errors = {errors}")
+    print(f"bits_read = {bits_read}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+"""Bit errors of the pattern bench"""
+
+import numpy
+import pytest
+
+from edram import pattern, stimulus, waves
+
+START = 1000.0
+VINT = 1.55
+
+
+def table_for(reads, wrong=None, level=None, delay_ns=5.0, end_ns=None):
+    """Q waveforms that show each read word delay_ns after its cycle starts; one bit may be forced."""
+    end_ns = end_ns or START + reads[-1][0] + 20.0
+    time_ns = numpy.arange(0.0, end_ns, 0.1)
+    table = {"time": time_ns * 1e-9, "v(vint)": numpy.full(time_ns.shape, VINT)}
+    for bit in range(stimulus.WORD_BITS):
+        values = numpy.zeros(time_ns.shape)
+        for index, (start, word) in enumerate(reads):
+            shown = START + start + delay_ns
+            level_now = VINT * (word >> bit & 1)
+            if wrong == (index, bit):
+                level_now = VINT - level_now if level is None else level
+            values[time_ns >= shown] = level_now
+        table[f"v(q{bit})"] = values
+    return table
+
+
+READS = stimulus.expected_reads(stimulus.pattern_cycles())
+
+
+def test_clean_run_reads_512_bits():
+    assert pattern.score(table_for(READS), READS, START)[:2] == (0, 512)
+
+
+def test_one_flipped_bit_is_one_error():
+    errors, bits_read, misses = pattern.score(table_for(READS, wrong=(7, 3)), READS, START)
+    assert (errors, bits_read) == (1, 512)
+    assert "Q3" in misses[0]
+
+
+def test_undecided_level_is_an_error_and_not_read():
+    errors, bits_read, _ = pattern.score(table_for(READS, wrong=(0, 0), level=0.5 * VINT), READS, START)
+    assert (errors, bits_read) == (1, 511)
+
+
+def test_late_output_misses_its_sample():
+    errors, bits_read, _ = pattern.score(table_for(READS, delay_ns=19.5), READS, START)
+    # Each read then still shows the word of the read before, and the two differ in every bit
+    assert errors >= 16 * (len(READS) - 2)
+
+
+def test_cut_run_counts_unsampled_bits_as_errors():
+    errors, bits_read, misses = pattern.score(table_for(READS, end_ns=START + READS[10][0] + 10.0), READS, START)
+    assert bits_read == 10 * 16
+    assert errors == (len(READS) - 10) * 16
+    assert "not sampled" in misses[-1]
+
+
+def test_missing_output_column_fails():
+    table = table_for(READS)
+    del table["v(q15)"]
+    with pytest.raises(waves.WaveError, match="q15"):
+        pattern.score(table, READS, START)
+
+
+def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["pattern"])
+    assert pattern.main() == 1
+    assert "no such waveform file" in capsys.readouterr().err
