@@ -1,6 +1,6 @@
 * Control timing: strobe times after the rising CLK edge
 
-.param vint={min(1.55, vdd - 0.1)}
+.param vint={min(1.55, vdd - 0.05)}
 
 * Supplies
 vvint vint 0 {vint}

@@ -1,6 +1,7 @@
 Write bitline park during a write burst
-* Sixteen write drivers write a checkerboard and its inverse for 32 cycles of 20 ns,
-* then the macro idles. Each bitline carries its estimated 26 fF.
+* Sixteen write drivers write all ones and all zeros in turn for 32 cycles of 20 ns,
+* then the macro idles. All ones returns the most charge to VPARK. Each bitline
+* carries its estimated 26 fF.
 
 * VINT follows VEXT below the switching point and is regulated to 1.55 V above it,
 * unless the run sets vint itself.
@@ -43,51 +44,40 @@ vda da 0 pwl(
 + 460.4n 0 480.2n 0 480.4n {vint} 500.2n {vint} 500.4n 0 520.2n 0 520.4n {vint} 
 + 540.2n {vint} 540.4n 0 560.2n 0 560.4n {vint} 580.2n {vint} 580.4n 0 600.2n 0 
 + 600.4n {vint} 620.2n {vint} 620.4n 0)
-vdb db 0 pwl(
-+ 0 {vint} 0.2n {vint} 0.4n 0 20.2n 0 20.4n {vint} 40.2n {vint} 40.4n 0 60.2n 0 
-+ 60.4n {vint} 80.2n {vint} 80.4n 0 100.2n 0 100.4n {vint} 120.2n {vint} 
-+ 120.4n 0 140.2n 0 140.4n {vint} 160.2n {vint} 160.4n 0 180.2n 0 180.4n {vint} 
-+ 200.2n {vint} 200.4n 0 220.2n 0 220.4n {vint} 240.2n {vint} 240.4n 0 260.2n 0 
-+ 260.4n {vint} 280.2n {vint} 280.4n 0 300.2n 0 300.4n {vint} 320.2n {vint} 
-+ 320.4n 0 340.2n 0 340.4n {vint} 360.2n {vint} 360.4n 0 380.2n 0 380.4n {vint} 
-+ 400.2n {vint} 400.4n 0 420.2n 0 420.4n {vint} 440.2n {vint} 440.4n 0 460.2n 0 
-+ 460.4n {vint} 480.2n {vint} 480.4n 0 500.2n 0 500.4n {vint} 520.2n {vint} 
-+ 520.4n 0 540.2n 0 540.4n {vint} 560.2n {vint} 560.4n 0 580.2n 0 580.4n {vint} 
-+ 600.2n {vint} 600.4n 0 620.2n 0 620.4n {vint})
 
 * park generator and its 16 columns
 xpark vint vss wen vpark wbl_park
 xwd0 vint vss vpark wen da wbl0 write_driver
 cwbl0 wbl0 vss 26f
-xwd1 vint vss vpark wen db wbl1 write_driver
+xwd1 vint vss vpark wen da wbl1 write_driver
 cwbl1 wbl1 vss 26f
 xwd2 vint vss vpark wen da wbl2 write_driver
 cwbl2 wbl2 vss 26f
-xwd3 vint vss vpark wen db wbl3 write_driver
+xwd3 vint vss vpark wen da wbl3 write_driver
 cwbl3 wbl3 vss 26f
 xwd4 vint vss vpark wen da wbl4 write_driver
 cwbl4 wbl4 vss 26f
-xwd5 vint vss vpark wen db wbl5 write_driver
+xwd5 vint vss vpark wen da wbl5 write_driver
 cwbl5 wbl5 vss 26f
 xwd6 vint vss vpark wen da wbl6 write_driver
 cwbl6 wbl6 vss 26f
-xwd7 vint vss vpark wen db wbl7 write_driver
+xwd7 vint vss vpark wen da wbl7 write_driver
 cwbl7 wbl7 vss 26f
 xwd8 vint vss vpark wen da wbl8 write_driver
 cwbl8 wbl8 vss 26f
-xwd9 vint vss vpark wen db wbl9 write_driver
+xwd9 vint vss vpark wen da wbl9 write_driver
 cwbl9 wbl9 vss 26f
 xwd10 vint vss vpark wen da wbl10 write_driver
 cwbl10 wbl10 vss 26f
-xwd11 vint vss vpark wen db wbl11 write_driver
+xwd11 vint vss vpark wen da wbl11 write_driver
 cwbl11 wbl11 vss 26f
 xwd12 vint vss vpark wen da wbl12 write_driver
 cwbl12 wbl12 vss 26f
-xwd13 vint vss vpark wen db wbl13 write_driver
+xwd13 vint vss vpark wen da wbl13 write_driver
 cwbl13 wbl13 vss 26f
 xwd14 vint vss vpark wen da wbl14 write_driver
 cwbl14 wbl14 vss 26f
-xwd15 vint vss vpark wen db wbl15 write_driver
+xwd15 vint vss vpark wen da wbl15 write_driver
 cwbl15 wbl15 vss 26f
 
 * settle the standby divider before the burst

@@ -15,7 +15,7 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 .save v(vint) i(vvext)
 
 * Write all rows at 22 us, stop the clock, and average over 5 us once VINT has settled
-.tran 1n 50u 30u
+.tran 1n 50u 30u 20n
 .meas tran i_vext_avg avg i(vvext) from=45u to=50u
 .meas tran i_vext_ua param='-i_vext_avg*1e6'
 .meas tran vint_v avg v(vint) from=45u to=50u

@@ -79,36 +79,23 @@ xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wir
 
 * Replica read path
 * The replica cells are cleared and written with a 1 in every low phase, so they read like
-* a freshly written 1. Two of them discharge a bitline of column load, twice as fast as a cell.
-xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ two write devices
-xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ two write gates
+* a freshly written 1. Three of them discharge a bitline of column load, three times as fast as a cell.
+xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ three write devices
+xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ three write gates
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
 xrpre VINT ck rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
-xrcell2 VSS rrbl VSS VINT VSS gc_cell
-xrcell3 VSS rrbl VSS VINT VSS gc_cell
-xrcell4 VSS rrbl VSS VINT VSS gc_cell
-xrcell5 VSS rrbl VSS VINT VSS gc_cell
-xrcell6 VSS rrbl VSS VINT VSS gc_cell
-xrcell7 VSS rrbl VSS VINT VSS gc_cell
-xrcell8 VSS rrbl VSS VINT VSS gc_cell
-xrcell9 VSS rrbl VSS VINT VSS gc_cell
-xrcell10 VSS rrbl VSS VINT VSS gc_cell
-xrcell11 VSS rrbl VSS VINT VSS gc_cell
-xrcell12 VSS rrbl VSS VINT VSS gc_cell
-xrcell13 VSS rrbl VSS VINT VSS gc_cell
-xrcell14 VSS rrbl VSS VINT VSS gc_cell
-xrcell15 VSS rrbl VSS VINT VSS gc_cell
+xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
+xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drains of the 13 unselected cells of a column
 xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load of a sense input
-crrwl rrwl VSS 30f $ wire estimate
+xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ read sources of the 13 other cells of a row
+crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
 xtrip rrbl trip VINT VSS control_inv wn=0.42 wp=0.84 $ unit inverter senses the replica bitline
 
 * Sense delay
-* Add or remove control_delay stages between trip and sdly to move SAE.
-xsd1 trip sdly VINT VSS control_delay
-xsae weqb ck sdly saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
+xsae weqb ck trip saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
 xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
 
 * Read word line end

@@ -12,7 +12,7 @@ xbot bot REN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * divider: one short upper leg over seven 2.4 kOhm units, VREF_SA = 0.879 VINT
 * The ratio puts VREF_SA exactly 0.2 V below VINT at 1.65 V, so the error is about
 * +-30 mV at the ends of the 1.40 to 1.90 V range.
-xrt top VREF_SA VSS sky130_fd_pr__res_high_po w=0.69 l=3.5
+xrt top VREF_SA VSS sky130_fd_pr__res_high_po w=0.69 l=2.48
 xrb1 VREF_SA m1 VSS sky130_fd_pr__res_high_po w=0.69 l=4
 xrb2 m1 m2 VSS sky130_fd_pr__res_high_po w=0.69 l=4
 xrb3 m2 m3 VSS sky130_fd_pr__res_high_po w=0.69 l=4

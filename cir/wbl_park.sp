@@ -1,17 +1,17 @@
 * Write bitline park level
 .subckt wbl_park VINT VSS WEN VPARK
 
-* standby divider, VPARK = VINT/6 at 0.26 uA for VINT 1.55 V
-xrtop VINT VPARK VSS sky130_fd_pr__res_high_po w=0.35 l=5380
-xrbot VPARK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+* standby divider, VPARK = VINT/6 at 0.24 uA for VINT 1.55 V
+xrtop VINT VPARK VSS sky130_fd_pr__res_high_po w=0.35 l=5900
+xrbot VPARK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1180
 
-* hold capacitor, 1 pF from the 3 fF/um^2 that an nfet gives at 0.25 V
-xhold VSS VPARK VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=18 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* hold capacitor, 2 pF from the 3 fF/um^2 that an nfet gives at 0.25 V
+xhold VSS VPARK VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=20 ad=4.93 as=4.93 pd=34.58 ps=34.58 m=2
 
 * sink enable
-* The enable is held for about 4 ns after WEN falls, because the bitlines park and
+* The enable is held for about 8 ns after WEN falls, because the bitlines park and
 * return their charge only then.
-xe1p slow WEN VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe1p slow WEN VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe1n slow WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe1c VSS slow VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xe2p en slow VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -46,7 +46,7 @@ xrfold t2 fold VSS sky130_fd_pr__res_high_po w=0.35 l=203
 xfollow fold vbias VPARK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff2 fold late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* sink mirror, limited to about 28 times the follower current so that it cannot overshoot
+* sink mirror, limited to about 57 times the follower current so that it cannot overshoot
 xdiode fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsink VPARK fold VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsink VPARK fold VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends wbl_park
