@@ -177,6 +177,11 @@ echo "vref_error_mv = $&vref_error_mv"
 meas tran vpark_max_v max v(vpark)
 meas tran vpark_read_v find v(vpark) at=$&tsense1
 
+* sense enable to data out on the read that takes Q from 1 to 0
+meas tran t_q0 when v(q)=$&vhalf fall=1 td=61n
+let t_sae_q_ns = (t_q0 - tsense0) * 1e9
+echo "t_sae_q_ns = $&t_sae_q_ns"
+
 * data out before the next cycle
 meas tran q1_v find v(q) at=59n
 meas tran q0_v find v(q) at=79n

@@ -201,9 +201,9 @@ cdq13 dq13 0 20f
 cdq14 dq14 0 20f
 cdq15 dq15 0 20f
 
-.save v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(wwl10) v(rwl5) v(rbl0)
+.save v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-+ v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
++ v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .tran 0.05n 100n
 
 .control
@@ -246,6 +246,9 @@ echo "read_rwl_after_sae_ns = $&read_rwl_after_sae_ns"
 meas tran s_write_wen_rise trig v(clk) val=$&mid_vio rise=3 targ v(wen) val=$&mid_vint rise=2
 let write_wen_rise_ns = s_write_wen_rise*1e9
 echo "write_wen_rise_ns = $&write_wen_rise_ns"
+meas tran s_write_sel_rise trig v(clk) val=$&mid_vio rise=3 targ v(sel10) val=$&mid_vint rise=1
+let write_sel_rise_ns = s_write_sel_rise*1e9
+echo "write_sel_rise_ns = $&write_sel_rise_ns"
 meas tran s_write_wwl_rise trig v(clk) val=$&mid_vio rise=3 targ v(wwl10) val=$&mid_vint rise=1
 let write_wwl_rise_ns = s_write_wwl_rise*1e9
 echo "write_wwl_rise_ns = $&write_wwl_rise_ns"
@@ -267,7 +270,7 @@ foreach row 0 1 2 3 4 6 7 8 9 11 12 13 14 15
   end
 end
 let rwl_idle_min = v(vint)[0]
-foreach row 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
+foreach row 0 1 2 3 4 6 7 8 9 11 12 13 14 15
   let dip = vecmin(v(rwl$row))
   if dip < rwl_idle_min
     let rwl_idle_min = dip

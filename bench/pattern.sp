@@ -17,7 +17,7 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.vpark)
 
 * Power up for 22 us, then 64 cycles from standby; only the cycles are stored
-.tran 0.1n 23.29u 21.99u 10n
+.tran 0.1n 23.29u 21.99u 50n
 
 * Judge VINT from the first cycle on
 .meas tran vint_min_v min v(vint) from=22u to=23.28u

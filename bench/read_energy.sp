@@ -23,7 +23,7 @@ xcore vint_core 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_core
 
 .save v(vint) v(vint_core) i(vprobe)
-.tran 0.1n 22.39u 22.2u 10n
+.tran 0.1n 22.39u 22.2u 50n
 
 * Take the read cycle, and an idle cycle after it with the clock stopped
 .meas tran q_read integ i(vprobe) from=22.32u to=22.34u

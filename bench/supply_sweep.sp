@@ -1,7 +1,7 @@
 * VINT over the VEXT range
 .param vdd=3.3
 .include ../cir/edram_macro.sp
-.include ../build/dev/edram_core_idle.sp
+.include ../cir/edram_core.sp
 
 * Sweep VEXT: power-up to 3.6 V in 10 us, down to 1.6 V and up again at 0.2 V/us
 vext vext 0 pwl 0 0 10u 3.6 22u 3.6 32u 1.6 40u 1.6 50u 3.6 60u 3.6
@@ -19,48 +19,9 @@ iload vint 0 pwl 0 1u
 + 41.82u 1u 41.83u 200u 43.83u 200u 43.84u 1u
 + 55u 1u 55.01u 200u 57.01u 200u 57.02u 1u
 
-* Hold the inputs low
-vlow low 0 0
-rclk clk low 1k
-rwe we low 1k
-ra0 a0 low 1k
-ra1 a1 low 1k
-ra2 a2 low 1k
-ra3 a3 low 1k
-rd0 d0 low 1k
-rd1 d1 low 1k
-rd2 d2 low 1k
-rd3 d3 low 1k
-rd4 d4 low 1k
-rd5 d5 low 1k
-rd6 d6 low 1k
-rd7 d7 low 1k
-rd8 d8 low 1k
-rd9 d9 low 1k
-rd10 d10 low 1k
-rd11 d11 low 1k
-rd12 d12 low 1k
-rd13 d13 low 1k
-rd14 d14 low 1k
-rd15 d15 low 1k
-
-* Load the outputs
-cq0 q0 0 20f
-cq1 q1 0 20f
-cq2 q2 0 20f
-cq3 q3 0 20f
-cq4 q4 0 20f
-cq5 q5 0 20f
-cq6 q6 0 20f
-cq7 q7 0 20f
-cq8 q8 0 20f
-cq9 q9 0 20f
-cq10 q10 0 20f
-cq11 q11 0 20f
-cq12 q12 0 20f
-cq13 q13 0 20f
-cq14 q14 0 20f
-cq15 q15 0 20f
+* Hold every input low through 1 kOhm and load the outputs
+.include pins.inc
+.include stimulus/idle.inc
 
 xdut vext 0 vref vint clk we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

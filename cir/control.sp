@@ -62,8 +62,7 @@ xckd cka ckd VINT VSS control_delay
 xickab cka ckab VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
 * Precharge strobe
-* PCB is held high while SAE is high so that precharge starts only after the latch is reset.
-xpcb clkn saen PCB VINT VSS control_nand2 wn=4 wp=4 $ 16 precharge gates and the wire in 0.1 ns
+xpcb clkn PCB VINT VSS control_inv wn=3 wp=6 $ 16 precharge gates and the wire in 0.1 ns
 
 * Write strobes
 xwen weq ckd wenx VINT VSS control_nand2 wn=0.84 wp=0.84 $ fanout of about 3
@@ -74,36 +73,46 @@ xwph weq ck ckd wphn VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 
 xwph1 wphn WPH VINT VSS control_inv wn=2 wp=4 $ 16 word line drivers and the wire
 
 * Read phase
-xrph weqb ck ckd saedn rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xrph weqb ck ckd tap3n rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
 
 * Replica read path
 * The replica cells are cleared and written with a 1 in every low phase, so they read like
-* a freshly written 1. Three of them discharge a bitline of column load, three times as fast as a cell.
-xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ three write devices
-xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ three write gates
+* a freshly written 1. Four of them discharge a bitline of column load, four times as fast as a cell.
+xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write devices
+xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ four write gates
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
 xrpre VINT ck rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
-xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drains of the 13 unselected cells of a column
+xrcell3 rwbl rrbl rwwl rrwl VSS gc_cell
+xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ drains of the 12 unselected cells of a column
 xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load of a sense input
-xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ read sources of the 13 other cells of a row
+xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ read sources of the 12 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
 xtrip rrbl trip VINT VSS control_inv wn=0.42 wp=0.84 $ unit inverter senses the replica bitline
 
-* Sense delay
-xsae weqb ck trip saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
+* Sense timing chain
+* Each stage adds about 0.4 ns at the typical corner. REN ends one stage after the replica
+* trips, RWL returns after three and SAE falls after five, once Q is held by the output latch.
+xtap1 trip tap1 VINT VSS control_delay
+xtap2 tap1 tap2 VINT VSS control_delay
+xtap3 tap2 tap3 VINT VSS control_delay
+xtap4 tap3 tap4 VINT VSS control_delay
+xtap5 tap4 tap5 VINT VSS control_delay
+xtap3n tap3 tap3n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtap5n tap5 tap5n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+
+* Sense enable
+* SAE rises as soon as the replica trips. A control_delay stage inserted between xtrip and its
+* loads delays SAE and the whole chain by about 0.4 ns, and each further replica cell advances them.
+xsae weqb ck trip tap5n saen VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
 xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
 
-* Read word line end
-xsed SAE saed VINT VSS control_delay
-xsedn saed saedn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-
 * Reference enable
-xren weq ckab clkn SAE renx VINT VSS control_nor4 wn=0.42 wp=3.36 $ one gate load
+xren weq ckab clkn tap1 renx VINT VSS control_nor4 wn=0.42 wp=3.36 $ one gate load
 xren1 renx renn VINT VSS control_inv wn=0.42 wp=0.84 $ fanout of about 3
 xren2 renn REN VINT VSS control_inv wn=1 wp=2 $ reference enable and the wire
 

@@ -81,7 +81,7 @@ xcol15 VINT VSS vpark vref_sa pcb wen sae dq15 Q15
 xref VINT VSS ren vref_sa sa_ref
 xpark VINT VSS wen vpark wbl_park
 
-* Word line wires, 16 columns at about 6 um
+* Word line wires across 16 columns of about 5 um
 cwwl0 wwl0 VSS 15f $ wire estimate
 cwwl1 wwl1 VSS 15f $ wire estimate
 cwwl2 wwl2 VSS 15f $ wire estimate

@@ -27,15 +27,18 @@ TRANSFER_CYCLE_NS = 8.0
 TRANSFER_ROWS = 16
 
 # The hold runs for 24 us after the writes. The decay is linear over that window, and
-# the rate is taken from its second half, once VPARK has settled.
+# the rate is taken from its second half.
+WRITE_END_NS = 45
 HOLD_US = (8.0, 16.0, 24.0)
 
 # Retention is extrapolated from the hold rate and capped at 100 ms.
 RETENTION_CAP_US = 1.0e5
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-FAILURE = re.compile(r"^\s*error|aborted|timestep too small|failed!|not a valid .* ignored",
-                     re.IGNORECASE)
+# A failed operating point falls back to a transient one that drops the initial
+# conditions, so it counts as a failure too.
+FAILURE = re.compile(r"^\s*error|aborted|timestep too small|failed!|not a valid .* ignored"
+                     r"|source stepping failed", re.IGNORECASE)
 
 
 class RetentionError(RuntimeError):
@@ -145,6 +148,25 @@ def hold_time_us(distance_mv, rate_mv_per_ms, cap_us=RETENTION_CAP_US):
     return min(distance_mv / rate_mv_per_ms * 1e3, cap_us)
 
 
+def time_to_threshold_us(start, rate_mv_per_ms, levels, signals, threshold, falls, stop=None,
+                         cap_us=RETENTION_CAP_US):
+    """Time until a level moving at the rate gives a read signal below the threshold.
+
+    falls says whether the level moves down (a stored 1) or up (a stored 0). A rising
+    level stops at stop, so a limit beyond it is never reached. A level whose signal is
+    below the threshold over the whole table is never read right and gets zero.
+    """
+    limit = crossing(levels, signals, threshold)
+    if limit is not None and stop is not None and not falls and limit > stop:
+        limit = None
+    if limit is None:
+        return 0.0 if max(signals) < threshold else cap_us
+    distance_mv = ((start - limit) if falls else (limit - start)) * 1e3
+    if distance_mv <= 0:
+        return 0.0
+    return hold_time_us(distance_mv, rate_mv_per_ms, cap_us)
+
+
 def retention_us(one_us, zero_us, cap_us=RETENTION_CAP_US):
     return min(one_us, zero_us, cap_us)
 
@@ -185,10 +207,9 @@ def column_instance(name, prefix, wwl, rwl):
     )
 
 
-def hold_deck(env, vint):
-    """Writes 1 to row 0 and 0 to row 1, then holds with every word line idle."""
-    text = deck_head("Retention hold", env, vint)
-    text += f".option gmin={GMIN_HOLD} abstol=1e-17 vntol=1e-9 reltol=1e-6\n"
+def write_deck(env, vint):
+    """Writes 1 to row 0 and 0 to row 1 at the ordinary tolerances."""
+    text = deck_head("Retention write", env, vint)
     text += (
         "vpcb pcb 0 pwl(0 0 0.2n 0 0.4n {vint} 29.9n {vint} 30.1n 0)\n"
         "vwen wen 0 pwl(0 0 0.4n 0 0.6n {vint} 30.9n {vint} 31.1n 0)\n"
@@ -201,21 +222,56 @@ def hold_deck(env, vint):
         "vvref vref_sa 0 {0.879*vint}\n"
         "xpark vint vss wen vpark wbl_park\n"
     )
-    wwl = ["wwl0", "wwl1"] + ["wwlx"] * 14
-    text += column_instance("xcol", "", wwl, ["rwlx"] * 16)
+    text += column_instance("xcol", "", ["wwl0", "wwl1"] + ["wwlx"] * 14, ["rwlx"] * 16)
     text += ".ic v(xcol.xcell0.sn)=0 v(xcol.xcell1.sn)={0.5*vint} v(vpark)={vint/6}\n"
     text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
+    text += (
+        ".control\n"
+        "save v(xcol.xcell0.sn) v(xcol.xcell1.sn)\n"
+        f"tran 10p {WRITE_END_NS}n\n"
+        f"meas tran sn1_written find v(xcol.xcell0.sn) at={WRITE_END_NS}n\n"
+        f"meas tran sn0_written find v(xcol.xcell1.sn) at={WRITE_END_NS}n\n"
+        ".endc\n.end\n"
+    )
+    return text
+
+
+def hold_deck(env, vint, sn1, sn0):
+    """Holds the written levels with every strobe idle and gmin lowered.
+
+    The hold starts from the levels of the write run, so that it has no edge to resolve
+    at its tight tolerances.
+    """
+    text = deck_head("Retention hold", env, vint)
+    text += f".option gmin={GMIN_HOLD} abstol=1e-16 vntol=1e-9 reltol=1e-5\n"
+    text += (
+        "vpcb pcb 0 0\n"
+        "vwen wen 0 0\n"
+        "vd d 0 0\n"
+        "vwwlx wwlx 0 0\n"
+        "vrwlx rwlx 0 {vint}\n"
+        "vsae sae 0 0\n"
+        "vvref vref_sa 0 {0.879*vint}\n"
+        "xpark vint vss wen vpark wbl_park\n"
+    )
+    text += column_instance("xcol", "", ["wwlx"] * 16, ["rwlx"] * 16)
+    text += f".ic v(xcol.xcell0.sn)={sn1} v(xcol.xcell1.sn)={sn0}\n"
+    text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
+    # Changes are printed in microvolts, because the measure lines print too few digits
+    # for the slow decay at 0 C.
     samples = "".join(
         f"meas tran sn1_{index} find v(xcol.xcell0.sn) at={time}u\n"
         f"meas tran sn0_{index} find v(xcol.xcell1.sn) at={time}u\n"
+        f"let change = (sn1_{index} - sn1_0) * 1e6\n"
+        f'echo "sn1_change_{index} = $&change"\n'
+        f"let change = (sn0_{index} - sn0_0) * 1e6\n"
+        f'echo "sn0_change_{index} = $&change"\n'
         for index, time in enumerate(HOLD_US)
     )
     text += (
         ".control\n"
         "save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(vpark)\n"
-        f"tran 0.1n {HOLD_US[-1]}u 0 50n\n"
-        "meas tran sn1_written find v(xcol.xcell0.sn) at=60n\n"
-        "meas tran sn0_written find v(xcol.xcell1.sn) at=60n\n"
+        f"tran 1n {HOLD_US[-1]}u 0 50n\n"
         f"meas tran vpark_hold find v(vpark) at={HOLD_US[-1]}u\n"
         + samples
         + ".endc\n.end\n"
@@ -416,13 +472,19 @@ def main():
     mean_mv = statistics.mean(offsets) * 1e3
     threshold = 3 * sigma_mv * 1e-3 + MARGIN_EXTRA
 
-    # hold after a write
-    report("write and hold")
-    names = ["sn1_written", "sn0_written", "vpark_hold"]
-    names += [f"sn{bit}_{index}" for bit in (1, 0) for index in range(len(HOLD_US))]
-    hold = parse_figures(run_ngspice(hold_deck(env, vint), "hold", folder), names)
-    sn1 = [hold[f"sn1_{index}"] for index in range(len(HOLD_US))]
-    sn0 = [hold[f"sn0_{index}"] for index in range(len(HOLD_US))]
+    # write, then hold
+    report("write")
+    written = parse_figures(run_ngspice(write_deck(env, vint), "write", folder),
+                            ["sn1_written", "sn0_written"])
+    report("hold")
+    names = ["vpark_hold"]
+    names += [f"sn{bit}_{kind}{index}" for bit in (1, 0) for kind in ("", "change_")
+              for index in range(len(HOLD_US))]
+    hold = parse_figures(
+        run_ngspice(hold_deck(env, vint, written["sn1_written"], written["sn0_written"]), "hold", folder),
+        names)
+    sn1 = [hold["sn1_0"] + hold[f"sn1_change_{index}"] * 1e-6 for index in range(len(HOLD_US))]
+    sn0 = [hold["sn0_0"] + hold[f"sn0_change_{index}"] * 1e-6 for index in range(len(HOLD_US))]
     rate1 = decay_rate_mv_per_ms(HOLD_US, sn1)
     rate0 = decay_rate_mv_per_ms(HOLD_US, sn0)
     early1 = decay_rate_mv_per_ms(HOLD_US[:2], sn1[:2])
@@ -440,18 +502,13 @@ def main():
     signal_one = [ref - bitline for ref, bitline in zip(references, bitlines)]
     signal_zero = [bitline - ref for ref, bitline in zip(references, bitlines)]
 
-    # retention of each level
+    # retention of each level, counted from the write
     limit_one = crossing(levels, signal_one, threshold)
-    limit_zero = crossing(levels, signal_zero, threshold)
-    # A stored 0 leaks towards VPARK and stops there, so a limit above VPARK is never reached.
-    if limit_zero is not None and limit_zero > hold["vpark_hold"]:
-        limit_zero = None
-    if limit_one is None and crossing(levels, signal_one, 0.0) is None and max(signal_one) < threshold:
-        raise RetentionError("the read signal of a 1 never reaches the threshold")
-    one_us = hold_time_us(None if limit_one is None else (sn1[-1] - limit_one) * 1e3, rate1)
-    zero_us = hold_time_us(None if limit_zero is None else (limit_zero - sn0[-1]) * 1e3, -rate0)
-    one_us = min(one_us + HOLD_US[-1], RETENTION_CAP_US)
-    zero_us = min(zero_us + HOLD_US[-1], RETENTION_CAP_US)
+    one_us = time_to_threshold_us(sn1[-1], rate1, levels, signal_one, threshold, falls=True)
+    zero_us = time_to_threshold_us(sn0[-1], -rate0, levels, signal_zero, threshold, falls=False,
+                                   stop=hold["vpark_hold"])
+    one_us = min(one_us + HOLD_US[-1], RETENTION_CAP_US) if one_us > 0 else 0.0
+    zero_us = min(zero_us + HOLD_US[-1], RETENTION_CAP_US) if zero_us > 0 else 0.0
     result_us = retention_us(one_us, zero_us)
 
     # estimate from the device currents
@@ -470,8 +527,8 @@ def main():
     print(f"offset_sigma_mv = {sigma_mv:.4g}")
     print(f"offset_mean_mv = {mean_mv:.4g}")
     print(f"signal_threshold_mv = {threshold * 1e3:.4g}")
-    print(f"sn1_written_v = {hold['sn1_written']:.4g}")
-    print(f"sn0_written_v = {hold['sn0_written']:.4g}")
+    print(f"sn1_written_v = {written['sn1_written']:.4g}")
+    print(f"sn0_written_v = {written['sn0_written']:.4g}")
     print(f"vpark_hold_v = {hold['vpark_hold']:.4g}")
     print(f"sn1_decay_mv_per_ms = {rate1:.4g}")
     print(f"sn1_decay_early_mv_per_ms = {early1:.4g}")

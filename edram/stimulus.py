@@ -59,7 +59,13 @@ def energy_cycles():
     return [Cycle("write", row, 0xFFFF) for row in range(ROWS)] + [Cycle("read", 5)]
 
 
-SEQUENCES = {"pattern": pattern_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles}
+def idle_cycles():
+    """No clock edge at all: every input held low."""
+    return []
+
+
+SEQUENCES = {"pattern": pattern_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
+             "idle": idle_cycles}
 
 
 def expected_reads(cycles):
@@ -120,7 +126,7 @@ def stimulus_text(name, start_ns):
     return "\n".join(lines) + "\n"
 
 
-START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0}
+START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0}
 
 
 def main():

@@ -146,6 +146,30 @@ def test_hold_time():
     assert retention.hold_time_us(200.0, 1e-6) == retention.RETENTION_CAP_US
 
 
+def test_time_to_threshold_of_a_falling_one():
+    # the limit is 0.55 V, 200 mV below 0.75 V, which takes 20 ms at 10 mV/ms
+    levels = [0.5, 0.6, 0.7, 0.8]
+    signals = [0.0, 0.1, 0.2, 0.3]
+    assert retention.time_to_threshold_us(0.75, 10.0, levels, signals, 0.05, falls=True) == pytest.approx(20000.0)
+    assert retention.time_to_threshold_us(0.52, 10.0, levels, signals, 0.05, falls=True) == 0.0
+
+
+def test_time_to_threshold_never_readable_is_zero():
+    levels = [0.5, 0.6, 0.7, 0.8]
+    signals = [0.0, 0.01, 0.02, 0.03]
+    assert retention.time_to_threshold_us(0.75, 10.0, levels, signals, 0.05, falls=True) == 0.0
+
+
+def test_time_to_threshold_of_a_rising_zero():
+    # the limit is 0.25 V, 300 mV above -0.05 V, which takes 3 ms at 100 mV/ms
+    levels = [0.0, 0.1, 0.2, 0.3]
+    signals = [0.2, 0.2, 0.1, 0.0]
+    assert retention.time_to_threshold_us(-0.05, 100.0, levels, signals, 0.05, falls=False,
+                                          stop=0.3) == pytest.approx(3000.0)
+    assert retention.time_to_threshold_us(-0.05, 100.0, levels, signals, 0.05, falls=False,
+                                          stop=0.2) == retention.RETENTION_CAP_US
+
+
 def test_retention_takes_the_shorter_level():
     assert retention.retention_us(100.0, 50.0) == 50.0
     assert retention.retention_us(50.0, 100.0) == 50.0
@@ -163,11 +187,12 @@ def test_offset_deck_has_separate_instances(tmp_path):
 
 def test_hold_deck_lowers_gmin(tmp_path):
     env = retention.environment(environment_files(tmp_path))
-    deck = retention.hold_deck(env, 1.55)
+    deck = retention.hold_deck(env, 1.55, 0.86, -0.1)
     assert f".include {env['header']}" in deck
     assert f".include {env['netlist']}" in deck
     assert "gmin=1e-15" in deck
     assert "wbl_park" in deck
+    assert "pwl" not in deck
 
 
 def test_ngspice_ignored_line_fails(tmp_path):
