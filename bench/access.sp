@@ -15,13 +15,11 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 * Keep only what the figures need
 .save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
 
-* Power up for 22 us, then two writes and three reads
-.tran 0.01n 22.105u 21.99u 50n
-
 .control
 set wr_singlescale
 set wr_vecnames
-run
+* Power up for 22 us, then two writes and three reads
+tran 0.01n 22.105u 21.99u 50n
 linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
 wrdata access.dat v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
 .endc

@@ -15,21 +15,47 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 * Keep only what the figures need
 .save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.vpark)
-
-* Power up for 22 us, then 64 cycles from standby; only the cycles are stored
-.tran 0.1n 23.29u 21.99u 50n
-
-* Judge VINT from the first cycle on
-.meas tran vint_min_v min v(vint) from=22u to=23.28u
-.meas tran vint_max_v max v(vint) from=22u to=23.28u
-.meas tran vpark_max_v max v(xdut.xcore.vpark) from=22u to=23.28u
++ v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1.sn)
++ v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
-linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* Power up for 22 us, then 64 cycles from standby; only the cycles are stored
+tran 0.1n 23.29u 21.99u 50n
+
+* Judge VINT from the first cycle on
+meas tran vint_min_v min v(vint) from=22u to=23.28u
+meas tran vint_max_v max v(vint) from=22u to=23.28u
+meas tran vpark_max_v max v(xdut.xcore.vpark) from=22u to=23.28u
+
+* Write the outputs for the bit count
+linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1.sn) v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
 wrdata pattern.dat v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* Write the sense-time signals under short names
+let rail = v(vint)
+let sae = v(xdut.xcore.sae)
+let ref = v(xdut.xcore.vref_sa)
+let wwl = v(xdut.xcore.wwl1)
+let sn = v(xdut.xcore.xcol0.xcell1.sn)
+let rbl0 = v(xdut.xcore.xcol0.rbl)
+let rbl1 = v(xdut.xcore.xcol1.rbl)
+let rbl2 = v(xdut.xcore.xcol2.rbl)
+let rbl3 = v(xdut.xcore.xcol3.rbl)
+let rbl4 = v(xdut.xcore.xcol4.rbl)
+let rbl5 = v(xdut.xcore.xcol5.rbl)
+let rbl6 = v(xdut.xcore.xcol6.rbl)
+let rbl7 = v(xdut.xcore.xcol7.rbl)
+let rbl8 = v(xdut.xcore.xcol8.rbl)
+let rbl9 = v(xdut.xcore.xcol9.rbl)
+let rbl10 = v(xdut.xcore.xcol10.rbl)
+let rbl11 = v(xdut.xcore.xcol11.rbl)
+let rbl12 = v(xdut.xcore.xcol12.rbl)
+let rbl13 = v(xdut.xcore.xcol13.rbl)
+let rbl14 = v(xdut.xcore.xcol14.rbl)
+let rbl15 = v(xdut.xcore.xcol15.rbl)
+wrdata sense.dat rail sae ref wwl sn rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 .endc
 
 .end

@@ -73,7 +73,7 @@ xwph weq ck ckd wphn VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 
 xwph1 wphn WPH VINT VSS control_inv wn=2 wp=4 $ 16 word line drivers and the wire
 
 * Read phase
-xrph weqb ck ckd tap3n rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xrph weqb ck ckd tap2n rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
 
 * Replica read path
@@ -92,23 +92,24 @@ xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ read sources of the 12 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
-xtrip rrbl trip VINT VSS control_inv wn=0.42 wp=0.84 $ unit inverter senses the replica bitline
+xtrip rrbl trip VINT VSS control_inv wn=0.84 wp=1.68 $ senses the replica bitline and drives the SAE gate and the chain buffer
 
 * Sense timing chain
 * Each stage adds about 0.4 ns at the typical corner. REN ends one stage after the replica
-* trips, RWL returns after three and SAE falls after five, once Q is held by the output latch.
-xtap1 trip tap1 VINT VSS control_delay
+* trips, RWL returns after two and SAE falls after four, once Q is held by the output latch.
+xtb1 trip tripn VINT VSS control_inv wn=0.42 wp=0.84 $ keeps the long-channel chain input off trip
+xtb2 tripn tripb VINT VSS control_inv wn=0.84 wp=1.68 $ drives the long-channel chain input
+xtap1 tripb tap1 VINT VSS control_delay
 xtap2 tap1 tap2 VINT VSS control_delay
 xtap3 tap2 tap3 VINT VSS control_delay
 xtap4 tap3 tap4 VINT VSS control_delay
-xtap5 tap4 tap5 VINT VSS control_delay
-xtap3n tap3 tap3n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xtap5n tap5 tap5n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtap2n tap2 tap2n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtap4n tap4 tap4n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
 * Sense enable
 * SAE rises as soon as the replica trips. A control_delay stage inserted between xtrip and its
 * loads delays SAE and the whole chain by about 0.4 ns, and each further replica cell advances them.
-xsae weqb ck trip tap5n saen VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xsae weqb ck trip tap4n saen VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
 xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
 
 * Reference enable

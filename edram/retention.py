@@ -27,7 +27,8 @@ TRANSFER_CYCLE_NS = 8.0
 TRANSFER_ROWS = 16
 
 # The hold runs for 24 us after the writes. The decay is linear over that window, and
-# the rate is taken from its second half.
+# the rate is taken from its second half. The levels print to 0.1 uV, so rates below
+# about 0.02 mV/ms (the corners at 0 C) are not resolved.
 WRITE_END_NS = 45
 HOLD_US = (8.0, 16.0, 24.0)
 
@@ -257,15 +258,9 @@ def hold_deck(env, vint, sn1, sn0):
     text += column_instance("xcol", "", ["wwlx"] * 16, ["rwlx"] * 16)
     text += f".ic v(xcol.xcell0.sn)={sn1} v(xcol.xcell1.sn)={sn0}\n"
     text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
-    # Changes are printed in microvolts, because the measure lines print too few digits
-    # for the slow decay at 0 C.
     samples = "".join(
         f"meas tran sn1_{index} find v(xcol.xcell0.sn) at={time}u\n"
         f"meas tran sn0_{index} find v(xcol.xcell1.sn) at={time}u\n"
-        f"let change = (sn1_{index} - sn1_0) * 1e6\n"
-        f'echo "sn1_change_{index} = $&change"\n'
-        f"let change = (sn0_{index} - sn0_0) * 1e6\n"
-        f'echo "sn0_change_{index} = $&change"\n'
         for index, time in enumerate(HOLD_US)
     )
     text += (
@@ -477,14 +472,12 @@ def main():
     written = parse_figures(run_ngspice(write_deck(env, vint), "write", folder),
                             ["sn1_written", "sn0_written"])
     report("hold")
-    names = ["vpark_hold"]
-    names += [f"sn{bit}_{kind}{index}" for bit in (1, 0) for kind in ("", "change_")
-              for index in range(len(HOLD_US))]
+    names = ["vpark_hold"] + [f"sn{bit}_{index}" for bit in (1, 0) for index in range(len(HOLD_US))]
     hold = parse_figures(
         run_ngspice(hold_deck(env, vint, written["sn1_written"], written["sn0_written"]), "hold", folder),
         names)
-    sn1 = [hold["sn1_0"] + hold[f"sn1_change_{index}"] * 1e-6 for index in range(len(HOLD_US))]
-    sn0 = [hold["sn0_0"] + hold[f"sn0_change_{index}"] * 1e-6 for index in range(len(HOLD_US))]
+    sn1 = [hold[f"sn1_{index}"] for index in range(len(HOLD_US))]
+    sn0 = [hold[f"sn0_{index}"] for index in range(len(HOLD_US))]
     rate1 = decay_rate_mv_per_ms(HOLD_US, sn1)
     rate0 = decay_rate_mv_per_ms(HOLD_US, sn0)
     early1 = decay_rate_mv_per_ms(HOLD_US[:2], sn1[:2])

@@ -1,5 +1,7 @@
 """Scoring of the core_rw bench"""
 
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -119,3 +121,9 @@ def test_missing_output_column_fails():
     del table["v(q15)"]
     with pytest.raises(waves.WaveError, match="q15"):
         core_rw.score(table)
+
+
+def test_include_file_is_current():
+    print("comparing bench/core_rw.inc with the stimulus it is generated from")
+    path = Path(__file__).resolve().parent.parent / "bench" / "core_rw.inc"
+    assert path.read_text() == core_rw.stimulus_text()

@@ -1,0 +1,149 @@
+"""Mode-change and all-ones sequences"""
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from edram import pattern, stimulus
+
+VINT = 1.55
+START = stimulus.START_NS["mode"]
+CASES = Path(__file__).parent / "cases"
+
+
+def table_for(reads, start, stale=None, end_ns=None, delay_ns=5.0):
+    """Q waveforms that show each read word delay_ns into its cycle; read number stale shows nothing new."""
+    end_ns = end_ns or start + reads[-1][0] + 20.0
+    time_ns = numpy.arange(0.0, end_ns, 0.5)
+    table = {"time": time_ns * 1e-9, "v(vint)": numpy.full(time_ns.shape, VINT)}
+    for bit in range(stimulus.WORD_BITS):
+        values = numpy.zeros(time_ns.shape)
+        for index, (begin, word) in enumerate(reads):
+            if index != stale:
+                values[time_ns >= start + begin + delay_ns] = VINT * (word >> bit & 1)
+        table[f"v(q{bit})"] = values
+    return table
+
+
+def vext_at(supply, time_ns):
+    times, levels = zip(*supply)
+    return numpy.interp(time_ns, times, levels)
+
+
+def crossing(supply, level, after_ns, rising):
+    """First time after after_ns at which the VEXT plan crosses level."""
+    for (t0, v0), (t1, v1) in zip(supply, supply[1:]):
+        if t1 <= after_ns or v0 == v1:
+            continue
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError(f"VEXT never crosses {level} V after {after_ns} ns")
+
+
+# All-ones sequence
+
+def test_ones_writes_every_row_then_reads_it():
+    cycles = stimulus.ones_cycles()
+    print(f"ones: {len(cycles)} cycles")
+    assert [cycle.kind for cycle in cycles] == ["write"] * 16 + ["read"] * 16
+    reads = stimulus.expected_reads(cycles)
+    assert [word for _, word in reads] == [0xFFFF] * 16
+    assert reads[0][0] == stimulus.ones_marks()["first_read_ns"] == 320.0
+
+
+# Mode sequence plan
+
+def test_reads_after_each_change_start_on_the_hand_computed_cycle():
+    marks = stimulus.mode_marks()
+    # Fall: 320 + (3.6 - 1.6834) / 0.2e-3 + 96 + 100 = 10099 ns, next cycle 10100 ns
+    assert marks["direct_read_ns"] == 10100.0
+    # Rise: 11260 + (1.7515 - 1.74) / 0.2e-3 + 96 + 100 = 11513.5 ns, next cycle 11520 ns
+    assert marks["limiter_read_ns"] == 11520.0
+
+
+@pytest.mark.parametrize("delay_ns", [72.0, 120.0])
+@pytest.mark.parametrize("shift_v", [-0.002, 0.002])
+def test_first_read_follows_dce_at_every_corner(delay_ns, shift_v):
+    cycles, supply, marks = stimulus.mode_plan()
+    fall = crossing(supply, stimulus.FALL_POINT_V + shift_v, 0.0, rising=False) + delay_ns
+    rise = crossing(supply, stimulus.RISE_POINT_V + shift_v, fall, rising=True) + delay_ns
+    print(f"delay {delay_ns} ns, shift {shift_v} V: DCE falls at {fall:.1f} ns, rises at {rise:.1f} ns")
+    assert 0 < marks["direct_read_ns"] - fall < 200
+    assert 0 < marks["limiter_read_ns"] - rise < 200
+    assert cycles[int(marks["direct_read_ns"] // stimulus.PERIOD_NS)].kind == "read"
+    assert cycles[int(marks["limiter_read_ns"] // stimulus.PERIOD_NS)].kind == "read"
+
+
+def test_vext_plan_keeps_slew_and_range():
+    supply = stimulus.mode_supply(START)
+    times, levels = map(numpy.array, zip(*supply))
+    assert numpy.all(numpy.diff(times) > 0)
+    slews = numpy.abs(numpy.diff(levels)) / numpy.diff(times)
+    # Power-up in 10 us, then 0.2 V/us on every ramp
+    assert slews[0] == pytest.approx(3.6e-4)
+    assert set(numpy.round(slews[1:], 9)) == {0.0, 0.2e-3}
+    assert levels[1:].min() == stimulus.VEXT_LOW and levels.max() == stimulus.VEXT_HIGH
+    assert stimulus.VEXT_BELOW_RISE < stimulus.RISE_POINT_V
+
+
+def test_limiter_words_are_read_in_each_mode_at_their_vext():
+    cycles, supply, marks = stimulus.mode_plan()
+    reads = stimulus.expected_reads(cycles)
+    clocked = [cycle for cycle in cycles if cycle.kind != "idle"]
+    print(f"mode: {len(cycles)} cycles, {len(clocked)} clocked, {len(reads)} reads")
+    assert len(clocked) == 40
+    limiter_words = {row: stimulus.checkerboard(row) for row in stimulus.LIMITER_ROWS}
+    groups = {"direct": marks["direct_read_ns"], "below rise": None, "limiter": marks["limiter_read_ns"]}
+    below_rise = [time for time, _ in reads if vext_at(supply, time) == pytest.approx(stimulus.VEXT_BELOW_RISE)]
+    groups["below rise"] = below_rise[0]
+    for name, first in groups.items():
+        index = [time for time, _ in reads].index(first)
+        words = [word for _, word in reads[index:index + 4]]
+        print(f"{name}: first read at {first:g} ns, VEXT {vext_at(supply, first):.3f} V")
+        assert words == list(limiter_words.values())
+    assert len(below_rise) == 8
+    assert 1.6 < vext_at(supply, marks["direct_read_ns"]) < stimulus.FALL_POINT_V
+    assert vext_at(supply, marks["limiter_read_ns"]) > stimulus.RISE_POINT_V
+
+
+def test_mode_include_carries_vext_and_marks():
+    text = stimulus.stimulus_text("mode", START)
+    assert ".param direct_read_ns=32100 limiter_read_ns=33520" in text
+    assert "vvext vext 0 PWL(0n 0 10000n 3.6 22320n 3.6 32320n 1.6 " in text
+
+
+def test_ramp_inside_power_up_is_refused():
+    with pytest.raises(ValueError, match="inside the power-up"):
+        stimulus.mode_supply(0.0)
+
+
+# Scoring of the mode sequence
+
+READS = stimulus.expected_reads(stimulus.mode_cycles())
+
+
+def test_clean_mode_run_reads_every_bit():
+    assert pattern.score(table_for(READS, START), READS, START)[:2] == (0, len(READS) * 16)
+
+
+def test_stale_first_read_after_change_counts_every_bit():
+    index = [time for time, _ in READS].index(stimulus.mode_marks()["direct_read_ns"])
+    # The word before is 0x5555 and the word due is 0xAAAA, so all 16 bits are wrong
+    assert READS[index - 1][1] ^ READS[index][1] == 0xFFFF
+    errors, bits_read, misses = pattern.score(table_for(READS, START, stale=index), READS, START)
+    assert (errors, bits_read) == (16, len(READS) * 16)
+    assert misses[0].startswith(f"read at {READS[index][0]:g} ns")
+
+
+def test_run_cut_before_the_last_reads_fails_them():
+    end = START + stimulus.mode_marks()["limiter_read_ns"]
+    errors, bits_read, _ = pattern.score(table_for(READS, START, end_ns=end), READS, START)
+    assert errors == 8 * 16
+    assert bits_read == (len(READS) - 8) * 16
+
+
+def test_garbled_mode_table_fails(monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "mode", "--data", str(CASES / "garbled_wave.dat")])
+    assert pattern.main() == 1
+    assert "garbled_wave.dat:3" in capsys.readouterr().err
