@@ -5,7 +5,7 @@
 .include ../cir/edram_macro.sp
 .include ../cir/edram_core.sp
 
-.param vdd=3.3 vio=1.8
+.param vio=1.8
 
 * Let VREF track VEXT up to 1.2 V behind 10 kOhm
 vvref vref_source 0 PWL(0 0 {power_up_ns*1n*1.2/vext_high} 1.2)
@@ -19,8 +19,10 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 .save v(vint) v(xdut.dce) v(xdut.xcore.sae) v(xdut.xcore.vref_sa)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* VEXT comes with the stimulus: 3.6 V, down to 1.6 V, up to 1.74 V and back to 3.6 V at 0.2 V/us
+* Run the mode stimulus, which also drives VEXT (3.6 V, then 1.6 V, 1.74 V and 3.6 V at 0.2 V/us)
 .tran 0.1n {end_ns*1n} {first_cycle_ns*1n - 10n} 50n
+
+* Hand the plan times to the control section
 .csparam first_cycle_ns={first_cycle_ns}
 .csparam end_ns={end_ns}
 .csparam direct_read_ns={direct_read_ns}
@@ -70,6 +72,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat v(vint) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+* Report the CPU time of the run
 rusage time
 .endc
 

@@ -18,11 +18,11 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 
 * Power up for 22 us, write ones to all rows, then read them
 .tran 0.1n {end_ns*1n} {first_cycle_ns*1n - 10n} 50n
-.csparam first_read_ns={first_read_ns}
-.csparam end_ns={end_ns}
 
 * Measure in the control section only. Batch ngspice runs the transient a second time when a
 * deck has .meas lines as well as a run command.
+.csparam first_read_ns={first_read_ns}
+.csparam end_ns={end_ns}
 .control
 run
 
@@ -36,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat v(vint) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+* Report the CPU time of the run
 rusage time
 .endc
 

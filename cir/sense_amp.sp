@@ -14,9 +14,10 @@ xd4n clk sae3b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * local reference node
 * It is fed through a resistor slow enough to float during the decision and, with the
 * resistor's own capacitance, is loaded about like a 25 fF bitline, so the preamplifier
-* kicks both inputs by the same amount.
+* kicks both inputs by the same amount. The load returns to VINT, like the hold capacitor
+* of sa_ref, so that the local node powers up and moves with VINT instead of lagging it.
 xriso VREF_SA refl VSS sky130_fd_pr__res_high_po w=0.35 l=321 $ 300 kOhm, 7 ns with the local load
-xcref refl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, the bitline less the resistor's share
+xcref refl VINT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, the bitline less the resistor's share
 
 * preamplifier
 xpab pdr RBL ptail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um^2 input for the offset budget

@@ -93,15 +93,14 @@ def test_limiter_words_are_read_in_each_mode_at_their_vext():
     clocked = [cycle for cycle in cycles if cycle.kind != "idle"]
     print(f"mode: {len(cycles)} cycles, {len(clocked)} clocked, {len(reads)} reads")
     assert len(clocked) == 40
-    limiter_words = {row: stimulus.checkerboard(row) for row in stimulus.LIMITER_ROWS}
-    groups = {"direct": marks["direct_read_ns"], "below rise": None, "limiter": marks["limiter_read_ns"]}
-    below_rise = [time for time, _ in reads if vext_at(supply, time) == pytest.approx(stimulus.VEXT_BELOW_RISE)]
-    groups["below rise"] = below_rise[0]
-    for name, first in groups.items():
-        index = [time for time, _ in reads].index(first)
-        words = [word for _, word in reads[index:index + 4]]
+    limiter_words = [stimulus.checkerboard(row) for row in stimulus.LIMITER_ROWS]
+    times = [time for time, _ in reads]
+    below_rise = [time for time in times if vext_at(supply, time) == pytest.approx(stimulus.VEXT_BELOW_RISE)]
+    firsts = {"direct": marks["direct_read_ns"], "below rise": below_rise[0], "limiter": marks["limiter_read_ns"]}
+    for name, first in firsts.items():
+        index = times.index(first)
         print(f"{name}: first read at {first:g} ns, VEXT {vext_at(supply, first):.3f} V")
-        assert words == list(limiter_words.values())
+        assert [word for _, word in reads[index:index + 4]] == limiter_words
     assert len(below_rise) == 8
     assert 1.6 < vext_at(supply, marks["direct_read_ns"]) < stimulus.FALL_POINT_V
     assert vext_at(supply, marks["limiter_read_ns"]) > stimulus.RISE_POINT_V
