@@ -201,7 +201,7 @@ cdq13 dq13 0 20f
 cdq14 dq14 0 20f
 cdq15 dq15 0 20f
 
-.save v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
+.save v(xctl.late) v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .tran 0.05n 100n
@@ -224,6 +224,9 @@ echo "read_rwl_fall_ns = $&read_rwl_fall_ns"
 meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint rise=1
 let read_sae_rise_ns = s_read_sae_rise*1e9
 echo "read_sae_rise_ns = $&read_sae_rise_ns"
+meas tran s_read_timeout trig v(clk) val=$&mid_vio rise=2 targ v(xctl.late) val=$&mid_vint rise=2
+let read_timeout_ns = s_read_timeout*1e9
+echo "read_timeout_ns = $&read_timeout_ns"
 meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=2 targ v(ren) val=$&mid_vint fall=1
 let read_ren_fall_ns = s_read_ren_fall*1e9
 echo "read_ren_fall_ns = $&read_ren_fall_ns"

@@ -94,6 +94,18 @@ crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
 xtrip rrbl trip VINT VSS control_inv wn=0.84 wp=1.68 $ senses the replica bitline and drives the SAE gate and the chain buffer
 
+* Sense enable timeout
+* If the replica has not tripped about 7.5 ns after CLK rises, as at fs_cold with VINT below
+* 1.5 V, the timer pulls the replica bitline down, so that the read still senses the bitline
+* instead of leaving Q at its old value. The timer is cleared while CLK is low.
+xtp rcx clkn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ sets the timeout with the capacitor
+xtn rc clkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer in the low phase
+xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timer capacitor, about 50 fF in inversion
+xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtpull rrbl late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the replica bitline in about 0.2 ns
+
 * Sense timing chain
 * Each stage adds about 0.4 ns at the typical corner. REN ends one stage after the replica
 * trips, RWL returns after two and SAE falls after four, once Q is held by the output latch.
