@@ -82,7 +82,8 @@ VEXT_BELOW_RISE = 1.74
 SLEW_V_PER_NS = 0.2e-3
 POWER_UP_NS = 10000.0
 
-# Typical detector switching points, and the delay from the crossing to DCE on a 0.2 V/us ramp
+# Typical detector switching points, and the delay from the crossing to DCE on a 0.2 V/us ramp.
+# With the 50 ns maximum step of the macro benches, DCE came 56 to 130 ns after the crossing.
 FALL_POINT_V = 1.6834
 RISE_POINT_V = 1.7515
 DETECTOR_DELAY_NS = 96.0

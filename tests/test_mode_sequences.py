@@ -62,7 +62,7 @@ def test_reads_after_each_change_start_on_the_hand_computed_cycle():
     assert marks["limiter_read_ns"] == 11520.0
 
 
-@pytest.mark.parametrize("delay_ns", [72.0, 120.0])
+@pytest.mark.parametrize("delay_ns", [50.0, 160.0])
 @pytest.mark.parametrize("shift_v", [-0.002, 0.002])
 def test_first_read_follows_dce_at_every_corner(delay_ns, shift_v):
     cycles, supply, marks = stimulus.mode_plan()

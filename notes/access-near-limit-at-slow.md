@@ -4,4 +4,4 @@ With three replica cells, core_rw at the slow corner (ss, 0 C, VINT 1.55 V, sche
 
 Cause: SAE came 4.4 ns after RWL, but the real bitline was already 0.48 V below VINT at SAE, far more than the sense amplifier needs. The replica bitline carried more capacitance per selected cell than a column does.
 
-Fix: a fourth replica cell. The worst access in core_rw at the slow corner fell to 6.97 ns, and at fs_cold, the corner with the slowest bitline, the bitline was still 0.11 V below VREF_SA at SAE with no bit error.
+Fix: a fourth replica cell. The worst access in core_rw at the slow corner fell to 6.97 ns, and it is 7.15 ns with the final sense timing chain. At fs_cold, the corner with the slowest bitline, the bitline of the first read is 0.14 V below VREF_SA at SAE, and no checkerboard bit is lost.

@@ -1,7 +1,7 @@
 # Sense reference held low after idle and after VINT rises
 
-The first read of ones_read at the typical corner and VEXT 3.3 V returned 0 on all 16 bits, and the other 15 reads were correct. At VEXT 3.6 V the same read passed. In mode_read the first read of the run lost its ones as well, and so did the first two reads after the change to direct mode, where the early SAE described in the note on a weak 1 at the top of direct mode adds to the error.
+The first read of ones_read returned 0 on all 16 bits at the typical corner and VEXT 3.3 V and at the slow corner and 1.6 V, and the other 15 reads were correct. In mode_read at the typical corner the first read of the run lost its ones as well, and so did the first two reads after the change to direct mode.
 
-Cause: before the first read of a run, REN has never been high, and VREF_SA sits at about 0.77 V, where the leakage of the open divider puts it. One REN pulse brought VREF_SA to 1.18 V by SAE, but the local copy refl in each sense amplifier, fed through 300 kOhm, only reached 0.84 V, while the bitline of a 1 was at 0.83 V. After the read the 16 refl nodes (about 0.4 pF together) share their charge with the 0.6 pF hold capacitor, so VREF_SA started the second read at 1.06 V, and it took three reads to come within 10 mV of its level. After 10 us without reads VREF_SA had also fallen. At the first read after the change to direct mode it started at 1.368 V, against 1.445 V (0.879 VINT at VINT 1.645 V), and was still 40 mV low at SAE (direct_ref_error_mv).
+Cause: each sense amplifier's local reference node then had its 20 fF load returned to VSS. Before the first read VREF_SA sat at about 0.77 V. One REN pulse brought it to 1.18 V by SAE, but the local node behind 300 kOhm only reached 0.84 V, against 0.83 V on the bitline of a 1. After each read the 16 local nodes (about 0.4 pF together) shared their charge with the 0.6 pF hold capacitor, so the reference needed three reads to settle. The change to direct mode, after 10 us without reads, raised VINT by 0.1 V and left the local nodes behind, and VREF_SA was 40 mV below VINT - 0.2 V at the first SAE after it.
 
-Fix: open, as for the first read after start-up at the slow corner. The reference and refl must reach their level within one REN pulse from any held value, or must be kept up between reads. The benches do not insert dummy reads, because a host can read at any time after idle.
+Fix: the local load returns to VINT, as described in the note on the first read after power-up. Since then every ones_read run has been free of errors, the first read of mode_read is correct, and VREF_SA is 15 mV below VINT - 0.2 V at the first SAE after the change to direct mode at the typical corner. The ones still lost in that read are due to the early SAE described in the note on a weak 1 at the top of direct mode.
