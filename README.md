@@ -42,7 +42,36 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 
 ## Results
 
-@RESULTS@
+Every figure below is from one `signoff run signoff/edram.toml` on the schematic netlists (cir/ with
+estimated wire loads), at the corners that each row names. The worst value over those corners is
+given with the point where it occurred. Rows marked open are listed in `signoff/pending` with their
+cause.
+
+| Row | Limit | Result | Worst at | Bench |
+|---|---|---|---|---|
+| Pattern bit errors, typical, VEXT 3.3 V | 0 | 0 of 512 bits | typical | pattern |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 32 (open) | fs_cold, 3.6 V | pattern |
+| Lowest VINT during the pattern | at least 1.40 V | 1.454 V | typical, 3.6 V | pattern |
+| Highest VINT during the pattern | at most 1.90 V | 1.600 V | fs_cold, 1.6 V | pattern |
+| Lowest VINT, VEXT swept 1.6 to 3.6 V and back | at least 1.40 V | 1.466 V | fs_cold | supply_sweep |
+| Highest VINT, VEXT swept | at most 1.90 V | 1.778 V | slow | supply_sweep |
+| Rising switching point | at most 1.85 V | 1.753 V | slow | detector |
+| Rising switching point, 10 mismatch samples | at most 1.85 V | 1.767 V | typical, sample 1 | detector |
+| Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V | at least 45° | 47.9° | slow, 1 mA, 3.6 V | limiter_ac |
+| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 6.83 µs | typical, 10 µs | startup |
+| Retention, fast corner, 3 mismatch samples | at least 5 µs | 18.8 ms | fast, 3.6 V | retention |
+| Read access, slow corner, VEXT 1.6 V | at most 8 ns | 5.74 ns | slow | access |
+| Standby current from VEXT at 3.3 V | at most 25 µA | 11.9 µA | typical | standby |
+| Read energy from VINT per word | at most 15 pJ | 6.42 pJ | typical | read_energy |
+| Sense decision shift by kickback | at most 10 mV | 8.3 mV | slow | sa_kick |
+| Bits read with under 60 mV of signal at sense enable | 0 | 0 | every corner | pattern |
+| Bit errors after changes of supply mode | 0 | 96 (open) | typical | mode_read |
+| Lowest VINT in back-to-back reads of ones | at least 1.40 V | 1.453 V | typical, 3.6 V | ones_read |
+| Bit errors in back-to-back reads of ones | 0 | 16 (open) | fs_cold, 1.6 V | ones_read |
+
+The stretch rows are not met for standby (11.9 µA against 8 µA) and are met for retention (18.8 ms
+against 20 µs). The column layout, the real-number model, the refresh sequencer and the datasheet
+are not built yet, so the rows of the model and the logic are open.
 
 ## Running it
 
