@@ -3,6 +3,7 @@
 .include power.inc
 .include pins.inc
 .include stimulus/pattern.inc
+.include pacer.inc
 .include ../cir/edram_macro.sp
 .include ../cir/edram_core.sp
 
@@ -11,6 +12,9 @@
 * Macro under test
 xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_macro
+
+* Pace the time step while SAE is high
+epace pace_gate 0 xdut.xcore.sae 0 1
 
 * Keep only what the figures need
 .save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
@@ -28,6 +32,15 @@ tran 0.1n 23.29u 21.99u 50n
 meas tran vint_min_v min v(vint) from=22u to=23.28u
 meas tran vint_max_v max v(vint) from=22u to=23.28u
 meas tran vpark_max_v max v(xdut.xcore.vpark) from=22u to=23.28u
+
+* Judge VINT over the two write bursts
+meas tran vint_write1_v min v(vint) from=22u to=22.32u
+meas tran vint_write2_v min v(vint) from=22.64u to=22.96u
+let vint_write_min_v = vint_write1_v
+if vint_write2_v < vint_write_min_v
+  let vint_write_min_v = vint_write2_v
+end
+echo "vint_write_min_v = $&vint_write_min_v"
 
 * Write the outputs for the bit count
 linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1.sn) v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
@@ -56,6 +69,9 @@ let rbl13 = v(xdut.xcore.xcol13.rbl)
 let rbl14 = v(xdut.xcore.xcol14.rbl)
 let rbl15 = v(xdut.xcore.xcol15.rbl)
 wrdata sense.dat rail sae ref wwl sn rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
+
+* Report the CPU time of the run
+rusage time
 .endc
 
 .end

@@ -14,8 +14,8 @@ LOW_SHARE = 0.3
 HIGH_SHARE = 0.7
 
 
-def score(table, reads, first_cycle_ns):
-    """Bit errors and bits read over every expected read.
+def score_each(table, reads, first_cycle_ns):
+    """Errors, bits read and misses of every expected read, in order.
 
     A bit whose sample time lies outside the table, or whose level is undecided, is an error and
     is not counted as read.
@@ -23,12 +23,12 @@ def score(table, reads, first_cycle_ns):
     time = waves.column(table, "time")
     vint = waves.column(table, "v(vint)")
     outputs = [waves.column(table, f"v(q{bit})") for bit in range(stimulus.WORD_BITS)]
-    errors, bits_read, misses = 0, 0, []
+    results = []
     for start_ns, word in reads:
+        errors, bits_read, misses = 0, 0, []
         when = (first_cycle_ns + start_ns + SAMPLE_NS) * 1e-9
         if not time[0] <= when <= time[-1]:
-            errors += stimulus.WORD_BITS
-            misses.append(f"read at {start_ns:g} ns: not sampled")
+            results.append((stimulus.WORD_BITS, 0, [f"read at {start_ns:g} ns: not sampled"]))
             continue
         rail = waves.value_at(time, vint, when)
         for bit, values in enumerate(outputs):
@@ -46,7 +46,27 @@ def score(table, reads, first_cycle_ns):
             if got != expected:
                 errors += 1
                 misses.append(f"read at {start_ns:g} ns, Q{bit}: {got} where {expected} was written")
+        results.append((errors, bits_read, misses))
+    return results
+
+
+def score(table, reads, first_cycle_ns):
+    """Bit errors, bits read and misses summed over every expected read."""
+    results = score_each(table, reads, first_cycle_ns)
+    errors = sum(result[0] for result in results)
+    bits_read = sum(result[1] for result in results)
+    misses = [miss for result in results for miss in result[2]]
     return errors, bits_read, misses
+
+
+def group_errors(results, groups):
+    """Bit errors of each named group of reads, given as (first, last) read indices."""
+    found = {}
+    for name, (first, last) in groups.items():
+        if not 0 <= first <= last < len(results):
+            raise ValueError(f"group {name} spans reads {first} to {last} of {len(results)}")
+        found[name] = sum(result[0] for result in results[first:last + 1])
+    return found
 
 
 def main():
@@ -60,7 +80,9 @@ def main():
     try:
         table = waves.read_table(path)
         reads = stimulus.expected_reads(stimulus.SEQUENCES[options.sequence]())
+        results = score_each(table, reads, stimulus.START_NS[options.sequence])
         errors, bits_read, misses = score(table, reads, stimulus.START_NS[options.sequence])
+        groups = group_errors(results, stimulus.GROUPS[options.sequence]()) if options.sequence in stimulus.GROUPS else {}
     except (waves.WaveError, ValueError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
@@ -68,6 +90,8 @@ def main():
         print(f"miss: {miss}", file=sys.stderr)
     print(f"bit_errors = {errors}")
     print(f"bits_read = {bits_read}")
+    for name, count in groups.items():
+        print(f"{name}_errors = {count}")
     return 0
 
 

@@ -65,14 +65,57 @@ def idle_cycles():
     return []
 
 
-def ones_cycles():
-    """All ones written to every row, then every row read back to back."""
-    return [Cycle("write", row, 0xFFFF) for row in range(ROWS)] + [Cycle("read", row) for row in range(ROWS)]
+# Clock pauses of the read sequence: a short one, and one refresh interval
+SHORT_PAUSE_NS = 10000.0
+REFRESH_INTERVAL_NS = 100000.0
+PAUSE_ROWS = range(0, 8)
+PAUSE_PROBE_ROW = 5
 
 
-def ones_marks():
-    """Start of the first read in ns from the first cycle."""
-    return {"first_read_ns": ROWS * PERIOD_NS}
+def reads_plan():
+    """Cycles of the read sequence, and the named groups of its reads as (first, last) read indices.
+
+    Every row is written with ones and read back to back, and the first of those reads is the first
+    after power-up. Eight rows then get the checkerboard, the clock stops low for a short pause and
+    for one refresh interval, and the rows are read straight after each pause.
+    """
+    cycles, groups = [], {}
+
+    def read_count():
+        return sum(cycle.kind == "read" for cycle in cycles)
+
+    def idle(time_ns):
+        cycles.extend(Cycle("idle") for _ in range(round(time_ns / PERIOD_NS)))
+
+    def group(name, rows):
+        first = read_count()
+        cycles.extend(Cycle("read", row) for row in rows)
+        groups[name] = (first, read_count() - 1)
+
+    cycles.extend(Cycle("write", row, 0xFFFF) for row in range(ROWS))
+    group("first", [0])
+    group("ones", range(1, ROWS))
+    cycles.extend(Cycle("write", row, checkerboard(row)) for row in PAUSE_ROWS)
+    idle(SHORT_PAUSE_NS)
+    group("pause", [PAUSE_PROBE_ROW, PAUSE_PROBE_ROW, *PAUSE_ROWS])
+    idle(REFRESH_INTERVAL_NS)
+    group("long_pause", [*PAUSE_ROWS, *range(PAUSE_ROWS.stop, ROWS)])
+    return cycles, groups
+
+
+def reads_cycles():
+    return reads_plan()[0]
+
+
+def reads_marks():
+    """Start and end of the back-to-back reads of ones in ns from the first cycle."""
+    cycles, groups = reads_plan()
+    starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
+    return {"ones_from_ns": starts[groups["first"][0]], "ones_to_ns": starts[groups["ones"][1]] + PERIOD_NS}
+
+
+def reads_groups():
+    return reads_plan()[1]
 
 
 # VEXT plan of the mode sequence
@@ -182,8 +225,9 @@ def mode_supply(start_ns):
 
 
 SEQUENCES = {"pattern": pattern_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
-             "idle": idle_cycles, "ones": ones_cycles, "mode": mode_cycles}
-MARKS = {"ones": ones_marks, "mode": mode_marks}
+             "idle": idle_cycles, "mode": mode_cycles, "reads": reads_cycles}
+MARKS = {"mode": mode_marks, "reads": reads_marks}
+GROUPS = {"reads": reads_groups}
 SUPPLIES = {"mode": mode_supply}
 
 
@@ -254,7 +298,7 @@ def stimulus_text(name, start_ns):
 
 
 START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0,
-            "ones": 22000.0, "mode": 22000.0}
+            "mode": 22000.0, "reads": 22000.0}
 
 
 def main():

@@ -1,4 +1,4 @@
-"""Mode-change and all-ones sequences"""
+"""Mode-change and read sequences"""
 
 from pathlib import Path
 
@@ -41,15 +41,22 @@ def crossing(supply, level, after_ns, rising):
     raise AssertionError(f"VEXT never crosses {level} V after {after_ns} ns")
 
 
-# All-ones sequence
+# Read sequence
 
-def test_ones_writes_every_row_then_reads_it():
-    cycles = stimulus.ones_cycles()
-    print(f"ones: {len(cycles)} cycles")
-    assert [cycle.kind for cycle in cycles] == ["write"] * 16 + ["read"] * 16
+def test_read_sequence_starts_with_ones_and_pauses_as_planned():
+    cycles, groups = stimulus.reads_plan()
+    print(f"reads: {len(cycles)} cycles")
+    assert [cycle.kind for cycle in cycles[:32]] == ["write"] * 16 + ["read"] * 16
     reads = stimulus.expected_reads(cycles)
-    assert [word for _, word in reads] == [0xFFFF] * 16
-    assert reads[0][0] == stimulus.ones_marks()["first_read_ns"] == 320.0
+    assert [word for _, word in reads[:16]] == [0xFFFF] * 16
+    marks = stimulus.reads_marks()
+    assert reads[0][0] == marks["ones_from_ns"] == 320.0
+    assert marks["ones_to_ns"] == 640.0
+    # 16 writes, 16 reads and 8 writes, then 10 us with no clock edge
+    pause = reads[groups["pause"][0]][0]
+    assert pause == 40 * 20.0 + 10000.0
+    # 10 reads after the short pause, then one refresh interval with no clock edge
+    assert reads[groups["long_pause"][0]][0] == pause + 10 * 20.0 + 100000.0
 
 
 # Mode sequence plan
