@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import stimulus
+
 # VINT follows VEXT through the direct switch below the detector's 1.75 V rising point
 # (the switch drop is neglected) and is regulated to 1.55 V above it.
 VINT_REGULATED = 1.55
@@ -20,20 +22,19 @@ OFFSET_SEARCH_STEPS = 12
 OFFSET_SEARCH_SPAN = 0.1
 MARGIN_EXTRA = 0.020
 
-# Read timing of the plan: RWL falls 1.2 ns into the cycle and SAE rises 3 ns later.
-RWL_FALL_NS = 1.2
-SENSE_DELAY_NS = 3.0
-TRANSFER_CYCLE_NS = 8.0
+# The ladder of storage levels that the transfer run reads, one level a cell
 TRANSFER_ROWS = 16
+TRANSFER_STEP_V = 0.04
 
-# The hold runs for 24 us after the writes. The decay is linear over that window, and
-# the rate is taken from its second half. The levels print to 0.1 uV, so rates below
-# about 0.02 mV/ms (the corners at 0 C) are not resolved.
-WRITE_END_NS = 45
-HOLD_US = (8.0, 16.0, 24.0)
+# The hold runs until the read signal of a stored level falls to the threshold, or this long
+HOLD_CAP_US = 100000.0
+HOLD_MAX_STEP_US = 20.0
+# Early samples of the hold, for the decay rate printed beside the hand estimate
+EARLY_US = (8.0, 24.0)
 
-# Retention is extrapolated from the hold rate and capped at 100 ms.
-RETENTION_CAP_US = 1.0e5
+# The core timing run starts its cycles here, after the operating point has settled
+CORE_START_NS = 20.0
+CORE_STEP_NS = 0.1
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 # A failed operating point falls back to a transient one that drops the initial
@@ -67,7 +68,13 @@ def environment(env=None):
         vdd = float(env["SIGNOFF_VDD"])
     except ValueError:
         raise RetentionError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']}") from None
+    try:
+        vio = float(env.get("SIGNOFF_VIO", ""))
+    except ValueError:
+        raise RetentionError(f"SIGNOFF_VIO is missing or not a number: {env.get('SIGNOFF_VIO')!r}") from None
     return {
+        "root": Path(__file__).resolve().parent.parent,
+        "vio": vio,
         "header": env["SIGNOFF_HEADER"],
         "netlist": env["SIGNOFF_NETLIST"],
         "dir": Path(env["SIGNOFF_DIR"]),
@@ -134,42 +141,33 @@ def crossing(levels, signals, threshold):
     return None
 
 
-def hold_time_us(distance_mv, rate_mv_per_ms, cap_us=RETENTION_CAP_US):
-    """Time for a node to move distance_mv towards its limit at the rate, capped.
-
-    distance_mv None means the signal never falls below the threshold in the table's
-    range. A rate that does not move the node towards the limit gives the cap.
-    """
-    if distance_mv is None:
-        return cap_us
-    if distance_mv <= 0:
-        return 0.0
-    if rate_mv_per_ms <= 0:
-        return cap_us
-    return min(distance_mv / rate_mv_per_ms * 1e3, cap_us)
+def retention_us(one_us, zero_us):
+    """The shorter of the two levels' hold times, where None means no crossing within the hold."""
+    found = [time for time in (one_us, zero_us) if time is not None]
+    return min(found) if found else None
 
 
-def time_to_threshold_us(start, rate_mv_per_ms, levels, signals, threshold, falls, stop=None,
-                         cap_us=RETENTION_CAP_US):
-    """Time until a level moving at the rate gives a read signal below the threshold.
-
-    falls says whether the level moves down (a stored 1) or up (a stored 0). A rising
-    level stops at stop, so a limit beyond it is never reached. A level whose signal is
-    below the threshold over the whole table is never read right and gets zero.
-    """
-    limit = crossing(levels, signals, threshold)
-    if limit is not None and stop is not None and not falls and limit > stop:
-        limit = None
-    if limit is None:
-        return 0.0 if max(signals) < threshold else cap_us
-    distance_mv = ((start - limit) if falls else (limit - start)) * 1e3
-    if distance_mv <= 0:
-        return 0.0
-    return hold_time_us(distance_mv, rate_mv_per_ms, cap_us)
+def sense_timing(clock_ns, rwl_fall_ns, sae_rise_ns):
+    """Word-line fall after the clock edge and sense enable after the word-line fall, in ns."""
+    if not clock_ns < rwl_fall_ns < sae_rise_ns:
+        raise RetentionError(f"read strobes out of order: CLK {clock_ns:.3f} ns, RWL {rwl_fall_ns:.3f} ns, "
+                             f"SAE {sae_rise_ns:.3f} ns")
+    return rwl_fall_ns - clock_ns, sae_rise_ns - rwl_fall_ns
 
 
-def retention_us(one_us, zero_us, cap_us=RETENTION_CAP_US):
-    return min(one_us, zero_us, cap_us)
+def core_ports(path):
+    """Port names of edram_core, read from its subcircuit line."""
+    words, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".subckt edram_core"):
+            words, inside = line.split()[2:], True
+        elif inside and line.startswith("+"):
+            words += line[1:].split()
+        elif inside:
+            break
+    if not words:
+        raise RetentionError(f"{path} defines no edram_core")
+    return words
 
 
 def run_ngspice(deck_text, name, folder):
@@ -208,40 +206,61 @@ def column_instance(name, prefix, wwl, rwl):
     )
 
 
-def write_deck(env, vint):
-    """Writes 1 to row 0 and 0 to row 1 at the ordinary tolerances."""
-    text = deck_head("Retention write", env, vint)
-    text += (
-        "vpcb pcb 0 pwl(0 0 0.2n 0 0.4n {vint} 29.9n {vint} 30.1n 0)\n"
-        "vwen wen 0 pwl(0 0 0.4n 0 0.6n {vint} 30.9n {vint} 31.1n 0)\n"
-        "vd d 0 pwl(0 0 0.2n 0 0.4n {vint} 20.2n {vint} 20.4n 0)\n"
-        "vwwl0 wwl0 0 pwl(0 0 0.9n 0 1.1n {vint} 9.9n {vint} 10.1n 0)\n"
-        "vwwl1 wwl1 0 pwl(0 0 20.9n 0 21.1n {vint} 29.9n {vint} 30.1n 0)\n"
-        "vwwlx wwlx 0 0\n"
-        "vrwlx rwlx 0 {vint}\n"
-        "vsae sae 0 0\n"
-        "vvref vref_sa 0 {0.879*vint}\n"
-        "xpark vint vss wen vpark wbl_park\n"
-    )
-    text += column_instance("xcol", "", ["wwl0", "wwl1"] + ["wwlx"] * 14, ["rwlx"] * 16)
-    text += ".ic v(xcol.xcell0.sn)=0 v(xcol.xcell1.sn)={0.5*vint} v(vpark)={vint/6}\n"
-    text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
+def core_deck(env, vint, vio, ports):
+    """Writes a 1 and a 0 through the core's own cycles and reads both back.
+
+    The read strobes come from the control's replica path at this corner and VINT, so the
+    transfer run below samples the bitline at the core's own sense time.
+    """
+    known = {"VINT": "vint", "VSS": "0"}
+    known |= {f"Q{bit}": f"q{bit}" for bit in range(stimulus.WORD_BITS)}
+    names = []
+    for port in ports:
+        if port in known:
+            names.append(known[port])
+        elif port in ("CLK", "WE") or re.fullmatch(r"[AD]\d+", port):
+            names.append(port.lower())
+        else:
+            raise RetentionError(f"edram_core has a port {port} that the retention bench cannot drive")
+    cycles = [stimulus.Cycle("write", 0, 0xFFFF), stimulus.Cycle("write", 1, 0x0000),
+              stimulus.Cycle("read", 0), stimulus.Cycle("read", 1)]
+    text = deck_head("Retention core timing", env, vint)
+    text += f".include {env['root'] / 'cir' / 'edram_core.sp'}\n.param vio={vio}\n"
+    for pin, body in stimulus.waveforms(cycles, CORE_START_NS).items():
+        text += f"vsrc_{pin.lower()} src_{pin.lower()} 0 {body}\nrsrc_{pin.lower()} src_{pin.lower()} {pin.lower()} 1k\n"
+    text += "xcore " + " ".join(names) + " edram_core\n"
+    text += "".join(f"cq{bit} q{bit} 0 20f\n" for bit in range(stimulus.WORD_BITS))
+    read_ns = CORE_START_NS + 2 * stimulus.PERIOD_NS
+    clock_ns = read_ns + stimulus.EDGE_NS / 2
     text += (
         ".control\n"
-        "save v(xcol.xcell0.sn) v(xcol.xcell1.sn)\n"
-        f"tran 10p {WRITE_END_NS}n\n"
-        f"meas tran sn1_written find v(xcol.xcell0.sn) at={WRITE_END_NS}n\n"
-        f"meas tran sn0_written find v(xcol.xcell1.sn) at={WRITE_END_NS}n\n"
+        "save v(xcore.rwl0) v(xcore.sae) v(xcore.vref_sa) v(xcore.xcol0.rbl) v(xcore.xcol0.xcell0.sn) "
+        "v(xcore.xcol0.xcell1.sn) v(q0)\n"
+        f"tran 0.01n {CORE_START_NS + 4 * stimulus.PERIOD_NS}n 0 {CORE_STEP_NS}n\n"
+        f"meas tran sn1_written find v(xcore.xcol0.xcell0.sn) at={read_ns - 1}n\n"
+        f"meas tran sn0_written find v(xcore.xcol0.xcell1.sn) at={read_ns - 1}n\n"
+        f"meas tran rwl_fall_s when v(xcore.rwl0)={vint / 2} fall=1 td={read_ns}n\n"
+        f"meas tran sae_rise_s when v(xcore.sae)={vint / 2} rise=1 td={read_ns}n\n"
+        "meas tran rbl_at_sae find v(xcore.xcol0.rbl) at=sae_rise_s\n"
+        "meas tran vref_at_sae find v(xcore.vref_sa) at=sae_rise_s\n"
+        f"meas tran q_one find v(q0) at={read_ns + stimulus.PERIOD_NS - 1}n\n"
+        f"meas tran q_zero find v(q0) at={read_ns + 2 * stimulus.PERIOD_NS - 1}n\n"
+        f'echo "clock_ns = {clock_ns}"\n'
+        "let rwl_fall_ns = rwl_fall_s * 1e9\n"
+        "let sae_rise_ns = sae_rise_s * 1e9\n"
+        'echo "rwl_fall_ns = $&rwl_fall_ns"\n'
+        'echo "sae_rise_ns = $&sae_rise_ns"\n'
         ".endc\n.end\n"
     )
     return text
 
 
-def hold_deck(env, vint, sn1, sn0):
-    """Holds the written levels with every strobe idle and gmin lowered.
+def hold_deck(env, vint, sn1, sn0, limit_one, limit_zero):
+    """Holds the written levels with every strobe idle and gmin lowered, until a level crosses its limit.
 
-    The hold starts from the levels of the write run, so that it has no edge to resolve
-    at its tight tolerances.
+    The hold starts from the levels of the core run, so that it has no edge to resolve at its
+    tight tolerances. It stops when the 1 falls to limit_one or the 0 rises to limit_zero, or at
+    the cap.
     """
     text = deck_head("Retention hold", env, vint)
     text += f".option gmin={GMIN_HOLD} abstol=1e-16 vntol=1e-9 reltol=1e-5\n"
@@ -252,49 +271,72 @@ def hold_deck(env, vint, sn1, sn0):
         "vwwlx wwlx 0 0\n"
         "vrwlx rwlx 0 {vint}\n"
         "vsae sae 0 0\n"
-        "vvref vref_sa 0 {0.879*vint}\n"
+        "vvref vref_sa 0 {vint - 0.2}\n"
         "xpark vint vss wen vpark wbl_park\n"
     )
     text += column_instance("xcol", "", ["wwlx"] * 16, ["rwlx"] * 16)
-    text += f".ic v(xcol.xcell0.sn)={sn1} v(xcol.xcell1.sn)={sn0}\n"
+    text += f".ic v(xcol.xcell0.sn)={sn1} v(xcol.xcell1.sn)={sn0} v(vpark)={{vint/6}}\n"
     text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
-    samples = "".join(
-        f"meas tran sn1_{index} find v(xcol.xcell0.sn) at={time}u\n"
-        f"meas tran sn0_{index} find v(xcol.xcell1.sn) at={time}u\n"
-        for index, time in enumerate(HOLD_US)
-    )
+    stops = f"stop when v(xcol.xcell0.sn) < {limit_one}\n" if limit_one is not None else ""
+    stops += f"stop when v(xcol.xcell1.sn) > {limit_zero}\n" if limit_zero is not None else ""
     text += (
         ".control\n"
         "save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(vpark)\n"
-        f"tran 1n {HOLD_US[-1]}u 0 50n\n"
-        f"meas tran vpark_hold find v(vpark) at={HOLD_US[-1]}u\n"
-        + samples
+        + stops
+        + f"tran 1n {HOLD_CAP_US}u 0 {HOLD_MAX_STEP_US}u\n"
+        "let last = length(time) - 1\n"
+        "let end_us = time[last] * 1e6\n"
+        "let sn1_end = v(xcol.xcell0.sn)[last]\n"
+        "let sn0_end = v(xcol.xcell1.sn)[last]\n"
+        "let vpark_end = v(vpark)[last]\n"
+        'echo "end_us = $&end_us"\n'
+        'echo "sn1_end = $&sn1_end"\n'
+        'echo "sn0_end = $&sn0_end"\n'
+        'echo "vpark_end = $&vpark_end"\n'
+        + "".join(f"meas tran sn1_early{index} find v(xcol.xcell0.sn) at={time}u\n"
+                  for index, time in enumerate(EARLY_US))
         + ".endc\n.end\n"
     )
     return text
 
 
+def crossing_time_us(end_us, level_end, limit, falls, cap_us=HOLD_CAP_US):
+    """Hold time of one level: the stop time if the level reached its limit there, else None.
+
+    The simulator stops on the first step past the limit, so a stop before the cap whose level
+    has not reached the limit means that the other level stopped the run.
+    """
+    if limit is None:
+        return None
+    reached = level_end <= limit if falls else level_end >= limit
+    if end_us >= cap_us * (1 - 1e-6) and not reached:
+        return None
+    return end_us if reached else None
+
+
 def transfer_levels():
-    step = 0.04
-    return [round(step * index, 3) for index in range(2 * TRANSFER_ROWS)]
+    return [round(TRANSFER_STEP_V * index, 3) for index in range(2 * TRANSFER_ROWS)]
 
 
-def transfer_deck(env, vint, levels):
-    """Reads rows preset to a ladder of storage levels and samples the bitlines."""
+def transfer_deck(env, vint, levels, rwl_fall_ns, sense_delay_ns):
+    """Reads rows preset to a ladder of storage levels and samples the bitlines at the core's sense time."""
     rows = TRANSFER_ROWS
-    cycle = TRANSFER_CYCLE_NS
+    cycle = max(8.0, math.ceil(rwl_fall_ns + sense_delay_ns + 3.0))
     text = deck_head("Retention read transfer", env, vint)
     pcb = ["0 0"]
     ren = ["0 0"]
+    samples = []
     for row in range(rows):
         start = row * cycle
-        pcb += [f"{start + 0.2:.2f}n 0", f"{start + 0.4:.2f}n {{vint}}",
-                f"{start + 5.9:.2f}n {{vint}}", f"{start + 6.1:.2f}n 0"]
-        ren += [f"{start + 0.2:.2f}n 0", f"{start + 0.4:.2f}n {{vint}}",
-                f"{start + 5.4:.2f}n {{vint}}", f"{start + 5.6:.2f}n 0"]
-        fall = start + RWL_FALL_NS
-        text += (f"vrwl{row} rwl{row} 0 pwl(0 {{vint}} {fall - 0.1:.2f}n {{vint}} "
-                 f"{fall + 0.1:.2f}n 0 {start + 5.4:.2f}n 0 {start + 5.6:.2f}n {{vint}})\n")
+        fall = start + rwl_fall_ns
+        sense = fall + sense_delay_ns
+        samples.append(sense)
+        pcb += [f"{start + 0.2:.3f}n 0", f"{start + 0.4:.3f}n {{vint}}",
+                f"{sense + 1.0:.3f}n {{vint}}", f"{sense + 1.2:.3f}n 0"]
+        ren += [f"{start + 0.2:.3f}n 0", f"{start + 0.4:.3f}n {{vint}}",
+                f"{sense + 0.5:.3f}n {{vint}}", f"{sense + 0.7:.3f}n 0"]
+        text += (f"vrwl{row} rwl{row} 0 pwl(0 {{vint}} {fall - 0.1:.3f}n {{vint}} "
+                 f"{fall + 0.1:.3f}n 0 {sense + 0.5:.3f}n 0 {sense + 0.7:.3f}n {{vint}})\n")
     text += "vpcb pcb 0 pwl(" + " ".join(pcb) + ")\n"
     text += "vren ren 0 pwl(" + " ".join(ren) + ")\n"
     text += (
@@ -312,20 +354,19 @@ def transfer_deck(env, vint, levels):
     for index, level in enumerate(levels):
         column = "xa" if index < rows else "xb"
         ics.append(f"v({column}.xcell{index % rows}.sn)={level}")
-    text += ".ic v(vpark)={vint/6} v(vref_sa)={0.879*vint}\n"
+    text += ".ic v(vpark)={vint/6} v(vref_sa)={vint - 0.2}\n"
     text += "".join(f".ic {ic}\n" for ic in ics)
     measures = ""
-    for row in range(rows):
-        sense = row * cycle + RWL_FALL_NS + SENSE_DELAY_NS
+    for row, sense in enumerate(samples):
         measures += (
-            f"meas tran rbla_{row} find v(xa.rbl) at={sense:.2f}n\n"
-            f"meas tran rblb_{row} find v(xb.rbl) at={sense:.2f}n\n"
-            f"meas tran vref_{row} find v(vref_sa) at={sense:.2f}n\n"
+            f"meas tran rbla_{row} find v(xa.rbl) at={sense:.3f}n\n"
+            f"meas tran rblb_{row} find v(xb.rbl) at={sense:.3f}n\n"
+            f"meas tran vref_{row} find v(vref_sa) at={sense:.3f}n\n"
         )
     text += (
         ".control\n"
         "save v(xa.rbl) v(xb.rbl) v(vref_sa)\n"
-        f"tran 10p {rows * cycle}n\n"
+        f"tran 10p {rows * cycle}n 0 {CORE_STEP_NS}n\n"
         + measures
         + ".endc\n.end\n"
     )
@@ -467,72 +508,85 @@ def main():
     mean_mv = statistics.mean(offsets) * 1e3
     threshold = 3 * sigma_mv * 1e-3 + MARGIN_EXTRA
 
-    # write, then hold
-    report("write")
-    written = parse_figures(run_ngspice(write_deck(env, vint), "write", folder),
-                            ["sn1_written", "sn0_written"])
-    report("hold")
-    names = ["vpark_hold"] + [f"sn{bit}_{index}" for bit in (1, 0) for index in range(len(HOLD_US))]
-    hold = parse_figures(
-        run_ngspice(hold_deck(env, vint, written["sn1_written"], written["sn0_written"]), "hold", folder),
-        names)
-    sn1 = [hold[f"sn1_{index}"] for index in range(len(HOLD_US))]
-    sn0 = [hold[f"sn0_{index}"] for index in range(len(HOLD_US))]
-    rate1 = decay_rate_mv_per_ms(HOLD_US, sn1)
-    rate0 = decay_rate_mv_per_ms(HOLD_US, sn0)
-    early1 = decay_rate_mv_per_ms(HOLD_US[:2], sn1[:2])
+    # write and read through the core's own cycles
+    report("core write and read")
+    ports = core_ports(env["root"] / "cir" / "edram_core.sp")
+    names = ["sn1_written", "sn0_written", "clock_ns", "rwl_fall_ns", "sae_rise_ns", "rbl_at_sae", "vref_at_sae",
+             "q_one", "q_zero"]
+    core = parse_figures(run_ngspice(core_deck(env, vint, env["vio"], ports), "core", folder), names)
+    rwl_fall_ns, sense_delay_ns = sense_timing(core["clock_ns"], core["rwl_fall_ns"], core["sae_rise_ns"])
+    if core["q_one"] < 0.7 * vint or core["q_zero"] > 0.3 * vint:
+        raise RetentionError(f"the core read back Q0 = {core['q_one']:.3f} V and {core['q_zero']:.3f} V "
+                             "for a written 1 and 0")
 
-    # read signal against the storage level
+    # read signal against the storage level at the core's sense time
     report("read transfer")
     levels = transfer_levels()
     names = [f"rbla_{row}" for row in range(TRANSFER_ROWS)]
     names += [f"rblb_{row}" for row in range(TRANSFER_ROWS)]
     names += [f"vref_{row}" for row in range(TRANSFER_ROWS)]
-    transfer = parse_figures(run_ngspice(transfer_deck(env, vint, levels), "transfer", folder), names)
+    transfer = parse_figures(
+        run_ngspice(transfer_deck(env, vint, levels, rwl_fall_ns, sense_delay_ns), "transfer", folder), names)
     bitlines = [transfer[f"rbla_{row}"] for row in range(TRANSFER_ROWS)]
     bitlines += [transfer[f"rblb_{row}"] for row in range(TRANSFER_ROWS)]
     references = [transfer[f"vref_{row % TRANSFER_ROWS}"] for row in range(2 * TRANSFER_ROWS)]
     signal_one = [ref - bitline for ref, bitline in zip(references, bitlines)]
     signal_zero = [bitline - ref for ref, bitline in zip(references, bitlines)]
-
-    # retention of each level, counted from the write
     limit_one = crossing(levels, signal_one, threshold)
-    one_us = time_to_threshold_us(sn1[-1], rate1, levels, signal_one, threshold, falls=True)
-    zero_us = time_to_threshold_us(sn0[-1], -rate0, levels, signal_zero, threshold, falls=False,
-                                   stop=hold["vpark_hold"])
-    one_us = min(one_us + HOLD_US[-1], RETENTION_CAP_US) if one_us > 0 else 0.0
-    zero_us = min(zero_us + HOLD_US[-1], RETENTION_CAP_US) if zero_us > 0 else 0.0
+    limit_zero = crossing(levels, signal_zero, threshold)
+    if limit_one is not None and core["sn1_written"] <= limit_one:
+        raise RetentionError(f"the written 1 ({core['sn1_written']:.3f} V) is already below its limit "
+                             f"({limit_one:.3f} V)")
+    if limit_zero is not None and core["sn0_written"] >= limit_zero:
+        raise RetentionError(f"the written 0 ({core['sn0_written']:.3f} V) is already above its limit "
+                             f"({limit_zero:.3f} V)")
+
+    # hold until a level crosses its limit
+    report(f"hold until the 1 falls to {limit_one} V or the 0 rises to {limit_zero} V, at most {HOLD_CAP_US:g} us")
+    names = ["end_us", "sn1_end", "sn0_end", "vpark_end"] + [f"sn1_early{index}" for index in range(len(EARLY_US))]
+    hold = parse_figures(run_ngspice(hold_deck(env, vint, core["sn1_written"], core["sn0_written"],
+                                                limit_one, limit_zero), "hold", folder), names)
+    one_us = crossing_time_us(hold["end_us"], hold["sn1_end"], limit_one, falls=True)
+    zero_us = crossing_time_us(hold["end_us"], hold["sn0_end"], limit_zero, falls=False)
     result_us = retention_us(one_us, zero_us)
+    early1 = decay_rate_mv_per_ms(list(EARLY_US), [hold[f"sn1_early{index}"] for index in range(len(EARLY_US))])
 
     # estimate from the device currents
     report("leakage estimate")
     names = ["channel1", "junction1", "channel0", "junction0", "store_ff"]
     leak = parse_figures(
-        run_ngspice(leakage_deck(env, vint, hold["vpark_hold"], sn1[-1], sn0[-1]), "leakage", folder),
+        run_ngspice(leakage_deck(env, vint, hold["vpark_end"], core["sn1_written"], core["sn0_written"]),
+                    "leakage", folder),
         names)
     store = leak["store_ff"] * 1e-15
     # Current leaving the node through the channel into WBL and through the junction
     # into the body discharges it.
     estimate1 = rate_from_current_mv_per_ms(leak["channel1"] + leak["junction1"], store)
-    estimate0 = rate_from_current_mv_per_ms(leak["channel0"] + leak["junction0"], store)
 
     print(f"vint_v = {vint:.4g}")
     print(f"offset_sigma_mv = {sigma_mv:.4g}")
     print(f"offset_mean_mv = {mean_mv:.4g}")
     print(f"signal_threshold_mv = {threshold * 1e3:.4g}")
-    print(f"sn1_written_v = {written['sn1_written']:.4g}")
-    print(f"sn0_written_v = {written['sn0_written']:.4g}")
-    print(f"vpark_hold_v = {hold['vpark_hold']:.4g}")
-    print(f"sn1_decay_mv_per_ms = {rate1:.4g}")
-    print(f"sn1_decay_early_mv_per_ms = {early1:.4g}")
-    print(f"sn1_decay_estimate_mv_per_ms = {estimate1:.4g}")
-    print(f"sn0_rise_mv_per_ms = {-rate0:.4g}")
-    print(f"sn0_rise_estimate_mv_per_ms = {-estimate0:.4g}")
-    print(f"store_ff = {leak['store_ff']:.4g}")
+    print(f"rwl_fall_ns = {rwl_fall_ns:.4g}")
+    print(f"sense_delay_ns = {sense_delay_ns:.4g}")
+    print(f"core_signal_mv = {(core['vref_at_sae'] - core['rbl_at_sae']) * 1e3:.4g}")
+    print(f"sn1_written_v = {core['sn1_written']:.4g}")
+    print(f"sn0_written_v = {core['sn0_written']:.4g}")
     if limit_one is not None:
         print(f"sn1_limit_v = {limit_one:.4g}")
-    print(f"retention_one_us = {one_us:.4g}")
-    print(f"retention_zero_us = {zero_us:.4g}")
+    if limit_zero is not None:
+        print(f"sn0_limit_v = {limit_zero:.4g}")
+    print(f"vpark_hold_v = {hold['vpark_end']:.4g}")
+    print(f"hold_end_us = {hold['end_us']:.4g}")
+    print(f"sn1_end_v = {hold['sn1_end']:.4g}")
+    print(f"sn0_end_v = {hold['sn0_end']:.4g}")
+    print(f"sn1_decay_early_mv_per_ms = {early1:.4g}")
+    print(f"sn1_decay_estimate_mv_per_ms = {estimate1:.4g}")
+    print(f"store_ff = {leak['store_ff']:.4g}")
+    if result_us is None:
+        report(f"no level crossed its limit within the {HOLD_CAP_US:g} us hold")
+        print(f"retention_at_least_us = {HOLD_CAP_US:.4g}")
+        result_us = HOLD_CAP_US
     print(f"retention_us = {result_us:.4g}")
     report("done")
 

@@ -25,6 +25,7 @@ def environment_files(tmp_path):
         "SIGNOFF_VDD": "3.6",
         "SIGNOFF_CORNER": "fast",
         "SIGNOFF_SEED": "",
+        "SIGNOFF_VIO": "1.98",
     }
 
 
@@ -52,6 +53,13 @@ def test_absent_header_file_fails(tmp_path):
     env = environment_files(tmp_path)
     env["SIGNOFF_HEADER"] = str(tmp_path / "absent.spice")
     with pytest.raises(retention.RetentionError, match="names no file"):
+        retention.environment(env)
+
+
+def test_missing_vio_fails(tmp_path):
+    env = environment_files(tmp_path)
+    del env["SIGNOFF_VIO"]
+    with pytest.raises(retention.RetentionError, match="SIGNOFF_VIO"):
         retention.environment(env)
 
 
@@ -137,43 +145,65 @@ def test_crossing_mismatched_table_fails():
         retention.crossing([0.5, 0.6, 0.7], [0.1, 0.2], 0.15)
 
 
-def test_hold_time():
-    # 200 mV at 10 mV/ms is 20 ms
-    assert retention.hold_time_us(200.0, 10.0) == pytest.approx(20000.0)
-    assert retention.hold_time_us(-5.0, 10.0) == 0.0
-    assert retention.hold_time_us(200.0, -1.0) == retention.RETENTION_CAP_US
-    assert retention.hold_time_us(None, 10.0) == retention.RETENTION_CAP_US
-    assert retention.hold_time_us(200.0, 1e-6) == retention.RETENTION_CAP_US
-
-
-def test_time_to_threshold_of_a_falling_one():
-    # the limit is 0.55 V, 200 mV below 0.75 V, which takes 20 ms at 10 mV/ms
-    levels = [0.5, 0.6, 0.7, 0.8]
-    signals = [0.0, 0.1, 0.2, 0.3]
-    assert retention.time_to_threshold_us(0.75, 10.0, levels, signals, 0.05, falls=True) == pytest.approx(20000.0)
-    assert retention.time_to_threshold_us(0.52, 10.0, levels, signals, 0.05, falls=True) == 0.0
-
-
-def test_time_to_threshold_never_readable_is_zero():
-    levels = [0.5, 0.6, 0.7, 0.8]
-    signals = [0.0, 0.01, 0.02, 0.03]
-    assert retention.time_to_threshold_us(0.75, 10.0, levels, signals, 0.05, falls=True) == 0.0
-
-
-def test_time_to_threshold_of_a_rising_zero():
-    # the limit is 0.25 V, 300 mV above -0.05 V, which takes 3 ms at 100 mV/ms
-    levels = [0.0, 0.1, 0.2, 0.3]
-    signals = [0.2, 0.2, 0.1, 0.0]
-    assert retention.time_to_threshold_us(-0.05, 100.0, levels, signals, 0.05, falls=False,
-                                          stop=0.3) == pytest.approx(3000.0)
-    assert retention.time_to_threshold_us(-0.05, 100.0, levels, signals, 0.05, falls=False,
-                                          stop=0.2) == retention.RETENTION_CAP_US
-
-
 def test_retention_takes_the_shorter_level():
     assert retention.retention_us(100.0, 50.0) == 50.0
     assert retention.retention_us(50.0, 100.0) == 50.0
-    assert retention.retention_us(5e5, 6e5) == retention.RETENTION_CAP_US
+    assert retention.retention_us(None, 70.0) == 70.0
+    assert retention.retention_us(None, None) is None
+
+
+def test_crossing_time_of_a_falling_one():
+    # stopped at 1.2 ms with the 1 at its limit
+    assert retention.crossing_time_us(1200.0, 0.549, 0.55, falls=True) == 1200.0
+    # stopped by the other level: the 1 is still above its limit
+    assert retention.crossing_time_us(1200.0, 0.60, 0.55, falls=True) is None
+
+
+def test_crossing_time_of_a_rising_zero():
+    assert retention.crossing_time_us(300.0, 0.451, 0.45, falls=False) == 300.0
+    assert retention.crossing_time_us(300.0, 0.30, 0.45, falls=False) is None
+
+
+def test_crossing_time_at_the_cap_without_crossing_is_none():
+    cap = retention.HOLD_CAP_US
+    assert retention.crossing_time_us(cap, 0.70, 0.55, falls=True) is None
+    assert retention.crossing_time_us(cap, 0.50, None, falls=True) is None
+
+
+def test_sense_timing_known_answer():
+    rwl, sense = retention.sense_timing(60.1, 61.3, 64.8)
+    assert rwl == pytest.approx(1.2)
+    assert sense == pytest.approx(3.5)
+
+
+def test_sense_timing_out_of_order_fails():
+    with pytest.raises(retention.RetentionError, match="out of order"):
+        retention.sense_timing(60.1, 64.8, 61.3)
+    with pytest.raises(retention.RetentionError, match="out of order"):
+        retention.sense_timing(62.0, 61.3, 64.8)
+
+
+def test_core_ports_read_the_continued_subckt_line(tmp_path):
+    path = tmp_path / "core.sp"
+    path.write_text("* core\n.subckt edram_core VINT VSS CLK\n+ WE A0 Q0\nx1 a b c\n.ends\n")
+    assert retention.core_ports(path) == ["VINT", "VSS", "CLK", "WE", "A0", "Q0"]
+
+
+def test_core_ports_of_a_file_without_the_core_fails(tmp_path):
+    path = tmp_path / "other.sp"
+    path.write_text("* other\n.subckt other a b\n.ends\n")
+    with pytest.raises(retention.RetentionError, match="no edram_core"):
+        retention.core_ports(path)
+
+
+def test_core_deck_drives_every_pin_and_refuses_unknown_ports(tmp_path):
+    env = retention.environment(environment_files(tmp_path))
+    ports = retention.core_ports(ROOT / "cir" / "edram_core.sp")
+    deck = retention.core_deck(env, 1.55, 1.8, ports)
+    assert "rsrc_clk src_clk clk 1k" in deck
+    assert "edram_core.sp" in deck
+    with pytest.raises(retention.RetentionError, match="PORB"):
+        retention.core_deck(env, 1.55, 1.8, ports + ["PORB"])
 
 
 def test_offset_deck_has_separate_instances(tmp_path):
@@ -187,12 +217,14 @@ def test_offset_deck_has_separate_instances(tmp_path):
 
 def test_hold_deck_lowers_gmin(tmp_path):
     env = retention.environment(environment_files(tmp_path))
-    deck = retention.hold_deck(env, 1.55, 0.86, -0.1)
+    deck = retention.hold_deck(env, 1.55, 0.86, -0.1, 0.55, 0.45)
     assert f".include {env['header']}" in deck
     assert f".include {env['netlist']}" in deck
     assert "gmin=1e-15" in deck
     assert "wbl_park" in deck
     assert "pwl" not in deck
+    assert "stop when v(xcol.xcell0.sn) < 0.55" in deck
+    assert "stop when v(xcol.xcell1.sn) > 0.45" in deck
 
 
 def test_ngspice_ignored_line_fails(tmp_path):
