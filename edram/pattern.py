@@ -60,12 +60,14 @@ def score(table, reads, first_cycle_ns):
 
 
 def group_errors(results, groups):
-    """Bit errors of each named group of reads, given as (first, last) read indices."""
+    """Bit errors of each named group of reads, given as a list of (first, last) read indices."""
     found = {}
-    for name, (first, last) in groups.items():
-        if not 0 <= first <= last < len(results):
-            raise ValueError(f"group {name} spans reads {first} to {last} of {len(results)}")
-        found[name] = sum(result[0] for result in results[first:last + 1])
+    for name, spans in groups.items():
+        found[name] = 0
+        for first, last in spans:
+            if not 0 <= first <= last < len(results):
+                raise ValueError(f"group {name} spans reads {first} to {last} of {len(results)}")
+            found[name] += sum(result[0] for result in results[first:last + 1])
     return found
 
 

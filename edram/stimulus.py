@@ -65,60 +65,7 @@ def idle_cycles():
     return []
 
 
-# Clock pauses of the read sequence: a short one, and one refresh interval
-SHORT_PAUSE_NS = 10000.0
-REFRESH_INTERVAL_NS = 100000.0
-PAUSE_ROWS = range(0, 8)
-PAUSE_PROBE_ROW = 5
-
-
-def reads_plan():
-    """Cycles of the read sequence, and the named groups of its reads as (first, last) read indices.
-
-    Every row is written with ones and read back to back, and the first of those reads is the first
-    after power-up. Eight rows then get the checkerboard, the clock stops low for a short pause and
-    for one refresh interval, and the rows are read straight after each pause.
-    """
-    cycles, groups = [], {}
-
-    def read_count():
-        return sum(cycle.kind == "read" for cycle in cycles)
-
-    def idle(time_ns):
-        cycles.extend(Cycle("idle") for _ in range(round(time_ns / PERIOD_NS)))
-
-    def group(name, rows):
-        first = read_count()
-        cycles.extend(Cycle("read", row) for row in rows)
-        groups[name] = (first, read_count() - 1)
-
-    cycles.extend(Cycle("write", row, 0xFFFF) for row in range(ROWS))
-    group("first", [0])
-    group("ones", range(1, ROWS))
-    cycles.extend(Cycle("write", row, checkerboard(row)) for row in PAUSE_ROWS)
-    idle(SHORT_PAUSE_NS)
-    group("pause", [PAUSE_PROBE_ROW, PAUSE_PROBE_ROW, *PAUSE_ROWS])
-    idle(REFRESH_INTERVAL_NS)
-    group("long_pause", [*PAUSE_ROWS, *range(PAUSE_ROWS.stop, ROWS)])
-    return cycles, groups
-
-
-def reads_cycles():
-    return reads_plan()[0]
-
-
-def reads_marks():
-    """Start and end of the back-to-back reads of ones in ns from the first cycle."""
-    cycles, groups = reads_plan()
-    starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
-    return {"ones_from_ns": starts[groups["first"][0]], "ones_to_ns": starts[groups["ones"][1]] + PERIOD_NS}
-
-
-def reads_groups():
-    return reads_plan()[1]
-
-
-# VEXT plan of the mode sequence
+# VEXT plan of the read sequence
 VEXT_HIGH = 3.6
 VEXT_LOW = 1.6
 VEXT_BELOW_RISE = 1.74
@@ -136,20 +83,29 @@ DETECTOR_DELAY_NS = 96.0
 # change at each of them and still starts within 0.2 us of it.
 MODE_MARGIN_NS = 100.0
 
-# Settling time left at the top of the last ramp
+# Settling time left at the top of the last ramp, before the refresh interval starts
 SETTLE_NS = 500.0
 
 LIMITER_ROWS = range(0, 4)
 DIRECT_ROWS = range(4, 8)
 
+# Clock pauses: a short one in each mode, and one refresh interval at the end
+SHORT_PAUSE_NS = 10000.0
+REFRESH_INTERVAL_NS = 100000.0
 
-def mode_plan():
-    """Cycles, VEXT corners and the first read after each change of mode of the mode sequence.
 
-    VEXT corners are (ns, volts) from the first cycle, which starts at VEXT_HIGH. The clock is
-    stopped on every ramp except where a read follows a change of mode.
+def reads_plan():
+    """Cycles, VEXT corners, marks and named groups of reads of the read sequence.
+
+    The sequence writes ones to every row and reads them back to back, so its first read is the
+    first after power-up. It then reads words after a short clock pause in limiter mode, straight
+    after the change to direct mode, after a short pause in direct mode, at the top of direct mode,
+    straight after the change back to limiter mode, and after one refresh interval. VEXT corners
+    are (ns, volts) from the first cycle, which starts at VEXT_HIGH. The clock is stopped on every
+    ramp except where a read follows a change of mode. Groups map a name to (first, last) spans
+    of read indices.
     """
-    cycles, supply, marks = [], [], {}
+    cycles, supply, marks, groups = [], [], {}, {}
     level = VEXT_HIGH
 
     def now():
@@ -158,11 +114,13 @@ def mode_plan():
     def wait_until(time_ns):
         cycles.extend(Cycle("idle") for _ in range(max(0, math.ceil((time_ns - now()) / PERIOD_NS - 1e-9))))
 
-    def writes(rows, inverse=False):
-        cycles.extend(Cycle("write", row, checkerboard(row, inverse)) for row in rows)
+    def writes(rows, word=None, inverse=False):
+        cycles.extend(Cycle("write", row, checkerboard(row, inverse) if word is None else word) for row in rows)
 
-    def reads(rows):
+    def reads(name, rows):
+        first = sum(cycle.kind == "read" for cycle in cycles)
         cycles.extend(Cycle("read", row) for row in rows)
+        groups.setdefault(name, []).append((first, first + len(rows) - 1))
 
     def ramp(target):
         nonlocal level
@@ -174,61 +132,81 @@ def mode_plan():
         level = target
         return start, end
 
-    # Load VINT with writes and reads first, so that the ones of the limiter words see the lowest VINT
+    # Fill the array with ones and read it back to back
+    writes(range(ROWS), word=0xFFFF)
+    reads("first", [0])
+    reads("ones", range(1, ROWS))
+
+    # Load VINT with writes and reads, so that the ones of the limiter words see the lowest VINT
     writes(LIMITER_ROWS, inverse=True)
-    reads(LIMITER_ROWS)
+    reads("limiter", LIMITER_ROWS)
     writes(LIMITER_ROWS)
-    reads(LIMITER_ROWS)
+    reads("limiter", LIMITER_ROWS)
+
+    # Pause the clock in limiter mode
+    wait_until(now() + SHORT_PAUSE_NS)
+    reads("pause", [LIMITER_ROWS[1], *LIMITER_ROWS])
 
     # Fall into direct mode and read at once
     start, end = ramp(VEXT_LOW)
     wait_until(start + (VEXT_HIGH - FALL_POINT_V) / SLEW_V_PER_NS + DETECTOR_DELAY_NS + MODE_MARGIN_NS)
     marks["direct_read_ns"] = now()
-    reads(LIMITER_ROWS)
+    reads("mode", LIMITER_ROWS)
 
-    # Write more rows at the low end
+    # Write more rows at the low end, and pause the clock in direct mode
     wait_until(end)
     writes(DIRECT_ROWS, inverse=True)
+    wait_until(now() + SHORT_PAUSE_NS)
+    reads("pause", [DIRECT_ROWS[1], *DIRECT_ROWS])
 
     # Read every row at the highest direct-mode VINT
     _, end = ramp(VEXT_BELOW_RISE)
     wait_until(end)
-    reads([*LIMITER_ROWS, *DIRECT_ROWS])
+    reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
 
     # Rise into limiter mode and read at once
     start, end = ramp(VEXT_HIGH)
     wait_until(start + (RISE_POINT_V - VEXT_BELOW_RISE) / SLEW_V_PER_NS + DETECTOR_DELAY_NS + MODE_MARGIN_NS)
     marks["limiter_read_ns"] = now()
-    reads([*LIMITER_ROWS, *DIRECT_ROWS])
+    reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
 
-    # Hold the clock while VEXT climbs to the top
-    wait_until(end + SETTLE_NS)
-    return cycles, supply, marks
-
-
-def mode_cycles():
-    """Words written in limiter mode and read straight after each change of supply mode."""
-    return mode_plan()[0]
+    # Hold the clock for one refresh interval once VEXT is at the top, then read every row
+    wait_until(end + SETTLE_NS + REFRESH_INTERVAL_NS)
+    marks["refresh_read_ns"] = now()
+    reads("long_pause", range(ROWS))
+    return cycles, supply, marks, groups
 
 
-def mode_marks():
-    """Start of the first read after each change of mode in ns from the first cycle."""
-    return mode_plan()[2]
+def reads_cycles():
+    return reads_plan()[0]
 
 
-def mode_supply(start_ns):
-    """VEXT corners in absolute ns: power-up to VEXT_HIGH, then the ramps of the mode sequence."""
-    ramps = [(start_ns + time, level) for time, level in mode_plan()[1]]
+def reads_marks():
+    """First read after each change of mode and after the refresh interval, and the span of the
+    back-to-back reads of ones, in ns from the first cycle."""
+    cycles, _, marks, groups = reads_plan()
+    starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
+    return marks | {"ones_from_ns": starts[groups["first"][0][0]],
+                    "ones_to_ns": starts[groups["ones"][0][1]] + PERIOD_NS}
+
+
+def reads_groups():
+    return reads_plan()[3]
+
+
+def reads_supply(start_ns):
+    """VEXT corners in absolute ns: power-up to VEXT_HIGH, then the ramps of the read sequence."""
+    ramps = [(start_ns + time, level) for time, level in reads_plan()[1]]
     if ramps[0][0] < POWER_UP_NS:
         raise ValueError(f"the first ramp starts at {ramps[0][0]:g} ns, inside the power-up")
     return [(0.0, 0.0), (POWER_UP_NS, VEXT_HIGH), *ramps]
 
 
 SEQUENCES = {"pattern": pattern_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
-             "idle": idle_cycles, "mode": mode_cycles, "reads": reads_cycles}
-MARKS = {"mode": mode_marks, "reads": reads_marks}
+             "idle": idle_cycles, "reads": reads_cycles}
+MARKS = {"reads": reads_marks}
 GROUPS = {"reads": reads_groups}
-SUPPLIES = {"mode": mode_supply}
+SUPPLIES = {"reads": reads_supply}
 
 
 def expected_reads(cycles):
@@ -298,7 +276,7 @@ def stimulus_text(name, start_ns):
 
 
 START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0,
-            "mode": 22000.0, "reads": 22000.0}
+            "reads": 22000.0}
 
 
 def main():

@@ -1,4 +1,4 @@
-"""Mode-change and read sequences"""
+"""Read sequence with its clock pauses and changes of supply mode"""
 
 from pathlib import Path
 
@@ -8,7 +8,7 @@ import pytest
 from edram import pattern, stimulus
 
 VINT = 1.55
-START = stimulus.START_NS["mode"]
+START = stimulus.START_NS["reads"]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -41,38 +41,36 @@ def crossing(supply, level, after_ns, rising):
     raise AssertionError(f"VEXT never crosses {level} V after {after_ns} ns")
 
 
-# Read sequence
+# Read sequence plan
 
 def test_read_sequence_starts_with_ones_and_pauses_as_planned():
-    cycles, groups = stimulus.reads_plan()
+    cycles, _, marks, groups = stimulus.reads_plan()
     print(f"reads: {len(cycles)} cycles")
     assert [cycle.kind for cycle in cycles[:32]] == ["write"] * 16 + ["read"] * 16
     reads = stimulus.expected_reads(cycles)
     assert [word for _, word in reads[:16]] == [0xFFFF] * 16
-    marks = stimulus.reads_marks()
-    assert reads[0][0] == marks["ones_from_ns"] == 320.0
-    assert marks["ones_to_ns"] == 640.0
-    # 16 writes, 16 reads and 8 writes, then 10 us with no clock edge
-    pause = reads[groups["pause"][0]][0]
-    assert pause == 40 * 20.0 + 10000.0
-    # 10 reads after the short pause, then one refresh interval with no clock edge
-    assert reads[groups["long_pause"][0]][0] == pause + 10 * 20.0 + 100000.0
+    assert stimulus.reads_marks()["ones_from_ns"] == 320.0
+    assert stimulus.reads_marks()["ones_to_ns"] == 640.0
+    # 32 cycles of ones and 16 of limiter words end at 960 ns, then 10 us with no clock edge
+    starts = [time for time, _ in reads]
+    assert starts[groups["pause"][0][0]] == 960.0 + 10000.0
+    # After the top of the last ramp (41400 ns) and 500 ns of settling, one refresh interval
+    assert marks["refresh_read_ns"] == 41400.0 + 500.0 + 100000.0
+    assert starts[groups["long_pause"][0][0]] == marks["refresh_read_ns"]
 
-
-# Mode sequence plan
 
 def test_reads_after_each_change_start_on_the_hand_computed_cycle():
-    marks = stimulus.mode_marks()
-    # Fall: 320 + (3.6 - 1.6834) / 0.2e-3 + 96 + 100 = 10099 ns, next cycle 10100 ns
-    assert marks["direct_read_ns"] == 10100.0
-    # Rise: 11260 + (1.7515 - 1.74) / 0.2e-3 + 96 + 100 = 11513.5 ns, next cycle 11520 ns
-    assert marks["limiter_read_ns"] == 11520.0
+    marks = stimulus.reads_marks()
+    # Fall: 11060 + (3.6 - 1.6834) / 0.2e-3 + 96 + 100 = 20839 ns, next cycle 20840 ns
+    assert marks["direct_read_ns"] == 20840.0
+    # Rise: 32100 + (1.7515 - 1.74) / 0.2e-3 + 96 + 100 = 32353.5 ns, next cycle 32360 ns
+    assert marks["limiter_read_ns"] == 32360.0
 
 
 @pytest.mark.parametrize("delay_ns", [50.0, 160.0])
 @pytest.mark.parametrize("shift_v", [-0.002, 0.002])
 def test_first_read_follows_dce_at_every_corner(delay_ns, shift_v):
-    cycles, supply, marks = stimulus.mode_plan()
+    cycles, supply, marks, _ = stimulus.reads_plan()
     fall = crossing(supply, stimulus.FALL_POINT_V + shift_v, 0.0, rising=False) + delay_ns
     rise = crossing(supply, stimulus.RISE_POINT_V + shift_v, fall, rising=True) + delay_ns
     print(f"delay {delay_ns} ns, shift {shift_v} V: DCE falls at {fall:.1f} ns, rises at {rise:.1f} ns")
@@ -83,7 +81,7 @@ def test_first_read_follows_dce_at_every_corner(delay_ns, shift_v):
 
 
 def test_vext_plan_keeps_slew_and_range():
-    supply = stimulus.mode_supply(START)
+    supply = stimulus.reads_supply(START)
     times, levels = map(numpy.array, zip(*supply))
     assert numpy.all(numpy.diff(times) > 0)
     slews = numpy.abs(numpy.diff(levels)) / numpy.diff(times)
@@ -95,14 +93,12 @@ def test_vext_plan_keeps_slew_and_range():
 
 
 def test_limiter_words_are_read_in_each_mode_at_their_vext():
-    cycles, supply, marks = stimulus.mode_plan()
+    cycles, supply, marks, groups = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
-    clocked = [cycle for cycle in cycles if cycle.kind != "idle"]
-    print(f"mode: {len(cycles)} cycles, {len(clocked)} clocked, {len(reads)} reads")
-    assert len(clocked) == 40
     limiter_words = [stimulus.checkerboard(row) for row in stimulus.LIMITER_ROWS]
     times = [time for time, _ in reads]
-    below_rise = [time for time in times if vext_at(supply, time) == pytest.approx(stimulus.VEXT_BELOW_RISE)]
+    mode = [index for first, last in groups["mode"] for index in range(first, last + 1)]
+    below_rise = [times[index] for index in mode if vext_at(supply, times[index]) == pytest.approx(stimulus.VEXT_BELOW_RISE)]
     firsts = {"direct": marks["direct_read_ns"], "below rise": below_rise[0], "limiter": marks["limiter_read_ns"]}
     for name, first in firsts.items():
         index = times.index(first)
@@ -111,31 +107,35 @@ def test_limiter_words_are_read_in_each_mode_at_their_vext():
     assert len(below_rise) == 8
     assert 1.6 < vext_at(supply, marks["direct_read_ns"]) < stimulus.FALL_POINT_V
     assert vext_at(supply, marks["limiter_read_ns"]) > stimulus.RISE_POINT_V
+    # Each short pause is read in its own mode
+    pauses = [times[first] for first, _ in groups["pause"]]
+    assert vext_at(supply, pauses[0]) == stimulus.VEXT_HIGH
+    assert vext_at(supply, pauses[1]) == stimulus.VEXT_LOW
 
 
-def test_mode_include_carries_vext_and_marks():
-    text = stimulus.stimulus_text("mode", START)
-    assert ".param direct_read_ns=32100 limiter_read_ns=33520" in text
-    assert "vvext vext 0 PWL(0n 0 10000n 3.6 22320n 3.6 32320n 1.6 " in text
+def test_read_include_carries_vext_and_marks():
+    text = stimulus.stimulus_text("reads", START)
+    assert "direct_read_ns=42840 limiter_read_ns=54360 refresh_read_ns=163900" in text
+    assert "vvext vext 0 PWL(0n 0 10000n 3.6 33060n 3.6 43060n 1.6 " in text
 
 
 def test_ramp_inside_power_up_is_refused():
     with pytest.raises(ValueError, match="inside the power-up"):
-        stimulus.mode_supply(0.0)
+        stimulus.reads_supply(-2000.0)
 
 
-# Scoring of the mode sequence
+# Scoring of the read sequence
 
-READS = stimulus.expected_reads(stimulus.mode_cycles())
+READS = stimulus.expected_reads(stimulus.reads_cycles())
 
 
-def test_clean_mode_run_reads_every_bit():
+def test_clean_read_run_reads_every_bit():
     assert pattern.score(table_for(READS, START), READS, START)[:2] == (0, len(READS) * 16)
 
 
 def test_stale_first_read_after_change_counts_every_bit():
-    index = [time for time, _ in READS].index(stimulus.mode_marks()["direct_read_ns"])
-    # The word before is 0x5555 and the word due is 0xAAAA, so all 16 bits are wrong
+    index = [time for time, _ in READS].index(stimulus.reads_marks()["direct_read_ns"])
+    # The word before is 0x5555 (row 3 of the pause reads) and the word due is 0xAAAA, so all 16 bits are wrong
     assert READS[index - 1][1] ^ READS[index][1] == 0xFFFF
     errors, bits_read, misses = pattern.score(table_for(READS, START, stale=index), READS, START)
     assert (errors, bits_read) == (16, len(READS) * 16)
@@ -143,13 +143,13 @@ def test_stale_first_read_after_change_counts_every_bit():
 
 
 def test_run_cut_before_the_last_reads_fails_them():
-    end = START + stimulus.mode_marks()["limiter_read_ns"]
+    end = START + stimulus.reads_marks()["refresh_read_ns"]
     errors, bits_read, _ = pattern.score(table_for(READS, START, end_ns=end), READS, START)
-    assert errors == 8 * 16
-    assert bits_read == (len(READS) - 8) * 16
+    assert errors == 16 * 16
+    assert bits_read == (len(READS) - 16) * 16
 
 
-def test_garbled_mode_table_fails(monkeypatch, capsys):
-    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "mode", "--data", str(CASES / "garbled_wave.dat")])
+def test_garbled_read_table_fails(monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads", "--data", str(CASES / "garbled_wave.dat")])
     assert pattern.main() == 1
     assert "garbled_wave.dat:3" in capsys.readouterr().err

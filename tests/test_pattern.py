@@ -72,34 +72,32 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
 
 
 def test_group_errors_count_each_group_alone():
-    results = [(0, 16, []), (3, 16, []), (1, 15, []), (0, 16, [])]
-    assert pattern.group_errors(results, {"a": (0, 0), "b": (1, 2), "c": (3, 3)}) == {"a": 0, "b": 4, "c": 0}
-    assert pattern.group_errors(results, {"late": (2, 3), "early": (0, 1)}) == {"late": 1, "early": 3}
+    results = [(0, 16, []), (3, 16, []), (1, 15, []), (0, 16, []), (2, 16, [])]
+    groups = {"a": [(0, 0)], "b": [(1, 2)], "c": [(3, 3)], "d": [(1, 1), (4, 4)]}
+    assert pattern.group_errors(results, groups) == {"a": 0, "b": 4, "c": 0, "d": 5}
+    assert pattern.group_errors(results, {"late": [(2, 3)], "early": [(0, 1)]}) == {"late": 1, "early": 3}
 
 
 def test_group_beyond_the_reads_is_refused():
     with pytest.raises(ValueError, match="spans"):
-        pattern.group_errors([(0, 16, [])], {"a": (0, 1)})
+        pattern.group_errors([(0, 16, [])], {"a": [(0, 1)]})
 
 
-def test_read_sequence_groups_cover_every_read():
-    cycles, groups = stimulus.reads_plan()
+def test_read_sequence_groups_cover_every_read_once():
+    cycles, _, _, groups = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
-    spans = sorted(groups.values())
+    spans = sorted(span for name in groups for span in groups[name])
     assert spans[0][0] == 0 and spans[-1][1] == len(reads) - 1
     assert all(this[1] + 1 == after[0] for this, after in zip(spans, spans[1:]))
     # The first read of the sequence is the first after power-up and reads a row of ones
-    assert reads[groups["first"][0]][1] == 0xFFFF
-    # The reads after the short pause start with the probed row twice
-    pause = groups["pause"][0]
-    assert reads[pause][1] == reads[pause + 1][1] == stimulus.checkerboard(stimulus.PAUSE_PROBE_ROW)
+    assert reads[groups["first"][0][0]][1] == 0xFFFF
 
 
 def test_flipped_bit_lands_in_its_group():
-    cycles, groups = stimulus.reads_plan()
+    cycles, _, _, groups = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
-    index = groups["pause"][0] + 1
+    index = groups["pause"][1][0] + 1
     results = pattern.score_each(table_for(reads, wrong=(index, 2), end_ns=START + reads[-1][0] + 40.0), reads, START)
     found = pattern.group_errors(results, groups)
     assert found["pause"] == 1
-    assert found["first"] == found["ones"] == found["long_pause"] == 0
+    assert sum(found.values()) == 1
