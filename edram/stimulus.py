@@ -88,6 +88,7 @@ SETTLE_NS = 500.0
 
 LIMITER_ROWS = range(0, 4)
 DIRECT_ROWS = range(4, 8)
+ONES_ROWS = range(8, 16)
 
 # Clock pauses: a short one in each mode, and one refresh interval at the end
 SHORT_PAUSE_NS = 10000.0
@@ -97,7 +98,7 @@ REFRESH_INTERVAL_NS = 100000.0
 def reads_plan():
     """Cycles, VEXT corners, marks and named groups of reads of the read sequence.
 
-    The sequence writes ones to every row and reads them back to back, so its first read is the
+    The sequence writes ones to half the rows and reads them back to back, so its first read is the
     first after power-up. It then reads words after a short clock pause in limiter mode, straight
     after the change to direct mode, after a short pause in direct mode, at the top of direct mode,
     straight after the change back to limiter mode, and after one refresh interval. VEXT corners
@@ -132,10 +133,10 @@ def reads_plan():
         level = target
         return start, end
 
-    # Fill the array with ones and read it back to back
-    writes(range(ROWS), word=0xFFFF)
-    reads("first", [0])
-    reads("ones", range(1, ROWS))
+    # Fill half the array with ones and read it back to back
+    writes(ONES_ROWS, word=0xFFFF)
+    reads("first", [ONES_ROWS[0]])
+    reads("ones", ONES_ROWS[1:])
 
     # Load VINT with writes and reads, so that the ones of the limiter words see the lowest VINT
     writes(LIMITER_ROWS, inverse=True)
@@ -170,10 +171,11 @@ def reads_plan():
     marks["limiter_read_ns"] = now()
     reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
 
-    # Hold the clock for one refresh interval once VEXT is at the top, then read every row
+    # Hold the clock for one refresh interval once VEXT is at the top, then read the limiter words
+    # and half the ones
     wait_until(end + SETTLE_NS + REFRESH_INTERVAL_NS)
     marks["refresh_read_ns"] = now()
-    reads("long_pause", range(ROWS))
+    reads("long_pause", [*LIMITER_ROWS, *ONES_ROWS[:4]])
     return cycles, supply, marks, groups
 
 
