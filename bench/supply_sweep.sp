@@ -8,16 +8,16 @@ vext vext 0 pwl 0 0 10u 3.6 22u 3.6 32u 1.6 40u 1.6 50u 3.6 60u 3.6
 vrefsrc vrefs 0 pwl 0 0 3.333u 1.2
 rref vrefs vref 10k
 
-* Step the load to 200 uA for 2 us over a 1 uA base.
+* Step the load to 250 uA for 2 us over a 1 uA base, above continuous access.
 * Each mode-change pulse starts 1 us after the typical switching time: rising point
 * 1.75 V at 4.93 us and 40.82 us, falling point 1.68 V at 31.64 us, 60 ns detector delay.
 iload vint 0 pwl 0 1u
-+ 5.93u 1u 5.94u 200u 7.94u 200u 7.95u 1u
-+ 16u 1u 16.01u 200u 18.01u 200u 18.02u 1u
-+ 32.64u 1u 32.65u 200u 34.65u 200u 34.66u 1u
-+ 36u 1u 36.01u 200u 38.01u 200u 38.02u 1u
-+ 41.82u 1u 41.83u 200u 43.83u 200u 43.84u 1u
-+ 55u 1u 55.01u 200u 57.01u 200u 57.02u 1u
++ 5.93u 1u 5.94u 250u 7.94u 250u 7.95u 1u
++ 16u 1u 16.01u 250u 18.01u 250u 18.02u 1u
++ 32.64u 1u 32.65u 250u 34.65u 250u 34.66u 1u
++ 36u 1u 36.01u 250u 38.01u 250u 38.02u 1u
++ 41.82u 1u 41.83u 250u 43.83u 250u 43.84u 1u
++ 55u 1u 55.01u 250u 57.01u 250u 57.02u 1u
 
 * Hold every input low through 1 kOhm and load the outputs
 .include pins.inc

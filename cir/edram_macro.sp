@@ -7,7 +7,8 @@
 * Generate VINT
 xbias VEXT VSS nbias pbias por bias_gen
 xdet VEXT VSS VREF nbias por dce vext_detector
-xlim VEXT VSS VREF VINT fb fb nbias pbias dce vint_limiter
+xwake VEXT VSS CLK load dce pbias wakeb vint_wake
+xlim VEXT VSS VREF VINT fb fb nbias pbias dce wakeb load vint_limiter
 xsw VEXT VSS VINT dce vint_switch
 xdecap VINT VSS vint_decap
 
@@ -16,6 +17,7 @@ cnbias nbias VSS 50f ; wire estimate
 cpbias pbias VSS 30f ; wire estimate
 cpor por VSS 10f ; wire estimate
 cdce dce VSS 30f ; wire estimate
+cwakeb wakeb VSS 20f ; wire estimate
 
 * Add the array and periphery
 xcore VINT VSS CLK WE A0 A1 A2 A3
