@@ -19,7 +19,7 @@ xntfd tfn tfn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.
 xntsw tailsw DCE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide switch, off in direct mode
 xnbst tail NBIAS bstsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 ; doubles the tail in the takeover window, still below the sink
 xnbsw bstsw win VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide switch for the boost
-xnin1 mir VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion for gm
+xnin1 mir VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 um2 for matching with little drain capacitance on v1
 xnin2 v1 FBIN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xnin1
 xpld1 mir mir VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; narrow to keep v1 light, long for matching
 xpld2 v1 mir VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpld1
@@ -58,8 +58,8 @@ xnfs wkn fdn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xnfst tfn fdn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; halves the tail by 1 mA
 
 * Flag a load above about 40 uA for the wake
-xpld LOAD gate VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; third replica of the pass current
-xnldt LOAD NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; 0.9 uA threshold, LOAD rises above it
+xpflag LOAD gate VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; third replica of the pass current
+xnflag LOAD NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; 0.9 uA threshold, LOAD rises above it
 
 * Clamp v1 and the pass gate in direct mode
 xpclsw1 clv DCE VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide to keep its drop out of the replica

@@ -3,7 +3,7 @@
 .subckt vint_wake VEXT VSS CLK LOAD DCE PBIAS WAKEB
 
 * Restart the hold timer while the clock is high
-xnclr tmr CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties xctmr within 2 ns at a 1.62 V clock, about 10 fF on CLK
+xnclr tmr CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; empties xctmr within a few ns at a 1.62 V clock and ss, 0 C, about 25 fF on CLK
 xnload tmr LOAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; and while the limiter carries a large load
 
 * Recharge the timer after the last edge
