@@ -2,7 +2,7 @@
 .param vdd=3.3 vio=1.8
 .param t_burst=60u cycles=150 charge=5p
 
-* Power up, with VREF following VEXT up to 1.2 V
+* Power up with VREF following VEXT to 1.2 V, and leave 50 us of standby before the burst
 vext vext 0 pwl 0 0 10u {vdd}
 vrefsrc vrefs 0 pwl 0 0 {1.2/vdd*10u} 1.2
 rref vrefs vref 10k
@@ -24,7 +24,7 @@ vclk clksrc 0 pulse(0 {vio} {t_burst} 200p 200p 9.8n 20n {cycles})
 rclk clksrc clk 1k
 cclk clk 0 50f ; clock pins of the core
 
-* Draw the core's idle current, and one read of ones in each cycle
+* Draw the core's idle current, and 5 pC a cycle (250 uA, the top of continuous access)
 iidle vint 0 1u
 iread vint 0 pulse(0 {charge/8n} {t_burst+1n} 500p 500p 7.5n 20n {cycles})
 

@@ -9,4 +9,4 @@ Attempts that did not fix it (startup at typical, 10 us ramp, schematic):
 - A takeover sink threshold of 12 mV in place of 30 mV and a 6 pF window capacitor: 16.2 us at typical and 22.8 us at fs_cold. The sink held VINT at 1.555 V inside the window, but the window still closed before the ramp ended and VINT then rose to 1.60 V.
 - An input pair of 10/2 um: not run through startup, because limiter_ac then gave 33 degrees at fast, 1 mA, VEXT 3.6 V and 6 dB of gain margin at 250 uA woken.
 
-Status: open. The row startup is missed at typical and fs_cold on the 10 us ramp. A fix must raise the pair's gm at light load without raising the loop gain at 250 uA and 1 mA, for example a stronger fade of the tail above 250 uA with a wider pair, or a takeover window timed from the end of the ramp rather than from DCE.
+Status: open. The row startup is missed at typical and fs_cold on the 10 us ramp. A fix must raise the pair's gm at light load without raising the loop gain at 250 uA and 1 mA, for example a stronger fade of the tail above 250 uA with a wider pair, or keeping the overshoot comparator and its sink enabled outside the takeover window whenever VINT is 30 mV above target, at a cost of about 0.5 to 1.8 uA in standby.
