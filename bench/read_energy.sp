@@ -11,12 +11,15 @@
 * Supply unit and decap as in the macro, with VINT probed between the decap and the core
 xbias vext 0 nbias pbias por bias_gen
 xdet vext 0 vref nbias por dce vext_detector
-xlim vext 0 vref vint fb fb nbias pbias dce vint_limiter
+xwake vext 0 clk load dce pbias wakeb vint_wake
+xlim vext 0 vref vint fb fb nbias pbias dce wakeb load vint_limiter
 xsw vext 0 vint dce vint_switch
 xdecap vint 0 vint_decap
 cnbias nbias 0 50f
 cpbias pbias 0 30f
+cpor por 0 10f
 cdce dce 0 30f
+cwakeb wakeb 0 20f
 vprobe vint vint_core 0
 
 * Core with all ones written, then one read of row 5
