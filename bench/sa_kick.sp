@@ -17,39 +17,45 @@ Sense amplifier kickback
 vvint vint 0 {vint}
 vvss vss 0 0
 
-* strobes: REN high from the start, SAE at 1 ns, REN off 0.5 ns after SAE
-vren ren 0 pwl(0 {vint} 1.4n {vint} 1.6n 0)
-vsae sae 0 pwl(0 0 0.9n 0 1.1n {vint})
+* strobes: precharge off and REN high at 0.1 ns, SAE at 3 ns, REN off 0.5 ns after SAE
+vpcb pcb 0 pwl(0 0 0.1n 0 0.3n {vint})
+vren ren 0 pwl(0 0 0.1n 0 0.3n {vint} 3.4n {vint} 3.6n 0)
+vsae sae 0 pwl(0 0 2.9n 0 3.1n {vint})
+vsaen saen 0 pwl(0 {vint} 2.9n {vint} 3.1n 0)
+
+* completion pull-up, as in the control
+xdonep done saen vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cdone done 0 20f
 
 * reference
 xref vint vss ren vref_sa sa_ref
 
 * amplifiers under test
 vbld bld 0 {level_driven}
-xsad vint vss sae bld vref_sa qd sense_amp
+xsad vint vss pcb sae bld vref_sa qd done sense_amp
 cqd qd 0 20f
 cblf blf 0 25f
 .ic v(blf)={level_floating}
-xsaf vint vss sae blf vref_sa qf sense_amp
+xsaf vint vss pcb sae blf vref_sa qf done sense_amp
 cqf qf 0 20f
 
 * the other fourteen amplifiers on the reference, half reading 1 and half 0
 vlow low 0 {0.879*vint - 0.15}
 vhigh high 0 {0.879*vint + 0.15}
-xs2 vint vss sae low vref_sa q2 sense_amp
-xs3 vint vss sae low vref_sa q3 sense_amp
-xs4 vint vss sae low vref_sa q4 sense_amp
-xs5 vint vss sae low vref_sa q5 sense_amp
-xs6 vint vss sae low vref_sa q6 sense_amp
-xs7 vint vss sae low vref_sa q7 sense_amp
-xs8 vint vss sae low vref_sa q8 sense_amp
-xs9 vint vss sae high vref_sa q9 sense_amp
-xs10 vint vss sae high vref_sa q10 sense_amp
-xs11 vint vss sae high vref_sa q11 sense_amp
-xs12 vint vss sae high vref_sa q12 sense_amp
-xs13 vint vss sae high vref_sa q13 sense_amp
-xs14 vint vss sae high vref_sa q14 sense_amp
-xs15 vint vss sae high vref_sa q15 sense_amp
+xs2 vint vss pcb sae low vref_sa q2 done sense_amp
+xs3 vint vss pcb sae low vref_sa q3 done sense_amp
+xs4 vint vss pcb sae low vref_sa q4 done sense_amp
+xs5 vint vss pcb sae low vref_sa q5 done sense_amp
+xs6 vint vss pcb sae low vref_sa q6 done sense_amp
+xs7 vint vss pcb sae low vref_sa q7 done sense_amp
+xs8 vint vss pcb sae low vref_sa q8 done sense_amp
+xs9 vint vss pcb sae high vref_sa q9 done sense_amp
+xs10 vint vss pcb sae high vref_sa q10 done sense_amp
+xs11 vint vss pcb sae high vref_sa q11 done sense_amp
+xs12 vint vss pcb sae high vref_sa q12 done sense_amp
+xs13 vint vss pcb sae high vref_sa q13 done sense_amp
+xs14 vint vss pcb sae high vref_sa q14 done sense_amp
+xs15 vint vss pcb sae high vref_sa q15 done sense_amp
 cq2 q2 0 20f
 cq3 q3 0 20f
 cq4 q4 0 20f
@@ -70,8 +76,8 @@ save v(qd) v(qf) v(vref_sa) v(blf) v(vint)
 
 * bracket both decision points around the reference
 * The search state is kept in variables, because every run opens a new plot.
-tran 10p 3n
-meas tran vref_v find v(vref_sa) at=0.9n
+tran 10p 5n
+meas tran vref_v find v(vref_sa) at=2.9n
 let bound = vref_v - 0.1
 set low_d = $&bound
 set low_f = $&bound
@@ -93,9 +99,9 @@ while $step < 14
   alterparam level_driven = $mid_d
   alterparam level_floating = $mid_f
   reset
-  tran 10p 3n
-  meas tran qd_end find v(qd) at=2.8n
-  meas tran qf_end find v(qf) at=2.8n
+  tran 10p 5n
+  meas tran qd_end find v(qd) at=4.8n
+  meas tran qf_end find v(qf) at=4.8n
   if qd_end gt $half
     set low_d = $mid_d
   else
@@ -119,9 +125,9 @@ echo "trip_floating_mv = $&trip_floating_mv"
 echo "kick_shift_mv = $&kick_shift_mv"
 
 * reference disturbance from sixteen latches in the last run
-meas tran vref_before find v(vref_sa) at=0.9n
-meas tran vref_low min v(vref_sa) from=0.9n to=2.8n
-meas tran vref_high max v(vref_sa) from=0.9n to=2.8n
+meas tran vref_before find v(vref_sa) at=2.9n
+meas tran vref_low min v(vref_sa) from=2.9n to=4.8n
+meas tran vref_high max v(vref_sa) from=2.9n to=4.8n
 let ref_kick_mv = max(abs(vref_low - vref_before), abs(vref_high - vref_before)) * 1e3
 echo "ref_kick_mv = $&ref_kick_mv"
 .endc

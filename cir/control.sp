@@ -1,6 +1,6 @@
 * Control and strobe timing
 .subckt control VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ PCB WEN SAE REN WPH RPH
++ PCB WEN SAE REN WPH RPH DONE
 
 * Clock buffers
 xclk0 CLK clkn VINT VSS control_inv wn=0.84 wp=1.68 $ drives the three clock buffers
@@ -59,10 +59,6 @@ xrd15 di15 DQ15 ckf ckfb VINT VSS control_dff
 * ckd gates both word line phases and must rise after the decoder has settled.
 xcka ck cka VINT VSS control_delay
 xckd cka ckd VINT VSS control_delay
-xickab cka ckab VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-
-* Precharge strobe
-xpcb clkn PCB VINT VSS control_inv wn=3 wp=6 $ 16 precharge gates and the wire in 0.1 ns
 
 * Write strobes
 xwen weq ckd wenx VINT VSS control_nand2 wn=0.84 wp=0.84 $ fanout of about 3
@@ -72,62 +68,114 @@ xwen3 wenp WEN VINT VSS control_inv wn=3 wp=6 $ 16 write drivers, the park sink 
 xwph weq ck ckd wphn VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
 xwph1 wphn WPH VINT VSS control_inv wn=2 wp=4 $ 16 word line drivers and the wire
 
+* Read start, once per read cycle
+* used is set by the read state and cleared only while CLK is low, so a read that ends
+* while CLK is still high is not started again.
+xused usedb clkn used VINT VSS control_nor2 wn=0.42 wp=1.68 $ one gate load
+xusedb used rs usedb VINT VSS control_nor2 wn=0.42 wp=1.68 $ two gate loads
+xset ckd weqb usedb setn VINT VSS control_nand3 wn=0.84 wp=0.84 $ one gate load
+xset1 setn set VINT VSS control_inv wn=0.84 wp=1.68 $ sets the read state
+
+* Read state
+* rs is set at ckd of a read cycle and cleared when every latch has decided, by the end
+* timer, or while VINT comes up. It does not follow CLK, so a slow read runs on past the
+* falling edge.
+xrs rsb donek over VSS rs VINT VSS control_nor4 wn=0.84 wp=3.36 $ seven gate loads
+xrsb rs set rsb VINT VSS control_nor2 wn=0.42 wp=1.68 $ three gate loads
+* The capacitors hold rs low and rsb high while VINT ramps, so the state powers up cleared.
+* A state that still comes up set is ended by the end timer.
+xrscap VSS rs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 fF to ground
+xrsbcap VINT rsb VINT VINT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 fF to VINT
+
+* Precharge strobe, high for the read state alone
+xpcb0 rs pcbn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 4 into the output stage
+xpcb pcbn PCB VINT VSS control_inv wn=3 wp=6 $ 16 precharge gates and the wire in 0.1 ns
+
 * Read phase
-xrph weqb ck ckd tap2n rphn VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xrph0 rs rphn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 3 into the output stage
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
 
+* Replica write pulse
+* The replica cells are cleared and written with a 1 once after every read, for a fixed
+* pulse of about 5 ns, so that they hold the level of a cell written once whatever the
+* clock does. The pulse capacitor is held empty during the read and charges after it.
+xwpu wpr rs VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor after the read
+xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
+xwpd wpc rs VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor during the read
+xwpc VSS wpc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
+xwpi1 wpc wpn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xwpi2 wpn wps VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
+xwpd1 wps wpd VINT VSS control_delay
+xrsd1 rs rsd1 VINT VSS control_delay
+xrsd2 rsd1 rsd2 VINT VSS control_delay
+xrwwl rs wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write gates
+xrwbl rsd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write devices, low for the first 0.8 ns to clear the cells
+
 * Replica read path
-* The replica cells are cleared and written with a 1 in every low phase, so they read like
-* a freshly written 1. Four of them discharge a bitline of column load, four times as fast as a cell.
-xrwbl cka ckd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write devices
-xrwwl ck rwwl VINT VSS control_inv wn=0.42 wp=0.84 $ four write gates
+* Four replica cells discharge a bitline of column load, four times as fast as a cell.
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
-xrpre VINT ck rrbl rbl_precharge
+xrpre VINT rs rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell3 rwbl rrbl rwwl rrwl VSS gc_cell
 xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ drains of the 12 unselected cells of a column
-xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load of a sense input
+xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate load of a sense input
 xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ read sources of the 12 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
-xtrip rrbl trip VINT VSS control_inv wn=0.84 wp=1.68 $ senses the replica bitline and drives the SAE gate and the chain buffer
+
+* Replica detector
+xtrip rrbl trip VINT VSS control_inv wn=0.84 wp=1.68 $ senses the replica bitline
+
+* Earliest sense enable
+* A cell written at the lowest VINT and read at the highest is weaker than the replica,
+* which is written at the present VINT. SAE therefore waits at least this chain after rs.
+xeb0 rs rsn VINT VSS control_inv wn=0.42 wp=0.84 $ keeps the long-channel chain input off rs
+xeb1 rsn rsbuf VINT VSS control_inv wn=0.84 wp=1.68 $ drives the long-channel chain input
+xearly1 rsbuf early1 VINT VSS control_delay
+xearly2 early1 early2 VINT VSS control_delay
+xearly3 early2 early3 VINT VSS control_delay
+xearly4 early3 early4 VINT VSS control_delay
+xearly5 early4 early5 VINT VSS control_delay
+xearly6 early5 early6 VINT VSS control_delay
+xearly7 early6 early VINT VSS control_delay
 
 * Sense enable timeout
-* If the replica has not tripped about 7.5 ns after CLK rises, as at fs_cold with VINT below
-* 1.5 V, the timer pulls the replica bitline down, so that the read still senses the bitline
-* instead of leaving Q at its old value. The timer is cleared while CLK is low.
-xtp rcx clkn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
+* If the replica has not tripped about 8 ns after rs rises, as with a 1 written in a deep
+* sag of VINT, the timer pulls the replica bitline down, so that the read still senses the
+* bitline instead of leaving Q at its old value. The timer is cleared when rs falls.
+xtp rcx rsb VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
 xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ sets the timeout with the capacitor
-xtn rc clkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer in the low phase
+xtn rc rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer when the read ends
 xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timer capacitor, about 50 fF in inversion
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 xtpull rrbl late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the replica bitline in about 0.2 ns
 
-* Sense timing chain
-* Each stage adds about 0.4 ns at the typical corner. REN ends one stage after the replica
-* trips, RWL returns after two and SAE falls after four, once Q is held by the output latch.
-xtb1 trip tripn VINT VSS control_inv wn=0.42 wp=0.84 $ keeps the long-channel chain input off trip
-xtb2 tripn tripb VINT VSS control_inv wn=0.84 wp=1.68 $ drives the long-channel chain input
-xtap1 tripb tap1 VINT VSS control_delay
-xtap2 tap1 tap2 VINT VSS control_delay
-xtap3 tap2 tap3 VINT VSS control_delay
-xtap4 tap3 tap4 VINT VSS control_delay
-xtap2n tap2 tap2n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xtap4n tap4 tap4n VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+* End timer
+* Six stages after the timeout the read is ended whether or not the latches have decided,
+* so that RWL and the precharge are back before the next cycle.
+xover1 late over1 VINT VSS control_delay
+xover2 over1 over2 VINT VSS control_delay
+xover3 over2 over3 VINT VSS control_delay
+xover4 over3 over4 VINT VSS control_delay
+xover5 over4 over5 VINT VSS control_delay
+xover6 over5 over VINT VSS control_delay
 
 * Sense enable
-* SAE rises as soon as the replica trips. A control_delay stage inserted between xtrip and its
-* loads delays SAE and the whole chain by about 0.4 ns, and each further replica cell advances them.
-xsae weqb ck trip tap4n saen VINT VSS control_nand4 wn=1.68 wp=0.84 $ fanout of about 4 into the output stage
+xsae rs early trip saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
 xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
 
-* Reference enable
-xren weq ckab clkn tap1 renx VINT VSS control_nor4 wn=0.42 wp=3.36 $ one gate load
-xren1 renx renn VINT VSS control_inv wn=0.42 wp=0.84 $ fanout of about 3
-xren2 renn REN VINT VSS control_inv wn=1 wp=2 $ reference enable and the wire
+* Completion
+* DONE is pulled up only while SAE is high. Every latch that has not decided holds it low.
+xdonep DONE saen VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one undecided latch outvotes it
+xdone1 DONE donen VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xdone2 donen donek VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+
+* Reference enable, from the start of the read until SAE
+xren rs saen renn VINT VSS control_nand2 wn=0.84 wp=0.84 $ fanout of about 3
+xren1 renn REN VINT VSS control_inv wn=1 wp=2 $ reference enable and the wire
 
 .ends control
 
@@ -183,7 +231,7 @@ xp4 p3 d y vint sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 
 .subckt control_inbuf a y vint vss
 xn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the pin
-xp1 an a vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switches near VINT/2 whether vio is above or below VINT
+xp1 an a vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so that an input at vio 0.3 V below VINT leaks little
 xn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one register input
 xp2 y an vint vint sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one register input
 .ends control_inbuf

@@ -6,7 +6,7 @@
 * Control and row selection
 xctl VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ pcb wen sae ren wph rph control
++ pcb wen sae ren wph rph done control
 xdec VINT VSS aq0 aq1 aq2 aq3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 row_decoder
 
 * Word line drivers
@@ -44,37 +44,37 @@ xrwl14 VINT VSS sel14 rph rwl14 rwl_driver
 xrwl15 VINT VSS sel15 rph rwl15 rwl_driver
 
 * Columns
-xcol0 VINT VSS vpark vref_sa pcb wen sae dq0 Q0
+xcol0 VINT VSS vpark vref_sa pcb wen sae dq0 Q0 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol1 VINT VSS vpark vref_sa pcb wen sae dq1 Q1
+xcol1 VINT VSS vpark vref_sa pcb wen sae dq1 Q1 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol2 VINT VSS vpark vref_sa pcb wen sae dq2 Q2
+xcol2 VINT VSS vpark vref_sa pcb wen sae dq2 Q2 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol3 VINT VSS vpark vref_sa pcb wen sae dq3 Q3
+xcol3 VINT VSS vpark vref_sa pcb wen sae dq3 Q3 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol4 VINT VSS vpark vref_sa pcb wen sae dq4 Q4
+xcol4 VINT VSS vpark vref_sa pcb wen sae dq4 Q4 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol5 VINT VSS vpark vref_sa pcb wen sae dq5 Q5
+xcol5 VINT VSS vpark vref_sa pcb wen sae dq5 Q5 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol6 VINT VSS vpark vref_sa pcb wen sae dq6 Q6
+xcol6 VINT VSS vpark vref_sa pcb wen sae dq6 Q6 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol7 VINT VSS vpark vref_sa pcb wen sae dq7 Q7
+xcol7 VINT VSS vpark vref_sa pcb wen sae dq7 Q7 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol8 VINT VSS vpark vref_sa pcb wen sae dq8 Q8
+xcol8 VINT VSS vpark vref_sa pcb wen sae dq8 Q8 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol9 VINT VSS vpark vref_sa pcb wen sae dq9 Q9
+xcol9 VINT VSS vpark vref_sa pcb wen sae dq9 Q9 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol10 VINT VSS vpark vref_sa pcb wen sae dq10 Q10
+xcol10 VINT VSS vpark vref_sa pcb wen sae dq10 Q10 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol11 VINT VSS vpark vref_sa pcb wen sae dq11 Q11
+xcol11 VINT VSS vpark vref_sa pcb wen sae dq11 Q11 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol12 VINT VSS vpark vref_sa pcb wen sae dq12 Q12
+xcol12 VINT VSS vpark vref_sa pcb wen sae dq12 Q12 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol13 VINT VSS vpark vref_sa pcb wen sae dq13 Q13
+xcol13 VINT VSS vpark vref_sa pcb wen sae dq13 Q13 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol14 VINT VSS vpark vref_sa pcb wen sae dq14 Q14
+xcol14 VINT VSS vpark vref_sa pcb wen sae dq14 Q14 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
-xcol15 VINT VSS vpark vref_sa pcb wen sae dq15 Q15
+xcol15 VINT VSS vpark vref_sa pcb wen sae dq15 Q15 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
 
 * Sense reference and write bitline park level
@@ -119,6 +119,7 @@ crwl15 rwl15 VSS 15f $ wire estimate
 cpcb pcb VSS 20f $ wire estimate
 cwen wen VSS 20f $ wire estimate
 csae sae VSS 20f $ wire estimate
+cdone done VSS 20f $ wire estimate
 cvref vref_sa VSS 20f $ wire estimate
 cvpark vpark VSS 20f $ wire estimate
 cren ren VSS 5f $ wire estimate
