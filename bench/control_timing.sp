@@ -40,7 +40,7 @@ rsrc_d15 src_d d15 1k
 
 * Periphery under test
 xctl vint 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ pcb wen sae ren wph rph control
++ pcb wen sae ren wph rph done control
 xdec vint 0 aq0 aq1 aq2 aq3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 row_decoder
 xwwl0 vint 0 sel0 wph wwl0 wwl_driver
 xwwl1 vint 0 sel1 wph wwl1 wwl_driver
@@ -179,11 +179,48 @@ crbl14 rbl14 0 23f
 xpre15 vint pcb rbl15 rbl_precharge
 crbl15 rbl15 0 23f
 
+* Sense amplifiers and their reference, which end each read through DONE
+xref vint 0 ren vref_sa sa_ref
+cdone done 0 20f
+cvref vref_sa 0 20f
+xsa0 vint 0 pcb sae rbl0 vref_sa q0 done sense_amp
+cq0 q0 0 20f
+xsa1 vint 0 pcb sae rbl1 vref_sa q1 done sense_amp
+cq1 q1 0 20f
+xsa2 vint 0 pcb sae rbl2 vref_sa q2 done sense_amp
+cq2 q2 0 20f
+xsa3 vint 0 pcb sae rbl3 vref_sa q3 done sense_amp
+cq3 q3 0 20f
+xsa4 vint 0 pcb sae rbl4 vref_sa q4 done sense_amp
+cq4 q4 0 20f
+xsa5 vint 0 pcb sae rbl5 vref_sa q5 done sense_amp
+cq5 q5 0 20f
+xsa6 vint 0 pcb sae rbl6 vref_sa q6 done sense_amp
+cq6 q6 0 20f
+xsa7 vint 0 pcb sae rbl7 vref_sa q7 done sense_amp
+cq7 q7 0 20f
+xsa8 vint 0 pcb sae rbl8 vref_sa q8 done sense_amp
+cq8 q8 0 20f
+xsa9 vint 0 pcb sae rbl9 vref_sa q9 done sense_amp
+cq9 q9 0 20f
+xsa10 vint 0 pcb sae rbl10 vref_sa q10 done sense_amp
+cq10 q10 0 20f
+xsa11 vint 0 pcb sae rbl11 vref_sa q11 done sense_amp
+cq11 q11 0 20f
+xsa12 vint 0 pcb sae rbl12 vref_sa q12 done sense_amp
+cq12 q12 0 20f
+xsa13 vint 0 pcb sae rbl13 vref_sa q13 done sense_amp
+cq13 q13 0 20f
+xsa14 vint 0 pcb sae rbl14 vref_sa q14 done sense_amp
+cq14 q14 0 20f
+xsa15 vint 0 pcb sae rbl15 vref_sa q15 done sense_amp
+cq15 q15 0 20f
+
 * Strobe and data loads of 16 columns and their wires
 cpcb pcb 0 50f
 cwen wen 0 80f
-csae sae 0 110f
-cren ren 0 30f
+csae sae 0 20f
+cren ren 0 5f
 cdq0 dq0 0 20f
 cdq1 dq1 0 20f
 cdq2 dq2 0 20f
@@ -201,7 +238,7 @@ cdq13 dq13 0 20f
 cdq14 dq14 0 20f
 cdq15 dq15 0 20f
 
-.save v(xctl.late) v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
+.save v(done) v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .tran 0.05n 100n
@@ -212,38 +249,36 @@ let mid_vio = v(vio)[0]/2
 let mid_vint = v(vint)[0]/2
 
 * Read cycle at 40 ns
-meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint rise=2
-let read_pcb_rise_ns = s_read_pcb_rise*1e9
-echo "read_pcb_rise_ns = $&read_pcb_rise_ns"
+meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint rise=1
 meas tran s_read_ren_rise trig v(clk) val=$&mid_vio rise=2 targ v(ren) val=$&mid_vint rise=1
-let read_ren_rise_ns = s_read_ren_rise*1e9
-echo "read_ren_rise_ns = $&read_ren_rise_ns"
 meas tran s_read_rwl_fall trig v(clk) val=$&mid_vio rise=2 targ v(rwl5) val=$&mid_vint fall=1
-let read_rwl_fall_ns = s_read_rwl_fall*1e9
-echo "read_rwl_fall_ns = $&read_rwl_fall_ns"
 meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint rise=1
-let read_sae_rise_ns = s_read_sae_rise*1e9
-echo "read_sae_rise_ns = $&read_sae_rise_ns"
-meas tran s_read_timeout trig v(clk) val=$&mid_vio rise=2 targ v(xctl.late) val=$&mid_vint rise=2
-let read_timeout_ns = s_read_timeout*1e9
-echo "read_timeout_ns = $&read_timeout_ns"
+meas tran s_read_done_rise trig v(clk) val=$&mid_vio rise=2 targ v(done) val=$&mid_vint rise=1
 meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=2 targ v(ren) val=$&mid_vint fall=1
-let read_ren_fall_ns = s_read_ren_fall*1e9
-echo "read_ren_fall_ns = $&read_ren_fall_ns"
 meas tran s_read_rwl_rise trig v(clk) val=$&mid_vio rise=2 targ v(rwl5) val=$&mid_vint rise=1
-let read_rwl_rise_ns = s_read_rwl_rise*1e9
-echo "read_rwl_rise_ns = $&read_rwl_rise_ns"
 meas tran s_read_sae_fall trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint fall=1
+meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint fall=1
+let read_pcb_rise_ns = s_read_pcb_rise*1e9
+let read_ren_rise_ns = s_read_ren_rise*1e9
+let read_rwl_fall_ns = s_read_rwl_fall*1e9
+let read_sae_rise_ns = s_read_sae_rise*1e9
+let read_done_rise_ns = s_read_done_rise*1e9
+let read_ren_fall_ns = s_read_ren_fall*1e9
+let read_rwl_rise_ns = s_read_rwl_rise*1e9
 let read_sae_fall_ns = s_read_sae_fall*1e9
-echo "read_sae_fall_ns = $&read_sae_fall_ns"
-meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint fall=2
 let read_pcb_fall_ns = s_read_pcb_fall*1e9
+echo "read_pcb_rise_ns = $&read_pcb_rise_ns"
+echo "read_ren_rise_ns = $&read_ren_rise_ns"
+echo "read_rwl_fall_ns = $&read_rwl_fall_ns"
+echo "read_sae_rise_ns = $&read_sae_rise_ns"
+echo "read_done_rise_ns = $&read_done_rise_ns"
+echo "read_ren_fall_ns = $&read_ren_fall_ns"
+echo "read_rwl_rise_ns = $&read_rwl_rise_ns"
+echo "read_sae_fall_ns = $&read_sae_fall_ns"
 echo "read_pcb_fall_ns = $&read_pcb_fall_ns"
 meas tran read_bitline_v find v(rbl0) when v(sae)=$&mid_vint rise=1
 let read_sense_delay_ns = read_sae_rise_ns - read_rwl_fall_ns
 echo "read_sense_delay_ns = $&read_sense_delay_ns"
-let read_rwl_after_sae_ns = read_rwl_rise_ns - read_sae_rise_ns
-echo "read_rwl_after_sae_ns = $&read_rwl_after_sae_ns"
 
 * Write cycle at 60 ns
 meas tran s_write_wen_rise trig v(clk) val=$&mid_vio rise=3 targ v(wen) val=$&mid_vint rise=2

@@ -1,7 +1,7 @@
 * Core write and read: two words, then the checkerboard and its inverse on all rows
 
-.include cir/edram_core.sp
-.include bench/core_rw.inc
+.include ../cir/edram_core.sp
+.include core_rw.inc
 
 .param vint={min(1.55, vdd - 0.05)}
 
@@ -57,8 +57,8 @@ cq15 q15 0 20f
 
 .save v(vint) v(xcore.sae) v(xcore.xcol0.rbl) v(xcore.vref_sa)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* Keep the maximum step at 0.2 ns. With 50 ns the latches of one slow-corner read failed to flip.
-.tran 0.1n {end_ns*1n} 0 0.2n
+* Keep the maximum step at 0.1 ns. With 50 ns the latches of one slow-corner read failed to flip.
+.tran 0.1n {end_ns*1n} 0 0.1n
 
 .control
 run

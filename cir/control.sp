@@ -79,13 +79,16 @@ xset1 setn set VINT VSS control_inv wn=0.84 wp=1.68 $ sets the read state
 * Read state
 * rs is set at ckd of a read cycle and cleared when every latch has decided, by the end
 * timer, or while VINT comes up. It does not follow CLK, so a slow read runs on past the
-* falling edge.
-xrs rsb donek over VSS rs VINT VSS control_nor4 wn=0.84 wp=3.36 $ seven gate loads
-xrsb rs set rsb VINT VSS control_nor2 wn=0.42 wp=1.68 $ three gate loads
-* The capacitors hold rs low and rsb high while VINT ramps, so the state powers up cleared.
+* falling edge. The set pulse lasts until the buffered rs is high, so the latch is set
+* before the pulse ends.
+xrs rsb donek over VSS rsl VINT VSS control_nor4 wn=0.84 wp=3.36 $ two gate loads
+xrsb rsl set rsb VINT VSS control_nor2 wn=0.84 wp=3.36 $ two gate loads
+xrs1 rsl rsx VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 4 into the output stage
+xrs2 rsx rs VINT VSS control_inv wn=2 wp=4 $ ten gate loads
+* The capacitors hold rsl low and rsb high while VINT ramps, so the state powers up cleared.
 * A state that still comes up set is ended by the end timer.
-xrscap VSS rs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 fF to ground
-xrsbcap VINT rsb VINT VINT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 fF to VINT
+xrscap VSS rsl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF to ground
+xrsbcap VINT rsb VINT VINT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF to VINT
 
 * Precharge strobe, high for the read state alone
 xpcb0 rs pcbn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 4 into the output stage
@@ -96,32 +99,39 @@ xrph0 rs rphn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 3 into the 
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
 
 * Replica write pulse
-* The replica cells are cleared and written with a 1 once after every read, for a fixed
-* pulse of about 5 ns, so that they hold the level of a cell written once whatever the
-* clock does. The pulse capacitor is held empty during the read and charges after it.
-xwpu wpr rs VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor after the read
+* The replica cells are cleared and written with a 1 once after every cycle, for a fixed
+* pulse of about 5 ns that starts when both CLK and rs are low, so that they hold the level
+* of a cell written once whatever the clock does. The pulse capacitor is held empty while
+* the cycle runs and charges after it.
+xbusy0 rs ck busyn VINT VSS control_nor2 wn=0.42 wp=1.68 $ one gate load
+xbusy1 busyn busy VINT VSS control_inv wn=0.84 wp=1.68 $ five gate loads
+xwpu wpr busy VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor after the cycle
 xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
-xwpd wpc rs VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor during the read
+xwpd wpc busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor during the cycle
 xwpc VSS wpc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
 xwpi1 wpc wpn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xwpi2 wpn wps VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 xwpd1 wps wpd VINT VSS control_delay
-xrsd1 rs rsd1 VINT VSS control_delay
-xrsd2 rsd1 rsd2 VINT VSS control_delay
-xrwwl rs wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write gates
-xrwbl rsd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ four write devices, low for the first 0.8 ns to clear the cells
+xbsd1 busy busyd1 VINT VSS control_delay
+xbsd2 busyd1 busyd2 VINT VSS control_delay
+xrwwl busy wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ six write gates
+xrwbl busyd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ six write devices, low for the first 0.8 ns to clear the cells
 
 * Replica read path
-* Four replica cells discharge a bitline of column load, four times as fast as a cell.
+* Six replica cells discharge a bitline of column load. Each holds a 1 written by one pulse
+* at the present VINT, so SAE comes when a cell written at the same VINT has moved the bitline
+* about 0.13 V.
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
 xrpre VINT rs rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell3 rwbl rrbl rwwl rrwl VSS gc_cell
-xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ drains of the 12 unselected cells of a column
+xrcell4 rwbl rrbl rwwl rrwl VSS gc_cell
+xrcell5 rwbl rrbl rwwl rrwl VSS gc_cell
+xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drains of the 10 unselected cells of a column
 xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate load of a sense input
-xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ read sources of the 12 other cells of a row
+xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ read sources of the 10 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
 
@@ -139,15 +149,17 @@ xearly3 early2 early3 VINT VSS control_delay
 xearly4 early3 early4 VINT VSS control_delay
 xearly5 early4 early5 VINT VSS control_delay
 xearly6 early5 early6 VINT VSS control_delay
-xearly7 early6 early VINT VSS control_delay
+xearly7 early6 early7 VINT VSS control_delay
+xearly8 early7 early8 VINT VSS control_delay
+xearly9 early8 early VINT VSS control_delay
 
 * Sense enable timeout
 * If the replica has not tripped about 8 ns after rs rises, as with a 1 written in a deep
 * sag of VINT, the timer pulls the replica bitline down, so that the read still senses the
 * bitline instead of leaving Q at its old value. The timer is cleared when rs falls.
-xtp rcx rsb VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
+xtp rcx rsx VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
 xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ sets the timeout with the capacitor
-xtn rc rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer when the read ends
+xtn rc rsx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer when the read ends
 xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timer capacitor, about 50 fF in inversion
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
