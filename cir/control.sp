@@ -70,10 +70,11 @@ xwph1 wphn WPH VINT VSS control_inv wn=2 wp=4 $ 16 word line drivers and the wir
 
 * Read start, once per read cycle
 * used is set by the read state and cleared only while CLK is low, so a read that ends
-* while CLK is still high is not started again.
+* while CLK is still high is not started again. The set gate also takes CLK itself,
+* because ckd stays high for two delay stages after used has been cleared.
 xused usedb clkn used VINT VSS control_nor2 wn=0.42 wp=1.68 $ one gate load
 xusedb used rs usedb VINT VSS control_nor2 wn=0.42 wp=1.68 $ two gate loads
-xset ckd weqb usedb setn VINT VSS control_nand3 wn=0.84 wp=0.84 $ one gate load
+xset ck ckd weqb usedb setn VINT VSS control_nand4 wn=1.26 wp=0.84 $ one gate load
 xset1 setn set VINT VSS control_inv wn=0.84 wp=1.68 $ sets the read state
 
 * Read state

@@ -1,0 +1,14 @@
+# Sense enable too early for the weakest 1 at high VINT
+
+A 1 written at VINT 1.49 V, held 100 us and read at VINT 1.90 V must be sensed correctly at every corner. column_rw (schematic, sense enable held back to 8 ns after RWL) shows how long such a cell needs to bring its bitline 60 mV below the local reference:
+
+| Corner | Written level | Read at 1.59 V or 1.55 V | Read at 1.90 V |
+|---|---|---|---|
+| slow | 0.731 V | 4.8 ns after RWL (1.59 V) | 4.7 ns after RWL |
+| fs_cold | 0.719 V | 19 mV of signal 8 ns after RWL (1.55 V) | 57 mV of signal 8 ns after RWL |
+
+At fs_cold the weak cell needs about 10 ns at any VINT, and at slow about 4.8 ns, while a cell written at the read VINT needs only about 2.5 ns at slow (column_rw, 1.55 V). The replica cells that time SAE are written at the present VINT, so at 1.90 V they fire in about 2.5 to 3 ns after RWL. core_read reads the weak word at 1.90 V with SAE 3.8 ns after CLK at typical (107 mV of signal, no error), but SAE 3.8 to 4.6 ns at slow and 2.4 to 3.9 ns at fs_cold lost 8 to 16 bits a read.
+
+Cause: the replica and the delay chain both speed up as VINT rises, while the weakest 1 does not. Nothing in the core holds a level that is independent of VINT: every node is a ratio of VINT or a device threshold, and the host reference VREF is not brought into edram_core. A lower bound on SAE that covers the weakest 1 at slow (4.8 ns after RWL at 1.90 V) would add about 0.7 ns at VINT 1.59 V, where the access at slow must stay within 8 ns, and at fs_cold the bound would have to be about 10 ns.
+
+Fix: partial. The chain that bounds SAE from below was lengthened to nine stages, which covers typical and the faster corners. The weakest 1 at 1.90 V stays missed at slow and fs_cold. Closing it needs a VINT-independent level in the core (VREF through edram_core, for the replica's write word line or for an RC bound on SAE), or a boosted WWL so that the stored level follows VINT.
