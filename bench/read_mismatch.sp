@@ -66,7 +66,7 @@ rgrid grid 0 1k
 + v(xcore.xcol8.xsa.refl) v(xcore.xcol9.xsa.refl) v(xcore.xcol10.xsa.refl) v(xcore.xcol11.xsa.refl)
 + v(xcore.xcol12.xsa.refl) v(xcore.xcol13.xsa.refl) v(xcore.xcol14.xsa.refl) v(xcore.xcol15.xsa.refl)
 
-* The grid source forces a time point every 0.1 ns from 2 to 16 ns of each read cycle, where the
+* The grid source forces a time point every 0.1 ns from 1 ns before to 16 ns after each read edge, where the
 * latches decide. The idle spans between the cases may take steps of up to 50 ns.
 .tran 0.1n {end_ns*1n} 0 50n
 

@@ -20,9 +20,10 @@ READ_OVER_NS = 17.0
 # The signal at sense enable is read this long before SAE crosses VINT/2
 SIGNAL_LEAD_NS = 0.15
 
-# Time points are forced every GRID_NS through each read cycle, from GRID_START_NS to GRID_END_NS
+# Time points are forced every GRID_NS through each read cycle, from GRID_START_NS (before the
+# edge) to GRID_END_NS
 GRID_NS = 0.1
-GRID_START_NS = 2.0
+GRID_START_NS = -1.0
 GRID_END_NS = 16.0
 
 # VINT slew of the supply unit
