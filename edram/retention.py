@@ -201,7 +201,7 @@ def deck_head(title, env, vint):
 def column_instance(name, prefix, wwl, rwl):
     ports = " ".join(wwl) + " " + " ".join(rwl)
     return (
-        f"{name} vint vss vpark vref_sa pcb wen sae {prefix}d {prefix}q {ports} gc_column\n"
+        f"{name} vint vss vpark vref_sa pcb wen sae {prefix}d {prefix}q {prefix}done {ports} gc_column\n"
         f"c{name}q {prefix}q 0 20f\n"
     )
 
@@ -382,8 +382,12 @@ def offset_deck(env, vint, count):
     if env["seed"]:
         text += f".option seed={int(env['seed'])}\n"
     text += (
-        "vren ren 0 pwl(0 {vint} 1.4n {vint} 1.6n 0)\n"
-        "vsae sae 0 pwl(0 0 0.9n 0 1.1n {vint})\n"
+        "vpcb pcb 0 pwl(0 0 0.1n 0 0.3n {vint})\n"
+        "vren ren 0 pwl(0 0 0.1n 0 0.3n {vint} 3.4n {vint} 3.6n 0)\n"
+        "vsae sae 0 pwl(0 0 2.9n 0 3.1n {vint})\n"
+        "vsaen saen 0 pwl(0 {vint} 2.9n {vint} 3.1n 0)\n"
+        "xdonep done saen vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
+        "cdone done 0 20f\n"
     )
     references = math.ceil(count / AMPLIFIERS_PER_REFERENCE)
     for reference in range(references):
@@ -394,14 +398,14 @@ def offset_deck(env, vint, count):
             f".param level{index}={{0.879*vint}}\n"
             f"cbl{index} bl{index} 0 25f\n"
             f".ic v(bl{index})={{level{index}}}\n"
-            f"xsa{index} vint vss sae bl{index} vref{reference} q{index} sense_amp\n"
+            f"xsa{index} vint vss pcb sae bl{index} vref{reference} q{index} done sense_amp\n"
             f"cq{index} q{index} 0 20f\n"
         )
     saves = " ".join(f"v(q{index})" for index in range(count))
     refs = " ".join(f"v(vref{reference})" for reference in range(references))
-    control = [".control", f"save {saves} {refs} v(vint)", "tran 10p 3n"]
+    control = [".control", f"save {saves} {refs} v(vint)", "tran 10p 5n"]
     for reference in range(references):
-        control.append(f"meas tran vref{reference}_v find v(vref{reference}) at=0.9n")
+        control.append(f"meas tran vref{reference}_v find v(vref{reference}) at=2.9n")
     control.append("let half = v(vint)[0] / 2")
     control.append("set half = $&half")
     for index in range(count):
@@ -420,10 +424,10 @@ def offset_deck(env, vint, count):
             f"  set mid{index} = $&mid",
             f"  alterparam level{index} = $mid{index}",
         ]
-    control += ["  reset", "  tran 10p 3n"]
+    control += ["  reset", "  tran 10p 5n"]
     for index in range(count):
         control += [
-            f"  meas tran q_end find v(q{index}) at=2.8n",
+            f"  meas tran q_end find v(q{index}) at=4.8n",
             "  if q_end gt $half",
             f"    set low{index} = $mid{index}",
             "  else",
