@@ -23,8 +23,4 @@ xcell15 wbl rbl WWL15 RWL15 VSS gc_cell
 xpre VINT PCB rbl rbl_precharge
 xwd VINT VSS VPARK WEN D wbl write_driver
 xsa VINT VSS SAE rbl VREF_SA Q sense_amp
-
-* bitline wires, 16 cells at a 4.4 um pitch plus 20 um to the periphery
-crbl rbl VSS 13f $ wire estimate, 90 um of met1 at 0.15 fF/um
-cwbl wbl VSS 13f $ wire estimate, 90 um of met2 at 0.15 fF/um
 .ends gc_column

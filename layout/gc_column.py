@@ -1,0 +1,550 @@
+# Memory column layout
+
+import argparse
+import pathlib
+
+import klayout.db as db
+
+# Kit layers (GDS layer, datatype)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+BOUNDARY = (235, 4)
+
+# Array geometry
+CELL_PITCH = 4.4
+CELL_WIDTH = 5.6
+ROWS = 16
+WBL_X, RBL_X = 0.6, 3.185
+
+# Periphery geometry
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.4
+ROW_START = 7.4
+GAP = {"n": 1.2, "p": 1.5}
+STUB_PITCH = {"n": 0.45, "p": 0.7}
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, x, y, text):
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+# Contacts and via stacks
+
+def licons(cell, x, y0, y1, edge=0.06):
+    """Licons in a column over [y0, y1], with li and mcon/met1 over them."""
+    count = max(1, int((y1 - y0 - 2 * edge + 0.17) / 0.34 + 1e-6))
+    start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
+    for k in range(count):
+        square(cell, LICON, x, start + 0.085 + 0.34 * k, 0.17)
+    top = start + count * 0.34 - 0.17
+    rect(cell, LI, x - 0.085, start - 0.08, x + 0.085, top + 0.08)
+    return start, top
+
+
+def mcons(cell, x, y0, y1):
+    """Mcons along an li strip, covered by a met1 strip 0.26 wide."""
+    count = max(1, int((y1 - y0 + 0.19) / 0.36 + 1e-6))
+    start = snap((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
+    for k in range(count):
+        square(cell, MCON, x, start + 0.085 + 0.36 * k, 0.17)
+    rect(cell, MET1, x - 0.13, start - 0.06, x + 0.13, start + count * 0.36 - 0.19 + 0.06)
+
+
+def poly_contact(cell, x, y):
+    """Poly pad with licon, li and mcon up to a met1 pad."""
+    square(cell, POLY, x, y, 0.33)
+    square(cell, LICON, x, y, 0.17)
+    square(cell, NPC, x, y, 0.37)
+    square(cell, LI, x, y, 0.33)
+    square(cell, MCON, x, y, 0.17)
+    square(cell, MET1, x, y, 0.32)
+
+
+def via1(cell, x, y):
+    square(cell, VIA1, x, y, 0.15)
+    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, MET2, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+
+
+def via2(cell, x, y, met3_pad=True):
+    square(cell, VIA2, x, y, 0.2)
+    rect(cell, MET2, x - 0.14, y - 0.19, x + 0.14, y + 0.19)
+    if met3_pad:
+        rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(cell, x, y, met4_pad=True):
+    square(cell, VIA3, x, y, 0.2)
+    if met4_pad:
+        rect(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+# Gain cell
+
+def draw_cell():
+    cell = layout.create_cell("gc_cell")
+
+    # write device, WBL | WWL | sn
+    rect(cell, DIFF, 0.455, 1.3, 1.535, 2.8)
+    rect(cell, POLY, 0.745, 0.735, 1.245, 2.93)
+    wbl_span = licons(cell, WBL_X, 1.3, 2.8)
+    licons(cell, 1.39, 1.3, 2.8)
+
+    # read device, RWL | sn | RBL
+    rect(cell, DIFF, 2.4, 2.0, 3.33, 2.6)
+    rect(cell, POLY, 2.69, 1.44, 3.04, 2.73)
+    rwl_span = licons(cell, 2.545, 2.0, 2.6)
+    rbl_span = licons(cell, RBL_X, 2.0, 2.6)
+    rect(cell, NSDM, 0.33, 1.175, 3.455, 2.925)
+
+    # write word line on met1
+    square(cell, LICON, 0.995, 0.9, 0.17)
+    rect(cell, NPC, 0.795, 0.7, 1.195, 1.1)
+    square(cell, LI, 0.995, 0.9, 0.33)
+    square(cell, MCON, 0.995, 0.9, 0.17)
+    rect(cell, MET1, 0, 0.75, CELL_WIDTH, 1.05)
+
+    # storage node on li, from the write source to the read gate and the via stack
+    square(cell, LICON, 2.865, 1.605, 0.17)
+    square(cell, NPC, 2.865, 1.605, 0.37)
+    rect(cell, LI, 1.305, 1.52, 5.285, 1.69)
+    square(cell, LI, 2.865, 1.605, 0.33)
+    square(cell, MCON, 5.2, 1.605, 0.17)
+    rect(cell, MET1, 5.04, 1.445, 5.36, 1.765)
+    square(cell, VIA1, 5.2, 1.605, 0.15)
+    rect(cell, MET2, 5.01, 1.445, 5.39, 2.14)
+    square(cell, VIA2, 5.2, 1.95, 0.2)
+    rect(cell, MET3, 5.0, 1.7, 5.4, 2.7)
+    square(cell, VIA3, 5.2, 2.45, 0.2)
+
+    # storage capacitor, top plate strapped on met4 to the island
+    rect(cell, CAPM, 0.34, 0.6, 3.54, 3.8)
+    rect(cell, MET3, 0.2, 0, 3.68, CELL_PITCH)
+    for x in (2.6, 3.0):
+        square(cell, VIA3, x, 2.45, 0.2)
+    rect(cell, MET4, 2.435, 2.285, 5.465, 2.615)
+
+    # read word line on met1
+    mcons(cell, 2.545, *rwl_span)
+    rect(cell, MET1, 2.415, 2.0, 2.675, 3.7)
+    rect(cell, MET1, 0, 3.4, CELL_WIDTH, 3.7)
+
+    # bitline contacts and met2 bitlines
+    mcons(cell, WBL_X, *wbl_span)
+    via1(cell, WBL_X, 2.05)
+    mcons(cell, RBL_X, *rbl_span)
+    via1(cell, RBL_X, 2.3)
+    rect(cell, MET2, WBL_X - 0.15, 0, WBL_X + 0.15, CELL_PITCH)
+    rect(cell, MET2, RBL_X - 0.15, 0, RBL_X + 0.15, CELL_PITCH)
+
+    # substrate tap to the capacitor plate
+    rect(cell, TAP, 1.6, 3.95, 2.2, 4.25)
+    rect(cell, PSDM, 1.475, 3.825, 2.325, 4.375)
+    square(cell, LICON, 1.9, 4.1, 0.17)
+    square(cell, LI, 1.9, 4.1, 0.33)
+    square(cell, MCON, 1.9, 4.1, 0.17)
+    via1(cell, 1.9, 4.1)
+    via2(cell, 1.9, 4.1, met3_pad=False)
+    return cell
+
+
+# Periphery strips
+#
+# A strip is one diffusion with its gate fingers. Fingers of the first gate net join a poly
+# bar on the channel side, contacted beyond the left end; fingers of a second net join a bar
+# on the rail side, contacted beyond the right end. A "dummy" finger is tied to the outer
+# diffusion on both sides. Rows are drawn in a local frame with the rail at y = 0 and the
+# channel towards +y; the PMOS row is mirrored.
+
+BOTTOM = 1.4
+
+
+class Row:
+    def __init__(self, cell, kind, origin, strips, routed):
+        self.cell, self.kind, self.origin, self.strips, self.routed = cell, kind, origin, strips, routed
+        self.sign = 1 if kind == "n" else -1
+        self.rail = "VSS" if kind == "n" else "VINT"
+        self.terminals = []
+
+    def y(self, local):
+        return self.origin + self.sign * local
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(self.cell, layer, x1, self.y(y1), x2, self.y(y2))
+
+    def draw(self, x_start):
+        pitch = STUB_PITCH[self.kind]
+        x = x_start
+        top = 0
+        for strip in self.strips:
+            width, length = strip["w"], strip["l"]
+            sd = snap(max(0.29, pitch - length))
+            offset = snap(pitch - sd / 2)
+            diffs, gates = strip["diffs"], strip["gates"]
+            real = [net for net in gates if net != "dummy"]
+            first = real[0]
+            second = next((net for net in real if net != first), None)
+            x0 = x + offset
+            x1 = x0 + sd + len(gates) * (length + sd)
+            bottom, top_edge = BOTTOM, BOTTOM + width
+            top = max(top, top_edge)
+
+            # diffusion and implant
+            self.rect(DIFF, x0, bottom, x1, top_edge)
+            implant = NSDM if self.kind == "n" else PSDM
+            self.rect(implant, x0 - 0.125, bottom - 0.125, x1 + 0.125, top_edge + 0.125)
+
+            # source and drain contacts
+            for k, net in enumerate(diffs):
+                xc = snap(x0 + sd / 2 + k * (length + sd))
+                self.contact_column(xc, bottom, top_edge)
+                if net == self.rail:
+                    self.rect(MET1, xc - 0.13, 0.24, xc + 0.13, bottom + width / 2)
+                elif net in self.routed:
+                    self.terminals.append((net, xc, bottom + width / 2))
+
+            # gate fingers
+            for k, net in enumerate(gates):
+                left = snap(x0 + sd + k * (length + sd))
+                centre = left + length / 2
+                if net == "dummy":
+                    upper = k == len(gates) - 1
+                    pad = top_edge + 0.505 if upper else bottom - 0.505
+                    self.rect(POLY, left, bottom - 0.13 if upper else pad - 0.165, left + length,
+                              pad + 0.165 if upper else top_edge + 0.13)
+                    self.tie(centre, pad, snap(left + length + sd / 2) if upper else snap(left - sd / 2))
+                elif net == first:
+                    self.rect(POLY, left, bottom - 0.13, left + length, top_edge + 0.67)
+                else:
+                    self.rect(POLY, left, bottom - 0.67, left + length, top_edge + 0.13)
+
+            # gate bars and their contacts
+            fingers = [snap(x0 + sd + k * (length + sd)) for k in range(len(gates))]
+            last = max(f for f, net in zip(fingers, gates) if net == first) + length
+            self.rect(POLY, x0 - offset, top_edge + 0.34, last, top_edge + 0.67)
+            self.gate_contact(x0 - offset, top_edge + 0.505, first)
+            if second:
+                start = min(f for f, net in zip(fingers, gates) if net == second)
+                self.rect(POLY, start, bottom - 0.67, x1 + offset, bottom - 0.34)
+                self.gate_contact(x1 + offset, bottom - 0.505, second)
+            x = x1 + offset + GAP[self.kind] + pitch
+        self.end = x
+        self.top = top
+        self.draw_rail(x_start - 1.2, x)
+        return x
+
+    def contact_column(self, xc, y0, y1):
+        count = max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6))
+        start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
+        for k in range(count):
+            self.rect(LICON, xc - 0.085, start + 0.34 * k, xc + 0.085, start + 0.34 * k + 0.17)
+        end = start + count * 0.34 - 0.17
+        self.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, end + 0.08)
+        count = max(1, int((end - start + 0.19) / 0.36 + 1e-6))
+        first = snap((start + end) / 2 - (count * 0.36 - 0.19) / 2)
+        for k in range(count):
+            self.rect(MCON, xc - 0.085, first + 0.36 * k, xc + 0.085, first + 0.36 * k + 0.17)
+        self.rect(MET1, xc - 0.13, first - 0.075, xc + 0.13, first + count * 0.36 - 0.19 + 0.075)
+
+    def pad(self, x, y):
+        self.rect(POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect(LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def gate_contact(self, x, y, net):
+        self.pad(x, y)
+        self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.terminals.append((net, x, y))
+
+    def tie(self, x, y, diff_x):
+        self.pad(x, y)
+        self.rect(LI, min(x - 0.165, diff_x - 0.085), y - 0.165, max(x + 0.165, diff_x + 0.085), y + 0.165)
+        self.rect(LI, diff_x - 0.085, min(y, BOTTOM + 0.1), diff_x + 0.085, max(y, BOTTOM + 0.1))
+
+    def draw_rail(self, x0, x1):
+        self.rect(MET1, x0, 0, x1, 0.48)
+        self.rect(TAP, x0 + 0.1, 0.1, x1 - 0.1, 0.38)
+        self.rect(PSDM if self.kind == "n" else NSDM, x0 - 0.025, -0.025, x1 + 0.025, 0.505)
+        count = int((x1 - x0 - 0.7) / 0.34)
+        for k in range(count):
+            xc = x0 + 0.4 + 0.34 * k
+            self.rect(LICON, xc - 0.085, 0.155, xc + 0.085, 0.325)
+            if k % 2 == 0 and k + 1 < count:
+                self.rect(MCON, xc - 0.085, 0.155, xc + 0.085, 0.325)
+        self.rect(LI, x0 + 0.1, 0.1, x1 - 0.1, 0.38)
+        if self.kind == "p":
+            self.rect(NWELL, x0 - 0.3, -0.3, x1 + 0.3, self.top + 1.0)
+        self.x0, self.x1 = x0, x1
+
+
+def strip(diffs, gates, w, l):
+    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l}
+
+
+# Precharge and write driver
+
+PRECHARGE_P = [strip("rbl VINT", "PCB", 0.5, 0.15)]
+
+WRITE_N = [
+    strip("wenb VSS", "WEN", 0.42, 0.15),
+    strip("db dmid VSS", "D WEN", 0.84, 0.15),
+    strip("wbl nmid VSS", "db WEN", 1, 0.15),
+    strip("wbl VPARK", "wenb", 0.84, 0.15),
+]
+WRITE_P = [
+    strip("wenb VINT", "WEN", 0.84, 0.15),
+    strip("VINT db VINT", "D WEN", 0.84, 0.15),
+    strip("VINT pmid wbl", "wenb db", 2, 0.15),
+]
+
+# Sense amplifier
+# Both input pairs are split into four fingers a side and drawn as two strips, AABB over
+# BBAA, so that the pair is common-centroid. The end fingers are dummies tied to the
+# shared source.
+
+SENSE_N = [
+    strip("sae1b VSS", "SAE", 0.42, 1),
+    strip("sae2 VSS", "sae1b", 0.42, 0.15),
+    strip("sae3b VSS", "sae2", 0.42, 1),
+    strip("clk VSS", "sae3b", 1, 0.15),
+    strip("ptail ptail pdr ptail pdb ptail ptail", "dummy rbl rbl refl refl dummy", 1, 0.3),
+    strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3),
+    strip("ptail tl", "SAE", 2, 0.15),
+    strip("tl VSS", "VINT", 0.42, 2),
+    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5),
+    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5),
+    strip("tail VSS", "clk", 2, 0.15),
+    strip("ob xb", "orr", 1, 0.3),
+    strip("orr xr", "ob", 1, 0.3),
+    strip("setb VSS", "orr", 0.42, 0.15),
+    strip("rstb VSS", "ob", 0.42, 0.15),
+    strip("VSS q0 VSS", "setb q1", 0.84, 0.15),
+    strip("VSS q1 VSS", "rstb q0", 0.84, 0.15),
+    strip("Q VSS", "q0", 1, 0.15),
+]
+SENSE_P = [
+    strip("sae1b VINT", "SAE", 0.84, 0.15),
+    strip("sae2 VINT", "sae1b", 0.84, 0.5),
+    strip("sae3b VINT", "sae2", 0.84, 0.15),
+    strip("clk VINT", "sae3b", 2, 0.15),
+    strip("ob VINT orr", "orr ob", 1, 0.3),
+    strip("ob VINT orr", "clk clk", 0.6, 0.15),
+    strip("xb VINT xr", "clk clk", 0.6, 0.15),
+    strip("setb VINT", "orr", 0.84, 0.15),
+    strip("rstb VINT", "ob", 0.84, 0.15),
+    strip("VINT s1 q0", "setb q1", 1.68, 0.15),
+    strip("VINT r1 q1", "rstb q0", 1.68, 0.15),
+    strip("Q VINT", "q0", 2, 0.15),
+]
+
+# resistors: name, (first net, last net), segments, length of each segment
+RESISTORS = [
+    ("riso", ("VREF_SA", "refl"), 4, 80.25),
+    ("rlb", ("VINT", "pdr"), 2, 15),
+    ("rlr", ("VINT", "pdb"), 2, 15),
+]
+REFERENCE_CAP = ("refl", "VINT", 3.0, 3.0)
+
+PORTS = ["VINT", "VSS", "VPARK", "VREF_SA", "PCB", "WEN", "SAE", "D", "Q"]
+
+
+# Poly resistors and the reference capacitor
+
+def draw_resistor(cell, x, y, segments, length):
+    """Vertical res_high_po segments 0.35 wide at a 1.3 um pitch, joined in series on li.
+    Returns the two terminal heads (x, y)."""
+    xs = [x + 1.3 * k for k in range(segments)]
+    top = y + length
+    for k, xc in enumerate(xs):
+        rect(cell, POLY, xc - 0.175, y - 2.08, xc + 0.175, top + 2.08)
+        rect(cell, POLYRES, xc - 0.175, y, xc + 0.175, top)
+        for y0 in (y - 2.0, top):
+            rect(cell, LICON, xc - 0.095, y0, xc + 0.095, y0 + 2.0)
+            rect(cell, LI, xc - 0.175, y0 - 0.08, xc + 0.175, y0 + 2.08)
+        if k + 1 < segments:
+            y0 = top + 1.3 if k % 2 == 0 else y - 1.8
+            rect(cell, LI, xc - 0.175, y0, xs[k + 1] + 0.175, y0 + 0.5)
+    rect(cell, RPM, xs[0] - 0.635, y - 2.28, xs[-1] + 0.635, top + 2.28)
+    rect(cell, PSDM, xs[0] - 0.285, y - 2.19, xs[-1] + 0.285, top + 2.19)
+    rect(cell, NPC, xs[0] - 0.27, y - 2.175, xs[-1] + 0.27, top + 2.175)
+    last_y = y - 1.0 if segments % 2 == 0 else top + 1.0
+    heads = [(xs[0], y - 1.0), (xs[-1], last_y)]
+    for xc, yc in heads:
+        for k in range(4):
+            square(cell, MCON, xc, yc - 0.54 + 0.36 * k, 0.17)
+        rect(cell, MET1, xc - 0.145, yc - 0.685, xc + 0.145, yc + 0.685)
+    return heads
+
+
+def draw_mim(cell, x, y, width, length):
+    """MIM capacitor with its met3 plate. Returns the top plate and plate contact points."""
+    rect(cell, CAPM, x, y, x + width, y + length)
+    rect(cell, MET3, x - 0.14, y - 0.14, x + width + 0.86, y + length + 0.14)
+    top = (x + width / 2, y + length / 2)
+    square(cell, VIA3, *top, 0.2)
+    square(cell, MET4, *top, 0.5)
+    plate = (x + width + 0.45, y + 0.4)
+    return top, plate
+
+
+# Column
+
+def stub_n(cell, x, y, track_y):
+    via1(cell, x, y)
+    rect(cell, MET2, x - 0.14, min(y, track_y), x + 0.14, max(y, track_y))
+    via2(cell, x, track_y, met3_pad=False)
+
+
+def stack_p(cell, x, y):
+    """Via stack from met1 to met4 at a PMOS or resistor terminal."""
+    square(cell, VIA1, x, y, 0.15)
+    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, MET2, x - 0.14, y - 0.19, x + 0.14, y + 0.19)
+    square(cell, VIA2, x, y, 0.2)
+    rect(cell, MET3, x - 0.19, y - 0.32, x + 0.19, y + 0.32)
+    square(cell, VIA3, x, y, 0.2)
+
+
+def stub_p(cell, x, y, track_y):
+    rect(cell, MET4, x - 0.165, min(y, track_y) - 0.165, x + 0.165, max(y, track_y) + 0.165)
+    square(cell, VIA3, x, track_y, 0.2)
+
+
+def draw_column():
+    top = layout.create_cell("gc_column")
+    gain_cell = draw_cell()
+
+    # nets that need a track
+    strips_n = WRITE_N + SENSE_N
+    strips_p = PRECHARGE_P + WRITE_P + SENSE_P
+    uses = [net for one in strips_n + strips_p for net in one["diffs"] + one["gates"]]
+    routed = {net for net in uses if uses.count(net) > 1} | set(PORTS) | {"wbl", "rbl"}
+    for _, ends, _, _ in RESISTORS:
+        routed |= set(ends)
+    routed |= set(REFERENCE_CAP[:2])
+    routed -= {"dummy"}
+
+    # NMOS row at the bottom
+    row_n = Row(top, "n", 0.0, strips_n, routed)
+    row_n.draw(ROW_START)
+
+    # routing channel, VSS topmost so that it joins the capacitor plates
+    order = sorted(routed - {"VSS", "wbl", "rbl", "VINT"}) + ["VINT", "rbl", "wbl", "VSS"]
+    first = snap(row_n.top + 1.4)
+    track_y = {net: snap(first + TRACK_PITCH * k) for k, net in enumerate(order)}
+    # The VSS track joins the wide plate strip, which needs 0.4 um to other met3.
+    track_y["VSS"] += 0.1
+    reach = {net: [] for net in order}
+
+    # PMOS row above the channel, beside the array
+    p_top = BOTTOM + max(one["w"] for one in strips_p)
+    origin = snap(track_y["VSS"] + TRACK_WIDTH / 2 + 0.3 + p_top + 0.825 + 0.2)
+    row_p = Row(top, "p", origin, strips_p, routed)
+    row_p.draw(ROW_START)
+
+    # stubs from the device rows
+    for net, x, y in row_n.terminals:
+        stub_n(top, x, row_n.y(y), track_y[net])
+        reach[net].append(x)
+    for net, x, y in row_p.terminals:
+        stack_p(top, x, row_p.y(y))
+        stub_p(top, x, row_p.y(y), track_y[net])
+        reach[net].append(x)
+
+    # rails to their tracks
+    x = ROW_START - 0.8
+    stub_n(top, x, 0.24, track_y["VSS"])
+    reach["VSS"].append(x)
+    stack_p(top, x, origin - 0.24)
+    stub_p(top, x, origin - 0.24, track_y["VINT"])
+    reach["VINT"].append(x)
+
+    # array above the channel
+    base = snap(track_y["wbl"] + 1.1)
+    for row in range(ROWS):
+        top.insert(db.CellInstArray(gain_cell.cell_index(), db.Trans(0, nm(base + CELL_PITCH * row))))
+        label(top, MET1, 0.1, base + CELL_PITCH * row + 0.9, f"WWL{row}")
+        label(top, MET1, 0.1, base + CELL_PITCH * row + 3.55, f"RWL{row}")
+    rect(top, MET3, 0.2, track_y["VSS"], 3.68, base)
+    reach["VSS"].append(0.2)
+
+    # bitlines down to their tracks
+    for net, x in (("wbl", WBL_X), ("rbl", RBL_X)):
+        rect(top, MET2, x - 0.15, track_y[net], x + 0.15, base)
+        via2(top, x, track_y[net], met3_pad=False)
+        reach[net].append(x)
+
+    # resistors and reference capacitor to the right of both rows
+    x = snap(max(row_n.end, row_p.end) + 2.0)
+    y = snap(track_y["VSS"] + 4.0)
+    for name, ends, segments, length in RESISTORS:
+        heads = draw_resistor(top, x, y, segments, length)
+        for net, (xh, yh) in zip(ends, heads):
+            stack_p(top, xh, yh)
+            stub_p(top, xh, yh, track_y[net])
+            reach[net].append(xh)
+        x = snap(x + 1.3 * segments + 2.5)
+    net_top, net_plate, width, length = REFERENCE_CAP
+    cap_top, cap_plate = draw_mim(top, x, y, width, length)
+    for net, (xc, yc) in ((net_top, cap_top), (net_plate, cap_plate)):
+        if (xc, yc) == cap_plate:
+            square(top, VIA3, xc, yc, 0.2)
+        stub_p(top, xc, yc, track_y[net])
+        reach[net].append(xc)
+    right = x + width + 1.0
+
+    # tracks, labelled where they are ports
+    for net in order:
+        x0, x1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+        if net == "VSS":
+            x0 = 0.2
+        rect(top, MET3, x0, track_y[net] - TRACK_WIDTH / 2, x1, track_y[net] + TRACK_WIDTH / 2)
+        if net in PORTS:
+            label(top, MET3, x0 + 0.2, track_y[net], net)
+
+    # outline
+    height = base + CELL_PITCH * ROWS
+    rect(top, BOUNDARY, 0, row_n.y(-0.5), right, max(height, y + 80.25 + 3))
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the memory column")
+    parser.add_argument("--out", default="build/layout/gc_column.gds")
+    args = parser.parse_args()
+    path = pathlib.Path(args.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell = draw_column()
+    layout.write(str(path))
+    box = cell.dbbox()
+    print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
