@@ -19,7 +19,8 @@ BOUNDARY = (235, 4)
 CELL_PITCH = 4.4
 CELL_WIDTH = 5.6
 ROWS = 16
-WBL_X, RBL_X = 0.6, 3.185
+WBL_X, RBL_X = 0.6, 4.35
+READ_DRAIN_X = 3.185
 
 # Periphery geometry
 TRACK_PITCH = 0.7
@@ -118,7 +119,7 @@ def draw_cell():
     rect(cell, DIFF, 2.4, 2.0, 3.33, 2.6)
     rect(cell, POLY, 2.69, 1.44, 3.04, 2.73)
     rwl_span = licons(cell, 2.545, 2.0, 2.6)
-    rbl_span = licons(cell, RBL_X, 2.0, 2.6)
+    rbl_span = licons(cell, READ_DRAIN_X, 2.0, 2.6)
     rect(cell, NSDM, 0.33, 1.175, 3.455, 2.925)
 
     # write word line on met1
@@ -154,9 +155,12 @@ def draw_cell():
     rect(cell, MET1, 0, 3.4, CELL_WIDTH, 3.7)
 
     # bitline contacts and met2 bitlines
+    # The read bitline runs beside the capacitor plate rather than under it, to keep its
+    # capacitance near the wire estimate that the read timing was sized for.
     mcons(cell, WBL_X, *wbl_span)
     via1(cell, WBL_X, 2.05)
-    mcons(cell, RBL_X, *rbl_span)
+    mcons(cell, READ_DRAIN_X, *rbl_span)
+    rect(cell, MET1, READ_DRAIN_X - 0.13, 2.14, RBL_X + 0.13, 2.46)
     via1(cell, RBL_X, 2.3)
     rect(cell, MET2, WBL_X - 0.15, 0, WBL_X + 0.15, CELL_PITCH)
     rect(cell, MET2, RBL_X - 0.15, 0, RBL_X + 0.15, CELL_PITCH)
@@ -196,11 +200,16 @@ class Row:
     def rect(self, layer, x1, y1, x2, y2):
         rect(self.cell, layer, x1, self.y(y1), x2, self.y(y2))
 
-    def draw(self, x_start):
+    def draw(self, x_start, anchors=None):
         pitch = STUB_PITCH[self.kind]
         x = x_start
         top = 0
+        self.anchors = {}
         for strip in self.strips:
+            if strip["align"]:
+                x = max(x, anchors[strip["align"]])
+            if strip["name"]:
+                self.anchors[strip["name"]] = x
             width, length = strip["w"], strip["l"]
             sd = snap(max(0.29, pitch - length))
             offset = snap(pitch - sd / 2)
@@ -303,8 +312,8 @@ class Row:
         self.x0, self.x1 = x0, x1
 
 
-def strip(diffs, gates, w, l):
-    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l}
+def strip(diffs, gates, w, l, name=None, align=None):
+    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l, "name": name, "align": align}
 
 
 # Precharge and write driver
@@ -329,77 +338,88 @@ WRITE_P = [
 # shared source.
 
 SENSE_N = [
-    strip("sae1b VSS", "SAE", 0.42, 1),
-    strip("sae2 VSS", "sae1b", 0.42, 0.15),
-    strip("sae3b VSS", "sae2", 0.42, 1),
-    strip("clk VSS", "sae3b", 1, 0.15),
     strip("ptail ptail pdr ptail pdb ptail ptail", "dummy rbl rbl refl refl dummy", 1, 0.3),
     strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3),
     strip("ptail tl", "SAE", 2, 0.15),
     strip("tl VSS", "VINT", 0.42, 2),
-    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5),
-    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5),
+    strip("sae1b VSS", "SAE", 0.42, 1, name="delay"),
+    strip("sae2 VSS", "sae1b", 0.42, 0.15),
+    strip("sae3b VSS", "sae2", 0.42, 1),
+    strip("clk VSS", "sae3b", 1, 0.15),
     strip("tail VSS", "clk", 2, 0.15),
+    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5, name="latch"),
+    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5),
     strip("ob xb", "orr", 1, 0.3),
     strip("orr xr", "ob", 1, 0.3),
-    strip("setb VSS", "orr", 0.42, 0.15),
+    strip("setb VSS", "orr", 0.42, 0.15, name="output"),
     strip("rstb VSS", "ob", 0.42, 0.15),
     strip("VSS q0 VSS", "setb q1", 0.84, 0.15),
     strip("VSS q1 VSS", "rstb q0", 0.84, 0.15),
     strip("Q VSS", "q0", 1, 0.15),
 ]
 SENSE_P = [
-    strip("sae1b VINT", "SAE", 0.84, 0.15),
+    strip("sae1b VINT", "SAE", 0.84, 0.15, align="delay"),
     strip("sae2 VINT", "sae1b", 0.84, 0.5),
     strip("sae3b VINT", "sae2", 0.84, 0.15),
     strip("clk VINT", "sae3b", 2, 0.15),
+    strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
     strip("ob VINT orr", "orr ob", 1, 0.3),
     strip("ob VINT orr", "clk clk", 0.6, 0.15),
-    strip("xb VINT xr", "clk clk", 0.6, 0.15),
-    strip("setb VINT", "orr", 0.84, 0.15),
+    strip("setb VINT", "orr", 0.84, 0.15, align="output"),
     strip("rstb VINT", "ob", 0.84, 0.15),
     strip("VINT s1 q0", "setb q1", 1.68, 0.15),
     strip("VINT r1 q1", "rstb q0", 1.68, 0.15),
     strip("Q VINT", "q0", 2, 0.15),
 ]
 
-# resistors: name, (first net, last net), segments, length of each segment
+# Resistors under the sense amplifier: ends of each string, segments, length of each.
+# The loads sit side by side as one matched pair.
 RESISTORS = [
-    ("riso", ("VREF_SA", "refl"), 4, 80.25),
-    ("rlb", ("VINT", "pdr"), 2, 15),
-    ("rlr", ("VINT", "pdb"), 2, 15),
+    [(("pdr", "VINT"), 1, 30), (("pdb", "VINT"), 1, 30)],
+    [(("refl", "VREF_SA"), 5, 64.2)],
 ]
 REFERENCE_CAP = ("refl", "VINT", 3.0, 3.0)
 
-PORTS = ["VINT", "VSS", "VPARK", "VREF_SA", "PCB", "WEN", "SAE", "D", "Q"]
+SENSE_PORTS = ["VINT", "VSS", "VREF_SA", "PCB", "SAE", "Q"]
+WRITE_PORTS = ["VPARK", "WEN", "D"]
 
 
 # Poly resistors and the reference capacitor
 
-def draw_resistor(cell, x, y, segments, length):
-    """Vertical res_high_po segments 0.35 wide at a 1.3 um pitch, joined in series on li.
-    Returns the two terminal heads (x, y)."""
-    xs = [x + 1.3 * k for k in range(segments)]
-    top = y + length
-    for k, xc in enumerate(xs):
-        rect(cell, POLY, xc - 0.175, y - 2.08, xc + 0.175, top + 2.08)
-        rect(cell, POLYRES, xc - 0.175, y, xc + 0.175, top)
-        for y0 in (y - 2.0, top):
-            rect(cell, LICON, xc - 0.095, y0, xc + 0.095, y0 + 2.0)
-            rect(cell, LI, xc - 0.175, y0 - 0.08, xc + 0.175, y0 + 2.08)
-        if k + 1 < segments:
-            y0 = top + 1.3 if k % 2 == 0 else y - 1.8
-            rect(cell, LI, xc - 0.175, y0, xs[k + 1] + 0.175, y0 + 0.5)
-    rect(cell, RPM, xs[0] - 0.635, y - 2.28, xs[-1] + 0.635, top + 2.28)
-    rect(cell, PSDM, xs[0] - 0.285, y - 2.19, xs[-1] + 0.285, top + 2.19)
-    rect(cell, NPC, xs[0] - 0.27, y - 2.175, xs[-1] + 0.27, top + 2.175)
-    last_y = y - 1.0 if segments % 2 == 0 else top + 1.0
-    heads = [(xs[0], y - 1.0), (xs[-1], last_y)]
-    for xc, yc in heads:
-        for k in range(4):
-            square(cell, MCON, xc, yc - 0.54 + 0.36 * k, 0.17)
-        rect(cell, MET1, xc - 0.145, yc - 0.685, xc + 0.145, yc + 0.685)
-    return heads
+def draw_resistors(cell, x, y, strings, row=0):
+    """Horizontal res_high_po segments 0.35 wide at a 1.3 um pitch, stacked downwards from y
+    and joined in series on li. Each string has an odd number of segments, so that its two
+    terminal heads lie at opposite ends. Returns the heads as (net, x, y), and the lowest
+    segment. The met4 stubs of lower heads pass beside the heads above them, so the via
+    stacks step along the heads."""
+    heads = []
+    y_top, left, right = y, x, x
+    for ends, segments, length in strings:
+        ys = [y - 1.3 * k for k in range(segments)]
+        for k, yc in enumerate(ys):
+            rect(cell, POLY, x - 2.08, yc - 0.175, x + length + 2.08, yc + 0.175)
+            rect(cell, POLYRES, x, yc - 0.175, x + length, yc + 0.175)
+            for x0 in (x - 2.0, x + length):
+                rect(cell, LICON, x0, yc - 0.095, x0 + 2.0, yc + 0.095)
+                rect(cell, LI, x0 - 0.08, yc - 0.175, x0 + 2.08, yc + 0.175)
+            if k + 1 < segments:
+                x0 = x + length + 1.3 if k % 2 == 0 else x - 1.8
+                rect(cell, LI, x0, ys[k + 1] - 0.175, x0 + 0.5, yc + 0.175)
+        step = (0.35, 1.0, 1.65)
+        for net, (xh, yh, stack) in zip(ends, ((x - 1.0, ys[0], x - step[row % 3]),
+                                                (x + length + 1.0, ys[-1], x + length + step[(row + segments - 1) % 3]))):
+            for k in range(4):
+                square(cell, MCON, xh - 0.54 + 0.36 * k, yh, 0.17)
+            rect(cell, MET1, xh - 0.685, yh - 0.145, xh + 0.685, yh + 0.145)
+            heads.append((net, stack, yh))
+        right = max(right, x + length)
+        row += segments
+        y -= 1.3 * segments
+    bottom = y + 1.3
+    rect(cell, RPM, left - 2.28, bottom - 0.635, right + 2.28, y_top + 0.635)
+    rect(cell, PSDM, left - 2.19, bottom - 0.285, right + 2.19, y_top + 0.285)
+    rect(cell, NPC, left - 2.175, bottom - 0.27, right + 2.175, y_top + 0.27)
+    return heads, bottom, row
 
 
 def draw_mim(cell, x, y, width, length):
@@ -408,8 +428,8 @@ def draw_mim(cell, x, y, width, length):
     rect(cell, MET3, x - 0.14, y - 0.14, x + width + 0.86, y + length + 0.14)
     top = (x + width / 2, y + length / 2)
     square(cell, VIA3, *top, 0.2)
-    square(cell, MET4, *top, 0.5)
-    plate = (x + width + 0.45, y + 0.4)
+    plate = (x + width + 0.45, y + length - 0.4)
+    square(cell, VIA3, *plate, 0.2)
     return top, plate
 
 
@@ -436,101 +456,126 @@ def stub_p(cell, x, y, track_y):
     square(cell, VIA3, x, track_y, 0.2)
 
 
+class Block:
+    """An NMOS row, a channel of met3 tracks above it and a PMOS row above the channel."""
+
+    def __init__(self, cell, strips_n, strips_p, ports, extra=()):
+        self.cell, self.strips_n, self.strips_p, self.ports = cell, strips_n, strips_p, ports
+        uses = [net for one in strips_n + strips_p for net in one["diffs"] + one["gates"]]
+        self.routed = ({net for net in uses if uses.count(net) > 1} | set(ports) | set(extra)) - {"dummy"}
+        self.reach = {net: [] for net in self.routed}
+
+    def draw(self, origin, low, high):
+        """Draw the rows with the NMOS rail at origin, with the tracks of low at the bottom of
+        the channel and those of high at its top."""
+        order = low + sorted(self.routed - set(low) - set(high)) + high
+        cell = self.cell
+        self.row_n = Row(cell, "n", origin, self.strips_n, self.routed)
+        self.row_n.draw(ROW_START)
+        first = snap(origin + self.row_n.top + 1.4)
+        self.track_y = {net: snap(first + TRACK_PITCH * k) for k, net in enumerate(order)}
+
+        # The VSS track joins the wide plate strip, which needs 0.4 um to other met3.
+        if order[0] == "VSS":
+            self.track_y["VSS"] -= 0.1
+        else:
+            self.track_y["VSS"] += 0.1
+
+        p_top = BOTTOM + max(one["w"] for one in self.strips_p)
+        high = max(self.track_y.values()) + TRACK_WIDTH / 2
+        self.row_p = Row(cell, "p", snap(high + 0.3 + p_top + 1.025), self.strips_p, self.routed)
+        self.row_p.draw(ROW_START, self.row_n.anchors)
+
+        # stubs from the device rows
+        for net, x, y in self.row_n.terminals:
+            stub_n(cell, x, self.row_n.y(y), self.track_y[net])
+            self.reach[net].append(x)
+        for net, x, y in self.row_p.terminals:
+            self.up(net, x, self.row_p.y(y))
+
+        # rails to their tracks
+        x = ROW_START - 0.8
+        stub_n(cell, x, origin + 0.24, self.track_y["VSS"])
+        self.reach["VSS"].append(x)
+        self.up(x=x, y=self.row_p.origin - 0.24, net="VINT")
+
+    def up(self, net, x, y):
+        """Reach a track on met4 from a met1 terminal."""
+        stack_p(self.cell, x, y)
+        stub_p(self.cell, x, y, self.track_y[net])
+        self.reach[net].append(x)
+
+    def tracks(self):
+        for net, y in self.track_y.items():
+            x0, x1 = min(self.reach[net]) - 0.3, max(self.reach[net]) + 0.3
+            rect(self.cell, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+            if net in self.ports:
+                label(self.cell, MET3, x0 + 0.2, y, net)
+
+
 def draw_column():
     top = layout.create_cell("gc_column")
     gain_cell = draw_cell()
 
-    # nets that need a track
-    strips_n = WRITE_N + SENSE_N
-    strips_p = PRECHARGE_P + WRITE_P + SENSE_P
-    uses = [net for one in strips_n + strips_p for net in one["diffs"] + one["gates"]]
-    routed = {net for net in uses if uses.count(net) > 1} | set(PORTS) | {"wbl", "rbl"}
-    for _, ends, _, _ in RESISTORS:
-        routed |= set(ends)
-    routed |= set(REFERENCE_CAP[:2])
-    routed -= {"dummy"}
+    # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
+    sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS,
+                  ["rbl"] + [net for string in RESISTORS for ends, _, _ in string for net in ends] + list(REFERENCE_CAP[:2]))
+    # The resistors reach their tracks from below on met4, so their tracks are the lowest,
+    # clear of the PMOS stubs that come down from above.
+    sense.draw(0.0, ["VINT", "VREF_SA", "refl", "pdr", "pdb"], ["rbl", "VSS"])
+    base = snap(sense.track_y["rbl"] + 1.1)
 
-    # NMOS row at the bottom
-    row_n = Row(top, "n", 0.0, strips_n, routed)
-    row_n.draw(ROW_START)
-
-    # routing channel, VSS topmost so that it joins the capacitor plates
-    order = sorted(routed - {"VSS", "wbl", "rbl", "VINT"}) + ["VINT", "rbl", "wbl", "VSS"]
-    first = snap(row_n.top + 1.4)
-    track_y = {net: snap(first + TRACK_PITCH * k) for k, net in enumerate(order)}
-    # The VSS track joins the wide plate strip, which needs 0.4 um to other met3.
-    track_y["VSS"] += 0.1
-    reach = {net: [] for net in order}
-
-    # PMOS row above the channel, beside the array
-    p_top = BOTTOM + max(one["w"] for one in strips_p)
-    origin = snap(track_y["VSS"] + TRACK_WIDTH / 2 + 0.3 + p_top + 0.825 + 0.2)
-    row_p = Row(top, "p", origin, strips_p, routed)
-    row_p.draw(ROW_START)
-
-    # stubs from the device rows
-    for net, x, y in row_n.terminals:
-        stub_n(top, x, row_n.y(y), track_y[net])
-        reach[net].append(x)
-    for net, x, y in row_p.terminals:
-        stack_p(top, x, row_p.y(y))
-        stub_p(top, x, row_p.y(y), track_y[net])
-        reach[net].append(x)
-
-    # rails to their tracks
-    x = ROW_START - 0.8
-    stub_n(top, x, 0.24, track_y["VSS"])
-    reach["VSS"].append(x)
-    stack_p(top, x, origin - 0.24)
-    stub_p(top, x, origin - 0.24, track_y["VINT"])
-    reach["VINT"].append(x)
-
-    # array above the channel
-    base = snap(track_y["wbl"] + 1.1)
+    # array
     for row in range(ROWS):
         top.insert(db.CellInstArray(gain_cell.cell_index(), db.Trans(0, nm(base + CELL_PITCH * row))))
         label(top, MET1, 0.1, base + CELL_PITCH * row + 0.9, f"WWL{row}")
         label(top, MET1, 0.1, base + CELL_PITCH * row + 3.55, f"RWL{row}")
-    rect(top, MET3, 0.2, track_y["VSS"], 3.68, base)
-    reach["VSS"].append(0.2)
+    height = base + CELL_PITCH * ROWS
+    rect(top, MET3, 0.2, sense.track_y["VSS"], 3.68, base)
+    sense.reach["VSS"].append(0.2)
+    rect(top, MET2, RBL_X - 0.15, sense.track_y["rbl"], RBL_X + 0.15, base)
+    via2(top, RBL_X, sense.track_y["rbl"], met3_pad=False)
+    sense.reach["rbl"].append(RBL_X)
 
-    # bitlines down to their tracks
-    for net, x in (("wbl", WBL_X), ("rbl", RBL_X)):
-        rect(top, MET2, x - 0.15, track_y[net], x + 0.15, base)
-        via2(top, x, track_y[net], met3_pad=False)
-        reach[net].append(x)
+    # load and isolation resistors under the NMOS row
+    y, row = -3.0, 0
+    for group in RESISTORS:
+        heads, low, row = draw_resistors(top, ROW_START + 2.0, y, group, row)
+        for net, x, yh in heads:
+            sense.up(net, x, yh)
+        y = snap(low - 3.0)
 
-    # resistors and reference capacitor to the right of both rows
-    x = snap(max(row_n.end, row_p.end) + 2.0)
-    y = snap(track_y["VSS"] + 4.0)
-    for name, ends, segments, length in RESISTORS:
-        heads = draw_resistor(top, x, y, segments, length)
-        for net, (xh, yh) in zip(ends, heads):
-            stack_p(top, xh, yh)
-            stub_p(top, xh, yh, track_y[net])
-            reach[net].append(xh)
-        x = snap(x + 1.3 * segments + 2.5)
+    # reference capacitor left of the NMOS row, under the channel
     net_top, net_plate, width, length = REFERENCE_CAP
-    cap_top, cap_plate = draw_mim(top, x, y, width, length)
-    for net, (xc, yc) in ((net_top, cap_top), (net_plate, cap_plate)):
-        if (xc, yc) == cap_plate:
-            square(top, VIA3, xc, yc, 0.2)
-        stub_p(top, xc, yc, track_y[net])
-        reach[net].append(xc)
-    right = x + width + 1.0
+    cap_top, cap_plate = draw_mim(top, 0.5, min(sense.track_y.values()) - 5.0, width, length)
+    for net, (x, y) in ((net_top, cap_top), (net_plate, cap_plate)):
+        stub_p(top, x, y, sense.track_y[net])
+        sense.reach[net].append(x)
 
-    # tracks, labelled where they are ports
-    for net in order:
-        x0, x1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
-        if net == "VSS":
-            x0 = 0.2
-        rect(top, MET3, x0, track_y[net] - TRACK_WIDTH / 2, x1, track_y[net] + TRACK_WIDTH / 2)
-        if net in PORTS:
-            label(top, MET3, x0 + 0.2, track_y[net], net)
+    # write driver above the array, write bitline and VSS on the bottom tracks
+    write = Block(top, WRITE_N, WRITE_P, WRITE_PORTS, ["wbl", "VINT", "VSS"])
+    rows_top = BOTTOM + max(one["w"] for one in WRITE_N)
+    write.draw(snap(height + 0.4 - rows_top - 1.4), ["VSS", "wbl"], [])
+    rect(top, MET3, 0.2, height, 3.68, write.track_y["VSS"])
+    write.reach["VSS"].append(0.2)
+    rect(top, MET2, WBL_X - 0.15, base, WBL_X + 0.15, write.track_y["wbl"])
+    via2(top, WBL_X, write.track_y["wbl"], met3_pad=False)
+    write.reach["wbl"].append(WBL_X)
+
+    # VINT riser beside the array, from the sense amplifier's track to the write driver's
+    x = 5.95
+    rect(top, MET4, x - 0.165, sense.track_y["VINT"] - 0.165, x + 0.165, write.track_y["VINT"] + 0.165)
+    square(top, VIA3, x, sense.track_y["VINT"], 0.2)
+    square(top, VIA3, x, write.track_y["VINT"], 0.2)
+    sense.reach["VINT"].append(x)
+    write.reach["VINT"].append(x)
+
+    sense.tracks()
+    write.tracks()
 
     # outline
-    height = base + CELL_PITCH * ROWS
-    rect(top, BOUNDARY, 0, row_n.y(-0.5), right, max(height, y + 80.25 + 3))
+    box = top.dbbox()
+    rect(top, BOUNDARY, box.left, box.bottom, box.right, box.top)
     return top
 
 
