@@ -102,7 +102,7 @@ cq q 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(vint) v(sae) v(q) v(vref_sa) v(xcol.rbl)
 tran 0.05n 1300n 0 0.1n
 wrdata column.dat v(vint) v(sae) v(q) v(vref_sa) v(xcol.rbl)

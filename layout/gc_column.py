@@ -20,7 +20,6 @@ CELL_PITCH = 4.4
 CELL_WIDTH = 5.6
 ROWS = 16
 WBL_X, RBL_X = 0.6, 4.35
-READ_DRAIN_X = 3.185
 
 # Periphery geometry
 TRACK_PITCH = 0.7
@@ -28,6 +27,8 @@ TRACK_WIDTH = 0.4
 ROW_START = 7.4
 GAP = {"n": 1.2, "p": 1.5}
 STUB_PITCH = {"n": 0.45, "p": 0.7}
+RAIL_X = ROW_START - 0.8
+RISER_X = 5.95
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -115,12 +116,12 @@ def draw_cell():
     wbl_span = licons(cell, WBL_X, 1.3, 2.8)
     licons(cell, 1.39, 1.3, 2.8)
 
-    # read device, RWL | sn | RBL
-    rect(cell, DIFF, 2.4, 2.0, 3.33, 2.6)
-    rect(cell, POLY, 2.69, 1.44, 3.04, 2.73)
-    rwl_span = licons(cell, 2.545, 2.0, 2.6)
-    rbl_span = licons(cell, READ_DRAIN_X, 2.0, 2.6)
-    rect(cell, NSDM, 0.33, 1.175, 3.455, 2.925)
+    # read device, RWL | sn | RBL, with its drain under the read bitline
+    rect(cell, DIFF, 3.565, 2.0, 4.495, 2.6)
+    rect(cell, POLY, 3.855, 1.44, 4.205, 2.73)
+    rwl_span = licons(cell, 3.71, 2.0, 2.6)
+    rbl_span = licons(cell, RBL_X, 2.0, 2.6)
+    rect(cell, NSDM, 0.33, 1.175, 4.62, 2.925)
 
     # write word line on met1
     square(cell, LICON, 0.995, 0.9, 0.17)
@@ -130,10 +131,10 @@ def draw_cell():
     rect(cell, MET1, 0, 0.75, CELL_WIDTH, 1.05)
 
     # storage node on li, from the write source to the read gate and the via stack
-    square(cell, LICON, 2.865, 1.605, 0.17)
-    square(cell, NPC, 2.865, 1.605, 0.37)
+    square(cell, LICON, 4.03, 1.605, 0.17)
+    square(cell, NPC, 4.03, 1.605, 0.37)
     rect(cell, LI, 1.305, 1.52, 5.285, 1.69)
-    square(cell, LI, 2.865, 1.605, 0.33)
+    square(cell, LI, 4.03, 1.605, 0.33)
     square(cell, MCON, 5.2, 1.605, 0.17)
     rect(cell, MET1, 5.04, 1.445, 5.36, 1.765)
     square(cell, VIA1, 5.2, 1.605, 0.15)
@@ -150,8 +151,8 @@ def draw_cell():
     rect(cell, MET4, 2.435, 2.285, 5.465, 2.615)
 
     # read word line on met1
-    mcons(cell, 2.545, *rwl_span)
-    rect(cell, MET1, 2.415, 2.0, 2.675, 3.7)
+    mcons(cell, 3.71, *rwl_span)
+    rect(cell, MET1, 3.58, 2.0, 3.84, 3.7)
     rect(cell, MET1, 0, 3.4, CELL_WIDTH, 3.7)
 
     # bitline contacts and met2 bitlines
@@ -159,11 +160,10 @@ def draw_cell():
     # capacitance near the wire estimate that the read timing was sized for.
     mcons(cell, WBL_X, *wbl_span)
     via1(cell, WBL_X, 2.05)
-    mcons(cell, READ_DRAIN_X, *rbl_span)
-    rect(cell, MET1, READ_DRAIN_X - 0.13, 2.14, RBL_X + 0.13, 2.46)
+    mcons(cell, RBL_X, *rbl_span)
     via1(cell, RBL_X, 2.3)
-    rect(cell, MET2, WBL_X - 0.15, 0, WBL_X + 0.15, CELL_PITCH)
-    rect(cell, MET2, RBL_X - 0.15, 0, RBL_X + 0.15, CELL_PITCH)
+    rect(cell, MET2, WBL_X - 0.1, 0, WBL_X + 0.1, CELL_PITCH)
+    rect(cell, MET2, RBL_X - 0.1, 0, RBL_X + 0.1, CELL_PITCH)
 
     # substrate tap to the capacitor plate
     rect(cell, TAP, 1.6, 3.95, 2.2, 4.25)
@@ -188,11 +188,11 @@ BOTTOM = 1.4
 
 
 class Row:
-    def __init__(self, cell, kind, origin, strips, routed):
-        self.cell, self.kind, self.origin, self.strips, self.routed = cell, kind, origin, strips, routed
+    def __init__(self, cell, kind, strips, routed):
+        self.cell, self.kind, self.strips, self.routed = cell, kind, strips, routed
         self.sign = 1 if kind == "n" else -1
         self.rail = "VSS" if kind == "n" else "VINT"
-        self.terminals = []
+        self.origin = 0.0
 
     def y(self, local):
         return self.origin + self.sign * local
@@ -200,27 +200,41 @@ class Row:
     def rect(self, layer, x1, y1, x2, y2):
         rect(self.cell, layer, x1, self.y(y1), x2, self.y(y2))
 
-    def draw(self, x_start, anchors=None):
+    def place(self, x_start, anchors=None):
+        """Work out where every strip and terminal goes, before anything is drawn."""
         pitch = STUB_PITCH[self.kind]
         x = x_start
-        top = 0
-        self.anchors = {}
+        self.anchors, self.terminals, self.placed = {}, [], []
         for strip in self.strips:
             if strip["align"]:
                 x = max(x, anchors[strip["align"]])
             if strip["name"]:
                 self.anchors[strip["name"]] = x
-            width, length = strip["w"], strip["l"]
+            width, length, gates = strip["w"], strip["l"], strip["gates"]
             sd = snap(max(0.29, pitch - length))
             offset = snap(pitch - sd / 2)
-            diffs, gates = strip["diffs"], strip["gates"]
             real = [net for net in gates if net != "dummy"]
-            first = real[0]
+            first = strip["first"] or real[0]
             second = next((net for net in real if net != first), None)
             x0 = x + offset
             x1 = x0 + sd + len(gates) * (length + sd)
+            self.placed.append((strip, x0, x1, sd, offset, first, second))
+            for k, net in enumerate(strip["diffs"]):
+                if net != self.rail and net in self.routed:
+                    self.terminals.append((net, snap(x0 + sd / 2 + k * (length + sd)), BOTTOM + width / 2))
+            self.terminals.append((first, x0 - offset, BOTTOM + width + 0.505))
+            if second:
+                self.terminals.append((second, x1 + offset, BOTTOM - 0.505))
+            x = x1 + offset + GAP[self.kind] + pitch
+        self.start, self.end = x_start - 1.2, x
+        self.top = BOTTOM + max(strip["w"] for strip in self.strips)
+
+    def draw(self, origin):
+        self.origin = origin
+        for strip, x0, x1, sd, offset, first, second in self.placed:
+            width, length = strip["w"], strip["l"]
+            diffs, gates = strip["diffs"], strip["gates"]
             bottom, top_edge = BOTTOM, BOTTOM + width
-            top = max(top, top_edge)
 
             # diffusion and implant
             self.rect(DIFF, x0, bottom, x1, top_edge)
@@ -233,12 +247,10 @@ class Row:
                 self.contact_column(xc, bottom, top_edge)
                 if net == self.rail:
                     self.rect(MET1, xc - 0.13, 0.24, xc + 0.13, bottom + width / 2)
-                elif net in self.routed:
-                    self.terminals.append((net, xc, bottom + width / 2))
 
             # gate fingers
-            for k, net in enumerate(gates):
-                left = snap(x0 + sd + k * (length + sd))
+            fingers = [snap(x0 + sd + k * (length + sd)) for k in range(len(gates))]
+            for k, (left, net) in enumerate(zip(fingers, gates)):
                 centre = left + length / 2
                 if net == "dummy":
                     upper = k == len(gates) - 1
@@ -252,19 +264,14 @@ class Row:
                     self.rect(POLY, left, bottom - 0.67, left + length, top_edge + 0.13)
 
             # gate bars and their contacts
-            fingers = [snap(x0 + sd + k * (length + sd)) for k in range(len(gates))]
             last = max(f for f, net in zip(fingers, gates) if net == first) + length
             self.rect(POLY, x0 - offset, top_edge + 0.34, last, top_edge + 0.67)
-            self.gate_contact(x0 - offset, top_edge + 0.505, first)
+            self.gate_contact(x0 - offset, top_edge + 0.505)
             if second:
                 start = min(f for f, net in zip(fingers, gates) if net == second)
                 self.rect(POLY, start, bottom - 0.67, x1 + offset, bottom - 0.34)
-                self.gate_contact(x1 + offset, bottom - 0.505, second)
-            x = x1 + offset + GAP[self.kind] + pitch
-        self.end = x
-        self.top = top
-        self.draw_rail(x_start - 1.2, x)
-        return x
+                self.gate_contact(x1 + offset, bottom - 0.505)
+        self.draw_rail(self.start, self.end)
 
     def contact_column(self, xc, y0, y1):
         count = max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6))
@@ -285,11 +292,10 @@ class Row:
         self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.rect(LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
-    def gate_contact(self, x, y, net):
+    def gate_contact(self, x, y):
         self.pad(x, y)
         self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.terminals.append((net, x, y))
 
     def tie(self, x, y, diff_x):
         self.pad(x, y)
@@ -312,8 +318,9 @@ class Row:
         self.x0, self.x1 = x0, x1
 
 
-def strip(diffs, gates, w, l, name=None, align=None):
-    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l, "name": name, "align": align}
+def strip(diffs, gates, w, l, name=None, align=None, first=None):
+    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l, "name": name, "align": align,
+            "first": first}
 
 
 # Precharge and write driver
@@ -339,17 +346,17 @@ WRITE_P = [
 
 SENSE_N = [
     strip("ptail ptail pdr ptail pdb ptail ptail", "dummy rbl rbl refl refl dummy", 1, 0.3),
-    strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3),
+    strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3, first="rbl"),
+    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5, name="latch"),
+    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5, first="pdb"),
     strip("ptail tl", "SAE", 2, 0.15),
     strip("tl VSS", "VINT", 0.42, 2),
+    strip("tail VSS", "clk", 2, 0.15),
     strip("sae1b VSS", "SAE", 0.42, 1, name="delay"),
     strip("sae2 VSS", "sae1b", 0.42, 0.15),
     strip("sae3b VSS", "sae2", 0.42, 1),
     strip("clk VSS", "sae3b", 1, 0.15),
-    strip("tail VSS", "clk", 2, 0.15),
-    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5, name="latch"),
-    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5),
-    strip("ob xb", "orr", 1, 0.3),
+    strip("ob xb", "orr", 1, 0.3, name="cross"),
     strip("orr xr", "ob", 1, 0.3),
     strip("setb VSS", "orr", 0.42, 0.15, name="output"),
     strip("rstb VSS", "ob", 0.42, 0.15),
@@ -358,12 +365,12 @@ SENSE_N = [
     strip("Q VSS", "q0", 1, 0.15),
 ]
 SENSE_P = [
+    strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
     strip("sae1b VINT", "SAE", 0.84, 0.15, align="delay"),
     strip("sae2 VINT", "sae1b", 0.84, 0.5),
     strip("sae3b VINT", "sae2", 0.84, 0.15),
     strip("clk VINT", "sae3b", 2, 0.15),
-    strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
-    strip("ob VINT orr", "orr ob", 1, 0.3),
+    strip("ob VINT orr", "orr ob", 1, 0.3, align="cross"),
     strip("ob VINT orr", "clk clk", 0.6, 0.15),
     strip("setb VINT", "orr", 0.84, 0.15, align="output"),
     strip("rstb VINT", "ob", 0.84, 0.15),
@@ -459,70 +466,113 @@ def stub_p(cell, x, y, track_y):
 class Block:
     """An NMOS row, a channel of met3 tracks above it and a PMOS row above the channel."""
 
-    def __init__(self, cell, strips_n, strips_p, ports, extra=()):
-        self.cell, self.strips_n, self.strips_p, self.ports = cell, strips_n, strips_p, ports
+    def __init__(self, cell, strips_n, strips_p, ports, extra):
+        self.cell, self.ports = cell, ports
         uses = [net for one in strips_n + strips_p for net in one["diffs"] + one["gates"]]
-        self.routed = ({net for net in uses if uses.count(net) > 1} | set(ports) | set(extra)) - {"dummy"}
-        self.reach = {net: [] for net in self.routed}
+        routed = ({net for net in uses if uses.count(net) > 1} | set(ports) | set(extra)) - {"dummy"}
+        self.row_n = Row(cell, "n", strips_n, routed)
+        self.row_p = Row(cell, "p", strips_p, routed)
+        self.row_n.place(ROW_START)
+        self.row_p.place(ROW_START, self.row_n.anchors)
 
-    def draw(self, origin, low, high):
-        """Draw the rows with the NMOS rail at origin, with the tracks of low at the bottom of
-        the channel and those of high at its top."""
-        order = low + sorted(self.routed - set(low) - set(high)) + high
-        cell = self.cell
-        self.row_n = Row(cell, "n", origin, self.strips_n, self.routed)
-        self.row_n.draw(ROW_START)
+        # every point at which a net meets its track
+        self.reach = {net: [] for net in routed}
+        for net, x, _ in self.row_n.terminals + self.row_p.terminals:
+            self.reach[net].append(x)
+        self.reach["VSS"].append(RAIL_X)
+        self.reach["VINT"].append(RAIL_X)
+        for net, points in extra.items():
+            self.reach[net] += points
+
+    def assign(self, origin, low, high):
+        """Give each net a track: those of low at the bottom of the channel and those of high at
+        its top, one a track, and the rest packed left to right, several to a track where their
+        spans do not overlap."""
+        span = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in self.reach.items()}
+        tracks = []
+        for net in sorted(set(span) - set(low) - set(high), key=lambda net: span[net]):
+            for track in tracks:
+                if span[track[-1]][1] + 0.3 <= span[net][0]:
+                    track.append(net)
+                    break
+            else:
+                tracks.append([net])
+        order = [[net] for net in low] + tracks + [[net] for net in high]
         first = snap(origin + self.row_n.top + 1.4)
-        self.track_y = {net: snap(first + TRACK_PITCH * k) for k, net in enumerate(order)}
+        self.span = span
+        self.track_y = {net: snap(first + TRACK_PITCH * k) for k, track in enumerate(order) for net in track}
 
         # The VSS track joins the wide plate strip, which needs 0.4 um to other met3.
-        if order[0] == "VSS":
-            self.track_y["VSS"] -= 0.1
-        else:
-            self.track_y["VSS"] += 0.1
+        self.track_y["VSS"] += -0.1 if low[:1] == ["VSS"] else 0.1
 
-        p_top = BOTTOM + max(one["w"] for one in self.strips_p)
-        high = max(self.track_y.values()) + TRACK_WIDTH / 2
-        self.row_p = Row(cell, "p", snap(high + 0.3 + p_top + 1.025), self.strips_p, self.routed)
-        self.row_p.draw(ROW_START, self.row_n.anchors)
+        self.origin = origin
+        high_edge = max(self.track_y.values()) + TRACK_WIDTH / 2
+        self.p_origin = snap(high_edge + 0.3 + self.row_p.top + 1.025)
+
+    def draw(self):
+        cell = self.cell
+        self.row_n.draw(self.origin)
+        self.row_p.draw(self.p_origin)
 
         # stubs from the device rows
         for net, x, y in self.row_n.terminals:
             stub_n(cell, x, self.row_n.y(y), self.track_y[net])
-            self.reach[net].append(x)
         for net, x, y in self.row_p.terminals:
             self.up(net, x, self.row_p.y(y))
 
         # rails to their tracks
-        x = ROW_START - 0.8
-        stub_n(cell, x, origin + 0.24, self.track_y["VSS"])
-        self.reach["VSS"].append(x)
-        self.up(x=x, y=self.row_p.origin - 0.24, net="VINT")
+        stub_n(cell, RAIL_X, self.origin + 0.24, self.track_y["VSS"])
+        self.up("VINT", RAIL_X, self.p_origin - 0.24)
+
+        # tracks, labelled where they are ports
+        for net, y in self.track_y.items():
+            x0, x1 = self.span[net]
+            rect(cell, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+            if net in self.ports:
+                label(cell, MET3, x0 + 0.2, y, net)
 
     def up(self, net, x, y):
         """Reach a track on met4 from a met1 terminal."""
         stack_p(self.cell, x, y)
         stub_p(self.cell, x, y, self.track_y[net])
-        self.reach[net].append(x)
 
-    def tracks(self):
-        for net, y in self.track_y.items():
-            x0, x1 = min(self.reach[net]) - 0.3, max(self.reach[net]) + 0.3
-            rect(self.cell, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
-            if net in self.ports:
-                label(self.cell, MET3, x0 + 0.2, y, net)
+
+def dry_run(draw, *args):
+    """What a drawing function returns, without keeping what it draws."""
+    scratch = layout.create_cell("scratch")
+    result = draw(scratch, *args)
+    layout.delete_cell(scratch.cell_index())
+    return result
 
 
 def draw_column():
     top = layout.create_cell("gc_column")
     gain_cell = draw_cell()
 
+    # resistors under the NMOS row and the reference capacitor left of it
+    def resistors(cell):
+        heads, y, row = [], -3.0, 0
+        for group in RESISTORS:
+            more, low, row = draw_resistors(cell, ROW_START + 2.0, y, group, row)
+            heads += more
+            y = snap(low - 3.0)
+        return heads
+
+    net_top, net_plate, width, length = REFERENCE_CAP
+    cap = dry_run(draw_mim, 0.5, 0.0, width, length)
+    extra = {"rbl": [RBL_X], "VINT": [RISER_X], net_top: [cap[0][0]]}
+    extra[net_plate].append(cap[1][0])
+    for net, x, _ in dry_run(resistors):
+        extra.setdefault(net, []).append(x)
+
     # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
-    sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS,
-                  ["rbl"] + [net for string in RESISTORS for ends, _, _ in string for net in ends] + list(REFERENCE_CAP[:2]))
     # The resistors reach their tracks from below on met4, so their tracks are the lowest,
     # clear of the PMOS stubs that come down from above.
-    sense.draw(0.0, ["VINT", "VREF_SA", "refl", "pdr", "pdb"], ["rbl", "VSS"])
+    sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
+    sense.assign(0.0, ["VINT", "VREF_SA", "refl", "pdr", "pdb"], ["rbl", "VSS"])
+    sense.reach["VSS"].append(0.2)
+    sense.span["VSS"] = (0.2, sense.span["VSS"][1])
+    sense.draw()
     base = snap(sense.track_y["rbl"] + 1.1)
 
     # array
@@ -532,46 +582,29 @@ def draw_column():
         label(top, MET1, 0.1, base + CELL_PITCH * row + 3.55, f"RWL{row}")
     height = base + CELL_PITCH * ROWS
     rect(top, MET3, 0.2, sense.track_y["VSS"], 3.68, base)
-    sense.reach["VSS"].append(0.2)
     rect(top, MET2, RBL_X - 0.15, sense.track_y["rbl"], RBL_X + 0.15, base)
     via2(top, RBL_X, sense.track_y["rbl"], met3_pad=False)
-    sense.reach["rbl"].append(RBL_X)
 
-    # load and isolation resistors under the NMOS row
-    y, row = -3.0, 0
-    for group in RESISTORS:
-        heads, low, row = draw_resistors(top, ROW_START + 2.0, y, group, row)
-        for net, x, yh in heads:
-            sense.up(net, x, yh)
-        y = snap(low - 3.0)
-
-    # reference capacitor left of the NMOS row, under the channel
-    net_top, net_plate, width, length = REFERENCE_CAP
-    cap_top, cap_plate = draw_mim(top, 0.5, min(sense.track_y.values()) - 5.0, width, length)
-    for net, (x, y) in ((net_top, cap_top), (net_plate, cap_plate)):
+    # resistors and reference capacitor
+    for net, x, y in resistors(top):
+        sense.up(net, x, y)
+    lowest = min(sense.track_y.values())
+    for net, (x, y) in zip((net_top, net_plate), draw_mim(top, 0.5, snap(lowest - 5.0), width, length)):
         stub_p(top, x, y, sense.track_y[net])
-        sense.reach[net].append(x)
 
     # write driver above the array, write bitline and VSS on the bottom tracks
-    write = Block(top, WRITE_N, WRITE_P, WRITE_PORTS, ["wbl", "VINT", "VSS"])
-    rows_top = BOTTOM + max(one["w"] for one in WRITE_N)
-    write.draw(snap(height + 0.4 - rows_top - 1.4), ["VSS", "wbl"], [])
+    write = Block(top, WRITE_N, WRITE_P, WRITE_PORTS, {"wbl": [WBL_X], "VINT": [RISER_X], "VSS": [0.2]})
+    write.assign(snap(height + 0.4 - write.row_n.top - 1.4), ["VSS", "wbl"], [])
+    write.span["VSS"] = (0.2, write.span["VSS"][1])
+    write.draw()
     rect(top, MET3, 0.2, height, 3.68, write.track_y["VSS"])
-    write.reach["VSS"].append(0.2)
     rect(top, MET2, WBL_X - 0.15, base, WBL_X + 0.15, write.track_y["wbl"])
     via2(top, WBL_X, write.track_y["wbl"], met3_pad=False)
-    write.reach["wbl"].append(WBL_X)
 
     # VINT riser beside the array, from the sense amplifier's track to the write driver's
-    x = 5.95
-    rect(top, MET4, x - 0.165, sense.track_y["VINT"] - 0.165, x + 0.165, write.track_y["VINT"] + 0.165)
-    square(top, VIA3, x, sense.track_y["VINT"], 0.2)
-    square(top, VIA3, x, write.track_y["VINT"], 0.2)
-    sense.reach["VINT"].append(x)
-    write.reach["VINT"].append(x)
-
-    sense.tracks()
-    write.tracks()
+    rect(top, MET4, RISER_X - 0.165, sense.track_y["VINT"] - 0.165, RISER_X + 0.165, write.track_y["VINT"] + 0.165)
+    square(top, VIA3, RISER_X, sense.track_y["VINT"], 0.2)
+    square(top, VIA3, RISER_X, write.track_y["VINT"], 0.2)
 
     # outline
     box = top.dbbox()
