@@ -95,16 +95,22 @@ vrwl15 rwlsrc15 0 pulse({vint} 0 {31*cycle+1.1n} 0.2n 0.2n 8.6n {period})
 rrwl15 rwlsrc15 rwl15 1k
 
 * drawn column and its output load
-xcol vint vss vpark vref_sa pcb wen sae d q wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
+xcol vint vss vpark vref_sa pcb wen sae d q done wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
 cq q 0 20f
+
+* completion line, pulled up while SAE is high as the control does during a read
+rdone saesrc done 20k
+cdone done 0 20f
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vint) v(sae) v(q) v(vref_sa) v(xcol.rbl)
+save v(vint) v(sae) v(q) v(xcol.xsa.refl) v(xcol.rbl)
 tran 0.05n 1300n 0 0.1n
-wrdata column.dat v(vint) v(sae) v(q) v(vref_sa) v(xcol.rbl)
+let rbl = v(xcol.rbl)
+let refl = v(xcol.xsa.refl)
+wrdata column.dat v(vint) v(sae) v(q) refl rbl
 .endc
 .end

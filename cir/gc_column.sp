@@ -1,5 +1,5 @@
 * Memory column
-.subckt gc_column VINT VSS VPARK VREF_SA PCB WEN SAE D Q WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
+.subckt gc_column VINT VSS VPARK VREF_SA PCB WEN SAE D Q DONE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 
 * cells
 xcell0 wbl rbl WWL0 RWL0 VSS gc_cell
@@ -22,5 +22,5 @@ xcell15 wbl rbl WWL15 RWL15 VSS gc_cell
 * periphery
 xpre VINT PCB rbl rbl_precharge
 xwd VINT VSS VPARK WEN D wbl write_driver
-xsa VINT VSS SAE rbl VREF_SA Q sense_amp
+xsa VINT VSS PCB SAE rbl VREF_SA Q DONE sense_amp
 .ends gc_column

@@ -1,5 +1,11 @@
 * Read sense amplifier
-.subckt sense_amp VINT VSS SAE RBL VREF_SA Q
+.subckt sense_amp VINT VSS PCB SAE RBL VREF_SA Q DONE
+
+* enable buffers
+xe1p saeb SAE VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small gate on the SAE wire
+xe1n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xe2p pre saeb VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the tail switch
+xe2n pre saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * latch enable, about 0.6 ns after SAE so that the preamplifier has settled
 xd1p sae1b SAE VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small gate
@@ -12,12 +18,15 @@ xd4p clk sae3b VINT VINT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xd4n clk sae3b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and four reset gates
 
 * local reference node
-* It is fed through a resistor slow enough to float during the decision and, with the
-* resistor's own capacitance, is loaded about like a 25 fF bitline, so the preamplifier
-* kicks both inputs by the same amount. The load returns to VINT, like the hold capacitor
-* of sa_ref, so that the local node powers up and moves with VINT instead of lagging it.
-xriso VREF_SA refl VSS sky130_fd_pr__res_high_po w=0.35 l=321 $ 300 kOhm, 7 ns with the local load
-xcref refl VINT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, the bitline less the resistor's share
+* refl is precharged to VINT with the bitline and follows VREF_SA through the switch from
+* the start of the read. It floats from the moment SAE rises, loaded about like a bitline,
+* so the preamplifier kicks both inputs alike. Starting every read from VINT keeps the
+* PMOS switch in strong conduction and makes the held value irrelevant. The dummy takes
+* back the channel charge that the switch releases when it opens.
+xrpre refl PCB VINT VINT sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the bitline precharge and its kick
+xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.2 V down to the reference in about 1 ns
+xrdum refl saeb refl VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the switch, cancels its channel charge
+xcref refl VINT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, sized in sa_kick so that both inputs take the same kick
 
 * preamplifier
 xpab pdr RBL ptail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um^2 input for the offset budget
@@ -26,7 +35,7 @@ xrlb VINT pdr VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kOhm, gain of about
 xrlr VINT pdb VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kOhm, gain of about 3 at 7 uA
 * The long current-setting device keeps its gate on VINT. Switched at its gate, it
 * would dump its channel charge into the node above it.
-xtsw ptail SAE tl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop
+xtsw ptail pre tl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop, two gates after the reference switch
 xtlong tl VINT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the 14 uA tail
 
 * StrongARM latch
@@ -48,6 +57,13 @@ xbbp setb orr VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xbbn setb orr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal load on both outputs
 xbrp rstb ob VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equal load on both outputs
 xbrn rstb ob VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal load on both outputs
+
+* completion
+* While both latch outputs are high (reset or undecided) the pair holds DONE low. It lets
+* go only once one output has fallen below the NMOS threshold, by which time the output
+* buffer on that side has switched.
+xdn1 DONE orr dmid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outvotes the shared pull-up
+xdn2 dmid ob VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outvotes the shared pull-up
 
 * output set-reset latch, set by a stored 1
 xs1n q0 setb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR pull-down

@@ -26,15 +26,16 @@ def expected_reads():
 def score(table, reads):
     """Read errors, bits read, the weakest bitline-to-reference signal at SAE in mV, and the misses.
 
-    The signal is positive on the right side of the reference. A read whose SAE never rises or
+    The reference is the sense amplifier's local node (refl), which floats from SAE on. The
+    signal is positive on the right side of it. A read whose SAE never rises or
     whose Q lies outside the table is an error, and its signal is not known, so it fails the run.
     """
     time = waves.column(table, "time")
     vint = waves.column(table, "v(vint)")
     sae = waves.column(table, "v(sae)")
     output = waves.column(table, "v(q)")
-    reference = waves.column(table, "v(vref_sa)")
-    bitline = waves.column(table, "v(xcol.rbl)")
+    reference = waves.column(table, "refl")
+    bitline = waves.column(table, "rbl")
     errors, bits_read, weakest, misses = 0, 0, None, []
     for cycle, row, bit in reads:
         start = cycle * CYCLE_NS * 1e-9

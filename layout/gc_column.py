@@ -349,15 +349,18 @@ SENSE_N = [
     strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3, first="rbl"),
     strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5, name="latch"),
     strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5, first="pdb"),
-    strip("ptail tl", "SAE", 2, 0.15),
+    strip("ptail tl", "pre", 2, 0.15),
     strip("tl VSS", "VINT", 0.42, 2),
     strip("tail VSS", "clk", 2, 0.15),
-    strip("sae1b VSS", "SAE", 0.42, 1, name="delay"),
+    strip("saeb VSS", "SAE", 0.42, 0.15, name="enable"),
+    strip("pre VSS", "saeb", 0.42, 0.15),
+    strip("sae1b VSS", "SAE", 0.42, 1),
     strip("sae2 VSS", "sae1b", 0.42, 0.15),
     strip("sae3b VSS", "sae2", 0.42, 1),
     strip("clk VSS", "sae3b", 1, 0.15),
     strip("ob xb", "orr", 1, 0.3, name="cross"),
     strip("orr xr", "ob", 1, 0.3),
+    strip("DONE cmid VSS", "orr ob", 0.84, 0.15),
     strip("setb VSS", "orr", 0.42, 0.15, name="output"),
     strip("rstb VSS", "ob", 0.42, 0.15),
     strip("VSS q0 VSS", "setb q1", 0.84, 0.15),
@@ -365,8 +368,13 @@ SENSE_N = [
     strip("Q VSS", "q0", 1, 0.15),
 ]
 SENSE_P = [
+    strip("refl VINT", "PCB", 0.5, 0.15),
+    strip("VREF_SA refl", "SAE", 0.84, 0.15),
+    strip("refl refl", "saeb", 0.42, 0.15),
     strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
-    strip("sae1b VINT", "SAE", 0.84, 0.15, align="delay"),
+    strip("saeb VINT", "SAE", 0.84, 0.15, align="enable"),
+    strip("pre VINT", "saeb", 0.84, 0.15),
+    strip("sae1b VINT", "SAE", 0.84, 0.15),
     strip("sae2 VINT", "sae1b", 0.84, 0.5),
     strip("sae3b VINT", "sae2", 0.84, 0.15),
     strip("clk VINT", "sae3b", 2, 0.15),
@@ -379,15 +387,14 @@ SENSE_P = [
     strip("Q VINT", "q0", 2, 0.15),
 ]
 
-# Resistors under the sense amplifier: ends of each string, segments, length of each.
-# The loads sit side by side as one matched pair.
+# Load resistors under the sense amplifier, side by side as one matched pair: ends of each
+# string, segments, length of each.
 RESISTORS = [
     [(("pdr", "VINT"), 1, 30), (("pdb", "VINT"), 1, 30)],
-    [(("refl", "VREF_SA"), 5, 64.2)],
 ]
 REFERENCE_CAP = ("refl", "VINT", 3.0, 3.0)
 
-SENSE_PORTS = ["VINT", "VSS", "VREF_SA", "PCB", "SAE", "Q"]
+SENSE_PORTS = ["VINT", "VSS", "VREF_SA", "PCB", "SAE", "Q", "DONE"]
 WRITE_PORTS = ["VPARK", "WEN", "D"]
 
 
@@ -566,10 +573,10 @@ def draw_column():
         extra.setdefault(net, []).append(x)
 
     # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
-    # The resistors reach their tracks from below on met4, so their tracks are the lowest,
+    # The resistors and the capacitor reach their tracks from below on met4, so their tracks are the lowest,
     # clear of the PMOS stubs that come down from above.
     sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
-    sense.assign(0.0, ["VINT", "VREF_SA", "refl", "pdr", "pdb"], ["rbl", "VSS"])
+    sense.assign(0.0, ["VINT", "refl", "pdr", "pdb"], ["rbl", "VSS"])
     sense.reach["VSS"].append(0.2)
     sense.span["VSS"] = (0.2, sense.span["VSS"][1])
     sense.draw()

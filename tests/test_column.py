@@ -19,10 +19,10 @@ def table_for(reads, signals=None, wrong=None, level=None, sae_at_ns=5.1, end_ns
     table = {
         "time": time_ns * 1e-9,
         "v(vint)": numpy.full(time_ns.shape, VINT),
-        "v(vref_sa)": numpy.full(time_ns.shape, REFERENCE),
+        "refl": numpy.full(time_ns.shape, REFERENCE),
         "v(sae)": numpy.zeros(time_ns.shape),
         "v(q)": numpy.zeros(time_ns.shape),
-        "v(xcol.rbl)": numpy.full(time_ns.shape, VINT),
+        "rbl": numpy.full(time_ns.shape, VINT),
     }
     for index, (cycle, _, bit) in enumerate(reads):
         start = cycle * column.CYCLE_NS
@@ -31,7 +31,7 @@ def table_for(reads, signals=None, wrong=None, level=None, sae_at_ns=5.1, end_ns
         shown = bit if wrong != index else 1 - bit
         later = time_ns >= start + 7.0
         table["v(q)"][later] = VINT * shown if (wrong != index or level is None) else level
-        table["v(xcol.rbl)"][inside] = REFERENCE - signals[index] if bit else REFERENCE + signals[index]
+        table["rbl"][inside] = REFERENCE - signals[index] if bit else REFERENCE + signals[index]
     return table
 
 
@@ -81,7 +81,7 @@ def test_signal_is_taken_at_the_rising_edge_of_sae():
     time_ns = table["time"] * 1e9
     start = READS[0][0] * column.CYCLE_NS
     late = (time_ns >= start + 6.0) & (time_ns < start + column.CYCLE_NS)
-    table["v(xcol.rbl)"][late] = REFERENCE + 0.1
+    table["rbl"][late] = REFERENCE + 0.1
     _, _, weakest, _ = column.score(table, READS)
     assert weakest == pytest.approx(250.0, abs=1.0)
 
@@ -100,7 +100,7 @@ def test_short_table_fails():
 
 def test_missing_column_fails():
     table = table_for(READS)
-    del table["v(xcol.rbl)"]
+    del table["rbl"]
     with pytest.raises(waves.WaveError, match="no column"):
         column.score(table, READS)
 
