@@ -21,6 +21,11 @@ test:
 pattern:
 	signoff sim signoff/edram.toml pattern --corner typical
 
+# Draw the memory column into build/layout
+.PHONY: layout
+layout:
+	$(PYTHON) layout/gc_column.py --out build/layout/gc_column.gds
+
 # Run the whole sign-off on every configuration
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
