@@ -29,6 +29,7 @@ def main():
         layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in SHOWN
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.zoom_fit()
 
     # write a picture with the column's aspect ratio

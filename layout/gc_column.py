@@ -56,9 +56,10 @@ def snap(value):
 
 # Contacts and via stacks
 
-def licons(cell, x, y0, y1, edge=0.06):
-    """Licons in a column over [y0, y1], with li and mcon/met1 over them."""
-    count = max(1, int((y1 - y0 - 2 * edge + 0.17) / 0.34 + 1e-6))
+def licons(cell, x, y0, y1):
+    """Licons in a column over a diffusion from y0 to y1, under an li strip. Returns the span
+    of the licons."""
+    count = max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6))
     start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
     for k in range(count):
         square(cell, LICON, x, start + 0.085 + 0.34 * k, 0.17)
@@ -76,33 +77,16 @@ def mcons(cell, x, y0, y1):
     rect(cell, MET1, x - 0.13, start - 0.06, x + 0.13, start + count * 0.36 - 0.19 + 0.06)
 
 
-def poly_contact(cell, x, y):
-    """Poly pad with licon, li and mcon up to a met1 pad."""
-    square(cell, POLY, x, y, 0.33)
-    square(cell, LICON, x, y, 0.17)
-    square(cell, NPC, x, y, 0.37)
-    square(cell, LI, x, y, 0.33)
-    square(cell, MCON, x, y, 0.17)
-    square(cell, MET1, x, y, 0.32)
-
-
 def via1(cell, x, y):
     square(cell, VIA1, x, y, 0.15)
     rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     rect(cell, MET2, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
 
 
-def via2(cell, x, y, met3_pad=True):
+def via2(cell, x, y):
+    """Via2 with its met2 pad, landing on met3 drawn elsewhere."""
     square(cell, VIA2, x, y, 0.2)
     rect(cell, MET2, x - 0.14, y - 0.19, x + 0.14, y + 0.19)
-    if met3_pad:
-        rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def via3(cell, x, y, met4_pad=True):
-    square(cell, VIA3, x, y, 0.2)
-    if met4_pad:
-        rect(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 # Gain cell
@@ -156,8 +140,8 @@ def draw_cell():
     rect(cell, MET1, 0, 3.4, CELL_WIDTH, 3.7)
 
     # bitline contacts and met2 bitlines
-    # The read bitline runs beside the capacitor plate rather than under it, to keep its
-    # capacitance near the wire estimate that the read timing was sized for.
+    # The read bitline runs beside the capacitor plate rather than under it to keep its
+    # capacitance down, because the read timing was sized for a 13 fF wire.
     mcons(cell, WBL_X, *wbl_span)
     via1(cell, WBL_X, 2.05)
     mcons(cell, RBL_X, *rbl_span)
@@ -172,7 +156,7 @@ def draw_cell():
     square(cell, LI, 1.9, 4.1, 0.33)
     square(cell, MCON, 1.9, 4.1, 0.17)
     via1(cell, 1.9, 4.1)
-    via2(cell, 1.9, 4.1, met3_pad=False)
+    via2(cell, 1.9, 4.1)
     return cell
 
 
@@ -315,7 +299,6 @@ class Row:
         self.rect(LI, x0 + 0.1, 0.1, x1 - 0.1, 0.38)
         if self.kind == "p":
             self.rect(NWELL, x0 - 0.3, -0.3, x1 + 0.3, self.top + 1.0)
-        self.x0, self.x1 = x0, x1
 
 
 def strip(diffs, gates, w, l, name=None, align=None, first=None):
@@ -340,9 +323,9 @@ WRITE_P = [
 ]
 
 # Sense amplifier
-# Both input pairs are split into four fingers a side and drawn as two strips, AABB over
-# BBAA, so that the pair is common-centroid. The end fingers are dummies tied to the
-# shared source.
+# Both input pairs are split into four fingers a side and drawn as two strips side by side,
+# AABB and BBAA, so that the eight fingers (AABBBBAA) are common-centroid. The end fingers
+# are dummies tied to the shared source.
 
 SENSE_N = [
     strip("ptail ptail pdr ptail pdb ptail ptail", "dummy rbl rbl refl refl dummy", 1, 0.3),
@@ -452,7 +435,7 @@ def draw_mim(cell, x, y, width, length):
 def stub_n(cell, x, y, track_y):
     via1(cell, x, y)
     rect(cell, MET2, x - 0.14, min(y, track_y), x + 0.14, max(y, track_y))
-    via2(cell, x, track_y, met3_pad=False)
+    via2(cell, x, track_y)
 
 
 def stack_p(cell, x, y):
@@ -573,8 +556,8 @@ def draw_column():
         extra.setdefault(net, []).append(x)
 
     # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
-    # The resistors and the capacitor reach their tracks from below on met4, so their tracks are the lowest,
-    # clear of the PMOS stubs that come down from above.
+    # The resistors and the capacitor reach their tracks from below on met4, so their tracks
+    # are the lowest, clear of the PMOS stubs that come down from above.
     sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
     sense.assign(0.0, ["VINT", "refl", "pdr", "pdb"], ["rbl", "VSS"])
     sense.reach["VSS"].append(0.2)
@@ -590,7 +573,7 @@ def draw_column():
     height = base + CELL_PITCH * ROWS
     rect(top, MET3, 0.2, sense.track_y["VSS"], 3.68, base)
     rect(top, MET2, RBL_X - 0.15, sense.track_y["rbl"], RBL_X + 0.15, base)
-    via2(top, RBL_X, sense.track_y["rbl"], met3_pad=False)
+    via2(top, RBL_X, sense.track_y["rbl"])
 
     # resistors and reference capacitor
     for net, x, y in resistors(top):
@@ -606,7 +589,7 @@ def draw_column():
     write.draw()
     rect(top, MET3, 0.2, height, 3.68, write.track_y["VSS"])
     rect(top, MET2, WBL_X - 0.15, base, WBL_X + 0.15, write.track_y["wbl"])
-    via2(top, WBL_X, write.track_y["wbl"], met3_pad=False)
+    via2(top, WBL_X, write.track_y["wbl"])
 
     # VINT riser beside the array, from the sense amplifier's track to the write driver's
     rect(top, MET4, RISER_X - 0.165, sense.track_y["VINT"] - 0.165, RISER_X + 0.165, write.track_y["VINT"] + 0.165)
