@@ -5,8 +5,10 @@ The read timing was sized with estimated wire loads of 13 fF on each bitline (cr
 | Layout | rbl wire | wbl wire | Slow corner, weakest signal at SAE |
 |---|---|---|---|
 | Read bitline under the capacitor plate, one long channel under a single device row pair | 33.8 fF | 30.5 fF | not run |
-| Write driver moved above the array, resistors under the NMOS row | 25.3 fF | 23.2 fF | -3.6 mV |
-| Read bitline beside the plate, channel packed, both rbl gate contacts on the channel side | 21.8 fF | 23.7 fF | 38 mV |
+| Write driver moved above the array, resistors under the NMOS row | 26.3 fF | 23.2 fF | -3.6 mV |
+| Read bitline beside the plate instead of under it | 25.3 fF | 23.2 fF | not run |
+| Channel packed, both rbl gate contacts on the channel side | 22.7 fF | 23.7 fF | 16.9 mV |
+| Latch inputs next to the preamplifier, bitlines 0.2 um wide | 21.8 fF | 23.7 fF | not run |
 | Read device moved under the read bitline, no met1 jog | 19.4 fF | 23.7 fF | 38 mV |
 
 The signal column is the column bench (bench/column_drawn.sp, SAE 4 ns after RWL falls) on the extracted netlist at the slow corner, with the first sense amplifier and its signal taken against VREF_SA.
