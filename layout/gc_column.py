@@ -308,7 +308,7 @@ def strip(diffs, gates, w, l, name=None, align=None, first=None):
 
 # Precharge and write driver
 
-PRECHARGE_P = [strip("rbl VINT", "PCB", 0.5, 0.15)]
+PRECHARGE_P = [strip("VINT rbl", "PCB", 0.5, 0.15)]
 
 WRITE_N = [
     strip("wenb VSS", "WEN", 0.42, 0.15),
@@ -351,7 +351,7 @@ SENSE_N = [
     strip("Q VSS", "q0", 1, 0.15),
 ]
 SENSE_P = [
-    strip("refl VINT", "PCB", 0.5, 0.15),
+    strip("VINT refl", "PCB", 0.5, 0.15),
     strip("VREF_SA refl", "SAE", 0.84, 0.15),
     strip("refl refl", "saeb", 0.42, 0.15),
     strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
