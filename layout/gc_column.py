@@ -17,18 +17,18 @@ BOUNDARY = (235, 4)
 
 # Array geometry
 CELL_PITCH = 4.4
-CELL_WIDTH = 5.6
+CELL_WIDTH = 6.6
 ROWS = 16
-WBL_X, RBL_X = 0.6, 4.35
+WBL_X, RBL_X = 0.6, 6.24
 
 # Periphery geometry
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.4
-ROW_START = 7.4
+ROW_START = 8.4
 GAP = {"n": 1.2, "p": 1.5}
 STUB_PITCH = {"n": 0.45, "p": 0.7}
 RAIL_X = ROW_START - 0.8
-RISER_X = 5.95
+RISER_X = 6.9
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -100,12 +100,13 @@ def draw_cell():
     wbl_span = licons(cell, WBL_X, 1.3, 2.8)
     licons(cell, 1.39, 1.3, 2.8)
 
-    # read device, RWL | sn | RBL, with its drain under the read bitline
-    rect(cell, DIFF, 3.565, 2.0, 4.495, 2.6)
-    rect(cell, POLY, 3.855, 1.44, 4.205, 2.73)
-    rwl_span = licons(cell, 3.71, 2.0, 2.6)
+    # read device, RWL | sn | RBL, beyond the storage-node via stack
+    rect(cell, DIFF, 5.455, 2.0, 6.385, 2.6)
+    rect(cell, POLY, 5.745, 1.44, 6.095, 2.73)
+    rwl_span = licons(cell, 5.6, 2.0, 2.6)
     rbl_span = licons(cell, RBL_X, 2.0, 2.6)
-    rect(cell, NSDM, 0.33, 1.175, 4.62, 2.925)
+    rect(cell, NSDM, 0.33, 1.175, 1.66, 2.925)
+    rect(cell, NSDM, 5.33, 1.875, 6.51, 2.725)
 
     # write word line on met1
     square(cell, LICON, 0.995, 0.9, 0.17)
@@ -115,10 +116,10 @@ def draw_cell():
     rect(cell, MET1, 0, 0.75, CELL_WIDTH, 1.05)
 
     # storage node on li, from the write source to the read gate and the via stack
-    square(cell, LICON, 4.03, 1.605, 0.17)
-    square(cell, NPC, 4.03, 1.605, 0.37)
-    rect(cell, LI, 1.305, 1.52, 5.285, 1.69)
-    square(cell, LI, 4.03, 1.605, 0.33)
+    square(cell, LICON, 5.92, 1.605, 0.17)
+    square(cell, NPC, 5.92, 1.605, 0.37)
+    rect(cell, LI, 1.305, 1.52, 6.085, 1.69)
+    square(cell, LI, 5.92, 1.605, 0.33)
     square(cell, MCON, 5.2, 1.605, 0.17)
     rect(cell, MET1, 5.04, 1.445, 5.36, 1.765)
     square(cell, VIA1, 5.2, 1.605, 0.15)
@@ -135,13 +136,14 @@ def draw_cell():
     rect(cell, MET4, 2.435, 2.285, 5.465, 2.615)
 
     # read word line on met1
-    mcons(cell, 3.71, *rwl_span)
-    rect(cell, MET1, 3.58, 2.0, 3.84, 3.7)
+    mcons(cell, 5.6, *rwl_span)
+    rect(cell, MET1, 5.47, 2.0, 5.73, 3.7)
     rect(cell, MET1, 0, 3.4, CELL_WIDTH, 3.7)
 
     # bitline contacts and met2 bitlines
-    # The read bitline runs beside the capacitor plate rather than under it to keep its
-    # capacitance down, because the read timing was sized for a 13 fF wire.
+    # The read bitline runs at the edge of the cell, clear of the capacitor plate and the
+    # storage-node wiring, to keep its capacitance down, because the read timing was sized
+    # for a 13 fF wire.
     mcons(cell, WBL_X, *wbl_span)
     via1(cell, WBL_X, 2.05)
     mcons(cell, RBL_X, *rbl_span)
