@@ -1,15 +1,15 @@
 # Ones lost at fs_cold on the extracted column
 
-Failing case: the column bench (bench/column_drawn.sp) on the extracted column at fs, 0 C, VINT 1.55 V, with SAE 4 ns after RWL falls, read 16 of its 32 bits wrong. Every lost bit is a stored one, and the weakest signal at SAE was -57 mV. The run was a trial configuration with an fs_cold corner added to signoff/column.toml; the committed configuration has only the typical, slow and fast corners.
+Failing case: the column bench (bench/column_drawn.sp) on the extracted column at fs, 0 C, VINT 1.55 V, with SAE 4 ns after RWL falls, read 16 of its 32 bits wrong. Every lost bit is a stored one, and the weakest signal at SAE was -54 mV. The run was a trial configuration with an fs_cold corner added to signoff/column.toml; the committed configuration has only the typical, slow and fast corners.
 
 | Netlist, fs_cold | SAE after RWL | Read errors | Weakest signal at SAE |
 |---|---|---|---|
 | Schematic without wire loads | 4 ns | 0 | 209 mV |
 | Schematic with the 13 fF bitline estimates | 4 ns | 0 | 58 mV |
-| Extracted | 4 ns | 16 | -57 mV |
-| Extracted | 5 ns | 7 | -20 mV |
-| Extracted | 6 ns | 0 | 17 mV |
+| Extracted | 4 ns | 16 | -54 mV |
+| Extracted | 5 ns | 0 | -14 mV |
+| Extracted | 6 ns | 0 | 25 mV |
 
-Cause: fs has the slowest NMOS of the kit's sections, so the read device discharges the bitline most slowly there, and the extracted read bitline carries 19.5 fF of wire where 13 fF was estimated (see column-extracted-capacitance.md). The bench holds SAE at a fixed 4 ns after RWL at every corner, while the macro times it from the control's replica, which does slow down at fs_cold.
+Cause: fs has the slowest NMOS of the kit's sections, so the read device discharges the bitline most slowly there. In the extracted column the stored 1 is 16 mV lower during the read (0.736 V against 0.752 V in the schematic), the bitline starts 38 mV higher after PCB rises, and it carries 4 fF more wire (see column-extracted-capacitance.md), so the bitline falls 0.16 V in 4 ns where the schematic falls 0.26 V. The bench holds SAE at a fixed 4 ns after RWL at every corner, while the macro times it from the control's replica, which does slow down at fs_cold.
 
 Fix: none in the layout beyond the capacitance already removed. The sense timing of the macro must be checked at fs_cold on the extracted column, where the column needs about 6 ns from RWL to SAE for a one written and read at 1.55 V, and more for the weakest one of the specification.
