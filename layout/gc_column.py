@@ -562,7 +562,6 @@ def draw_column():
     # are the lowest, clear of the PMOS stubs that come down from above.
     sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
     sense.assign(0.0, ["VINT", "refl", "pdr", "pdb"], ["rbl", "VSS"])
-    sense.reach["VSS"].append(0.2)
     sense.span["VSS"] = (0.2, sense.span["VSS"][1])
     sense.draw()
     base = snap(sense.track_y["rbl"] + 1.1)
@@ -590,7 +589,7 @@ def draw_column():
     write.span["VSS"] = (0.2, write.span["VSS"][1])
     write.draw()
     rect(top, MET3, 0.2, height, 3.68, write.track_y["VSS"])
-    rect(top, MET2, WBL_X - 0.15, base, WBL_X + 0.15, write.track_y["wbl"])
+    rect(top, MET2, WBL_X - 0.15, height, WBL_X + 0.15, write.track_y["wbl"])
     via2(top, WBL_X, write.track_y["wbl"])
 
     # VINT riser beside the array, from the sense amplifier's track to the write driver's
