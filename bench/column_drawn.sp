@@ -1,12 +1,10 @@
 Drawn column write and read
-* Sixteen rows are written with a checkerboard, read back, written with its inverse and
-* read again. A row is written in cycle r and r + 33 and read in cycle r + 16 and r + 49,
-* so that the 40 ns data clock gives the inverse in the second pass. Cycles are 20 ns and
-* every strobe edge takes 200 ps.
+* Row r is written in cycles r and r + 33 and read in cycles r + 16 and r + 49, so that the
+* 40 ns data clock writes the inverse checkerboard in the second pass.
 
 .param vint={vdd}
 .param vpark=0.25
-.param tsae=4
+.param tsae=4 $ ns from RWL to SAE, the bitline budget of a read at the slow corner
 .param cycle=20n
 .param period={33*cycle}
 
@@ -107,6 +105,8 @@ cdone done 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* Steps stay under 0.1 ns, because a longer step can pass over a latch decision.
 save v(vint) v(sae) v(q) v(xcol.xsa.refl) v(xcol.rbl)
 tran 0.05n 1300n 0 0.1n
 let rbl = v(xcol.rbl)
