@@ -13,3 +13,7 @@ Failing case: the column bench (bench/column_drawn.sp) on the extracted column a
 Cause: fs has the slowest NMOS of the kit's sections, so the read device discharges the bitline most slowly there. In the extracted column the stored 1 is 16 mV lower during the read (0.736 V against 0.752 V in the schematic), the bitline starts 38 mV higher after PCB rises, and it carries 4 fF more wire (see column-extracted-capacitance.md), so the bitline falls 0.16 V in 4 ns where the schematic falls 0.26 V. The bench holds SAE at a fixed 4 ns after RWL at every corner, while the macro times it from the control's replica, which does slow down at fs_cold.
 
 Fix: none in the layout beyond the capacitance already removed. The sense timing of the macro must be checked at fs_cold on the extracted column, where the column needs about 6 ns from RWL to SAE for a one written and read at 1.55 V, and more for the weakest one of the specification.
+
+## Mismatch at the slow corner
+
+The same bench at the slow corner with ten fixed-seed mismatch samples (`signoff sim signoff/column.toml column --corner slow --samples 10`) read one bit wrong in one sample on the extracted column. The weakest signal at SAE ranged from -67 to 25 mV (sigma 28 mV) against 75 mV without mismatch. On the schematic the ten samples ranged from 211 to 213 mV, because there every stored one discharges the bitline far past the reference and the weakest read is a stored zero, which mismatch hardly moves. On the extracted column the weakest reads are stored ones, whose read device works near threshold, so its threshold mismatch moves the bitline by tens of millivolts. The committed row has no mismatch samples, and this result is not part of its pass.
