@@ -33,7 +33,7 @@ Column bench at the slow corner, SAE 4 ns after RWL falls, signal against the lo
 | Schematic with the 13 fF estimates added back | 199 mV | 0 |
 | Schematic without wire loads | 212 mV | 0 |
 | Extracted, read bitline beside the plate (19.6 fF) | 54 mV (51 mV at half the maximum step) | 0 |
-| Extracted, read bitline at the edge of the cell (17.2 fF) | 75 mV | 0 |
+| Extracted, read bitline at the edge of the cell (17.2 fF) | 75 mV (71 mV at half the maximum step) | 0 |
 
 The weakest reads are stored ones. Three things take the signal down in the extracted column. The precharged bitline sits about 50 mV above VINT once PCB rises (12 mV in the schematic), mostly from 0.65 fF of wire between PCB and rbl. The bitline carries 4 fF more than the estimate. The stored 1 is about 15 mV lower, because the storage node picks up 0.13 fF of wire to WWL0 and drops further when WWL falls, and the read device works near threshold at the cold corners, so its current falls by about a third. A storage-node route midway between the word lines was tried and was worse (75 to 69 mV at slow), because it traded the WWL coupling for RWL coupling.
 
