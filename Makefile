@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff clean
+.PHONY: setup stimulus test pattern signoff numerics crossed clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -18,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the checkerboard pattern at the typical corner and print its bit errors
-pattern:
+pattern: layout
 	signoff sim signoff/edram.toml pattern --corner typical
 
 # Draw the memory column into build/layout
@@ -27,8 +27,24 @@ layout:
 	$(PYTHON) layout/gc_column.py --out build/layout/gc_column.gds
 
 # Run the whole sign-off on every configuration
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Rerun the pattern and the read sequence at slow and fs_cold with the step, trtol and reltol each
+# tightened once (about 3 CPU-hours); results go to notes/numerical-settings.md by hand
+numerics: layout
+	$(PYTHON) sweeps/numerics.py pattern --deck bench/pattern.sp --corner slow --at vdd=1.6
+	$(PYTHON) sweeps/numerics.py pattern --deck bench/pattern.sp --corner fs_cold --at vdd=3.6
+	$(PYTHON) sweeps/numerics.py reads --deck bench/reads.sp --corner slow
+	$(PYTHON) sweeps/numerics.py reads --deck bench/reads.sp --corner fs_cold
+
+# Run the short benches of each block at the crossed corners of sweeps/crossed.toml
+crossed: layout
+	@for corner in ss_hot ff_cold_low ff_rc_high ss_rc_low; do \
+	  for bench in limiter_ac detector burst supply_sweep startup core_read; do \
+	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner || true; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
