@@ -40,11 +40,11 @@ numerics: layout
 
 # Run the short benches of each block at the crossed corners of sweeps/crossed.toml
 crossed: layout
-	@for corner in ss_hot ff_cold_low ff_rc_high ss_rc_low; do \
+	@status=0; for corner in ss_hot ff_cold_low ff_rc_high ss_rc_low; do \
 	  for bench in limiter_ac detector burst supply_sweep startup core_read; do \
-	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner || true; \
+	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner || status=1; \
 	  done; \
-	done
+	done; exit $$status
 
 clean:
 	rm -rf build
