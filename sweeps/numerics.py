@@ -49,6 +49,7 @@ def run(bench, deck, corner, at, name, setting, folder):
     copy = folder / name
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
     apply_setting(copy, deck, setting)
+    subprocess.run(["make", "layout"], cwd=copy, check=True, capture_output=True)
     command = ["signoff", "sim", "signoff/edram.toml", bench, "--corner", corner]
     if at:
         command += ["--at", at]
