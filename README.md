@@ -9,8 +9,9 @@ Techniques for 1.5–3.6-V Battery-Operated 64-Mb DRAM" (Sections II and IV), ap
 gain-cell memory.
 
 Every block is a hand-written SPICE subcircuit in `cir/`, simulated at transistor level in ngspice
-on the PDK's models. This first cut is the schematic with estimated wire loads. The column is not
-drawn yet.
+on the PDK's models. The memory column is drawn by `layout/gc_column.py` and every macro bench
+simulates it from its capacitance extraction. The other blocks are simulated as schematics with
+estimated wire loads.
 
 ```
  VEXT ──┬──────────────┬────────────────┐
@@ -23,6 +24,24 @@ drawn yet.
  CLK WE A[3:0] D[15:0] ──► control ─► row_decoder ─► wwl/rwl drivers ─► 16 x gc_column ──► Q[15:0]
                         (each column: 16 gc_cell, rbl_precharge, write_driver, sense_amp)
 ```
+
+## Operation
+
+A rising edge of CLK registers WE, A and D. A write raises the selected write word line for most of
+the high phase. A read pulls the selected read word line low, and each sense amplifier compares its
+read bitline with VREF_SA, about 0.2 V below VINT. Sense enable is timed by replica cells that
+are written for one short pulse after every cycle, and no earlier than a chain of fixed stages.
+The read ends when all 16 latches have decided (a shared completion line), or on a timer from the
+rising edge, and only then do the read word line and the bitline precharge return. Q holds the
+read word until the next read.
+
+The first rising edge of CLK after an idle wakes the limiter, which raises its loop gain and its
+second-stage current for some microseconds after the last edge. The droop of VINT under
+continuous access then stays within about 60 mV of 1.55 V.
+
+A stored 1 leaks away through its write device. The refresh interval is 100 µs: every row must be
+read and rewritten within 100 µs of its last write. The retention at the fast corner and 70 C is
+tens of milliseconds, so the interval leaves a margin of more than a hundred.
 
 ## Ports
 
@@ -73,16 +92,32 @@ The stretch rows are not met for standby (11.9 µA against 8 µA) and are met fo
 against 20 µs). The column layout, the real-number model, the refresh sequencer and the datasheet
 are not built yet, so the rows of the model and the logic are open.
 
+## The drawn column
+
+`layout/gc_column.py` draws one column with klayout.db: the sixteen gain cells at a pitch of
+4.4 µm under their 3.2 x 3.2 µm MIM storage capacitors, the write driver above the array, and the
+read-bitline precharge and the sense amplifier below it. The input pairs of the sense amplifier
+are split into eight fingers in a common-centroid order with dummies at both ends. The column is
+105.1 x 99.5 µm (10,452 µm²), of which the array takes 6.6 x 70.4 µm. The periphery is not
+pitch-matched to the array yet, so sixteen columns side by side need another floorplan.
+
+![The drawn column](doc/column_layout.png)
+
+`make layout` writes `build/layout/gc_column.gds`, and `python3 layout/column_png.py` redraws the
+picture. `signoff run signoff/column.toml` checks the drawn column alone: DRC in KLayout and
+Magic, LVS against `cir/gc_column.sp`, a capacitance extraction, and a column bench at three
+corners.
+
 ## Running it
 
-The project needs ngspice, Python 3 with the packages in `requirements.txt`, and `signoff`, the
-sign-off command installed on the design machines. `signoff` runs every bench at every corner that
-the specification names and holds each figure to its limit. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The project needs ngspice, Magic, Netgen, KLayout with its Python module, Python 3 with the
+packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design
+machines. `signoff` runs every bench at every corner that the specification names and holds each
+figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, this runs the main job, the checkerboard pattern at the typical corner, and
-prints its bit errors:
+On a fresh machine, this draws the column and runs the main job, the checkerboard pattern at the
+typical corner, and prints its bit errors:
 
     make setup pattern
 
@@ -90,17 +125,22 @@ This runs the tests of the measurement code:
 
     make setup test
 
-`bash .ci/run` does what CI does: it installs the Python packages, runs the tests, runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
+column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Two longer sweeps are kept out of CI: `make numerics` reruns the pattern and the read sequence
+with the time step and tolerances tightened (notes/numerical-settings.md), and `make crossed`
+runs the short benches at crossed corners (notes/crossed-corners.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cir/` | One block a file, as a SPICE subcircuit |
+| `layout/` | The column's layout script and the script of its picture |
 | `bench/` | ngspice testbenches, and the stimulus that `python3 -m edram.stimulus` generates |
 | `edram/` | Measurement code that the benches call |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the specification's limits and the list of open items |
+| `signoff/` | The sign-off configurations, the specification's limits and the list of open items |
+| `sweeps/` | The numerical settings check and the crossed corners, run by hand |
 | `notes/` | One note for each design failure met, with its cause and fix |
-| `doc/` | The design review table |
+| `doc/` | The design review table and the column picture |

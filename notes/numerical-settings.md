@@ -1,0 +1,26 @@
+# Time step and tolerances of the macro benches
+
+The macro benches ran with a 50 ns maximum step and the default tolerances, and both decided bits. The pattern at fs_cold, VEXT 3.6 V, lost 32 bits at that step (rerun here: 32 bits, 14.7 CPU-min, first-cut circuits) although the signal at SAE was at least 114 mV, and with the first-cut limiter the default tolerances left the macro after power-up in a false state that drew 220 uA from VEXT.
+
+Cause: with a coarse maximum step the simulator can take one step across a latch decision that starts from near balance, where the truncation-error estimate sees only slow derivatives, and land on the wrong side.
+
+Fix: each macro deck includes bench/pacer.inc, a sine on an isolated node whose truncation error holds the step to about 0.1 ns (1.6 GHz; at most 0.13 ns measured on a test deck) while SAE is high. A voltage-controlled source copies SAE to the pacer's gate and loads nothing. Power-up, writes and pauses keep the coarse step. The pacer cost little: 15.1 against 14.7 CPU-min for the pattern at fs_cold, VEXT 3.6 V, on the first-cut circuits, which then read all 512 bits. A pacer running through every cycle read the same and cost 28.5 CPU-min.
+
+## Tightening once more
+
+`python3 sweeps/numerics.py BENCH --deck bench/BENCH.sp --corner CORNER [--at vdd=V] --settings NAME` reruns a bench in a copy of the project with one setting tightened: half_step (pacer at 3.2 GHz), trtol (trtol = 1 against the default 7) or reltol (1e-4 against 1e-3). `make numerics` runs all of them for the pattern and the read sequence at slow and fs_cold.
+
+| Bench, corner | Circuits | Setting | Result | Analysis time |
+|---|---|---|---|---|
+| pattern, slow, 1.6 V | first cut, schematic column | base | 0 errors, weakest 187.12 mV, VINT 1.5905 to 1.5999 V | 778 s |
+| pattern, slow, 1.6 V | first cut, schematic column | half_step | 0 errors, weakest 187.12 mV, VINT 1.5905 to 1.5999 V | 796 s |
+| pattern, slow, 1.6 V | first cut, schematic column | trtol | 0 errors, weakest 185.33 mV, VINT 1.5906 to 1.5999 V | 1950 s |
+| pattern, fs_cold, 3.6 V | first cut, schematic column | reltol | did not finish within signoff's 30-minute limit | |
+| standby, fs_cold, 3.6 V | access-woken limiter, first-cut core | base | 12.342 uA, VINT 1.5484 V | 300 s |
+| standby, fs_cold, 3.6 V | access-woken limiter, first-cut core | reltol | 12.346 uA, VINT 1.5483 V | 666 s |
+
+The weakest signal at SAE is taken at the rising edge of SAE, before the pacer starts, so the half step does not move it. With the access-woken limiter the macro leaves power-up at fs_cold in its true standby state (12.3 uA) under the default tolerances, and reltol = 1e-4 agrees to 4 nA. The burst bench runs each corner at both tolerance settings and prints the worse.
+
+The settings kept are therefore the pacer at 1.6 GHz while SAE is high, the 50 ns maximum step elsewhere, and the default trtol and reltol. trtol = 1 costs 2.5 times the CPU time and reltol = 1e-4 more than that, which CI cannot carry on every macro run.
+
+Not yet done: the same comparison on the final read path with the extracted column (pattern at fs_cold and slow, the read sequence at slow and fs_cold). `make numerics` runs it, in about three CPU-hours.
