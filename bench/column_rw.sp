@@ -152,23 +152,23 @@ xsa15 vint vss pcb sae rbl15 vref_sa q15 done sense_amp
 cq15 q15 vss 20f
 
 * start row 0 at 0 and row 1 at 1, every other row holds a 1 that leaks onto the bitline
-.ic v(xcol.xcell0.sn)=0 v(xcol.xcell1.sn)=0.75 v(vpark)={vw/6}
-.ic v(xcol.xcell2.sn)=0.75 v(xcol.xcell3.sn)=0.75 v(xcol.xcell4.sn)=0.75 v(xcol.xcell5.sn)=0.75
-.ic v(xcol.xcell6.sn)=0.75 v(xcol.xcell7.sn)=0.75 v(xcol.xcell8.sn)=0.75 v(xcol.xcell9.sn)=0.75
-.ic v(xcol.xcell10.sn)=0.75 v(xcol.xcell11.sn)=0.75 v(xcol.xcell12.sn)=0.75 v(xcol.xcell13.sn)=0.75
-.ic v(xcol.xcell14.sn)=0.75 v(xcol.xcell15.sn)=0.75
+.ic v(xcol.xcell0_sn)=0 v(xcol.xcell1_sn)=0.75 v(vpark)={vw/6}
+.ic v(xcol.xcell2_sn)=0.75 v(xcol.xcell3_sn)=0.75 v(xcol.xcell4_sn)=0.75 v(xcol.xcell5_sn)=0.75
+.ic v(xcol.xcell6_sn)=0.75 v(xcol.xcell7_sn)=0.75 v(xcol.xcell8_sn)=0.75 v(xcol.xcell9_sn)=0.75
+.ic v(xcol.xcell10_sn)=0.75 v(xcol.xcell11_sn)=0.75 v(xcol.xcell12_sn)=0.75 v(xcol.xcell13_sn)=0.75
+.ic v(xcol.xcell14_sn)=0.75 v(xcol.xcell15_sn)=0.75
 
 .csparam tr={tr}
 .csparam tsae={tsae}
 
 .control
-save v(sae) v(vpark) v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.rbl) v(vref_sa) v(xcol.xsa.refl) v(q) v(rwl0) v(rwl1) v(vint) v(done)
+save v(sae) v(vpark) v(xcol.xcell0_sn) v(xcol.xcell1_sn) v(xcol.rbl) v(vref_sa) v(xcol.xsa_refl) v(q) v(rwl0) v(rwl1) v(vint) v(done)
 let tstop = (tr + 40) * 1e-9
 tran 10p $&tstop 0 0.5u
 
 * written levels after WWL falls
-meas tran sn1_write_v find v(xcol.xcell0.sn) at=15n
-meas tran sn0_write_v find v(xcol.xcell1.sn) at=35n
+meas tran sn1_write_v find v(xcol.xcell0_sn) at=15n
+meas tran sn0_write_v find v(xcol.xcell1_sn) at=35n
 
 * read of the 1: bitline time from RWL to the sense margin, signal at sense enable
 let t_rwl = (tr + 1.2) * 1e-9
@@ -177,12 +177,12 @@ let vtop = v(vint)[length(v(vint)) - 1]
 * The reference switch opens on SAE and kicks refl, so the levels are taken 0.15 ns earlier.
 meas tran tsense1 when v(sae)=$&vhalf rise=1
 let tlevel1 = tsense1 - 0.15e-9
-meas tran sn1_hold_v find v(xcol.xcell0.sn) at=$&t_rwl
-meas tran sn1_sense_v find v(xcol.xcell0.sn) at=$&tlevel1
+meas tran sn1_hold_v find v(xcol.xcell0_sn) at=$&t_rwl
+meas tran sn1_sense_v find v(xcol.xcell0_sn) at=$&tlevel1
 meas tran rbl1_sense_v find v(xcol.rbl) at=$&tlevel1
 meas tran vref1_sense_v find v(vref_sa) at=$&tlevel1
-meas tran refl1_sense_v find v(xcol.xsa.refl) at=$&tlevel1
-let sig = v(xcol.xsa.refl) - v(xcol.rbl) - 0.06
+meas tran refl1_sense_v find v(xcol.xsa_refl) at=$&tlevel1
+let sig = v(xcol.xsa_refl) - v(xcol.rbl) - 0.06
 meas tran t_margin1 when sig=0 rise=1 td=$&t_rwl
 let t_bl_ns = (t_margin1 - t_rwl) * 1e9
 echo "t_bl_ns = $&t_bl_ns"
@@ -193,7 +193,7 @@ echo "margin1_mv = $&margin1_mv"
 meas tran tsense0 when v(sae)=$&vhalf rise=2
 let tlevel0 = tsense0 - 0.15e-9
 meas tran rbl0_sense_v find v(xcol.rbl) at=$&tlevel0
-meas tran refl0_sense_v find v(xcol.xsa.refl) at=$&tlevel0
+meas tran refl0_sense_v find v(xcol.xsa_refl) at=$&tlevel0
 let margin0_mv = (rbl0_sense_v - refl0_sense_v) * 1e3
 echo "margin0_mv = $&margin0_mv"
 

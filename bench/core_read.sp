@@ -61,10 +61,10 @@ rgrid grid 0 1k
 + v(xcore.xcol0.rbl) v(xcore.xcol1.rbl) v(xcore.xcol2.rbl) v(xcore.xcol3.rbl) v(xcore.xcol4.rbl) v(xcore.xcol5.rbl)
 + v(xcore.xcol6.rbl) v(xcore.xcol7.rbl) v(xcore.xcol8.rbl) v(xcore.xcol9.rbl) v(xcore.xcol10.rbl) v(xcore.xcol11.rbl)
 + v(xcore.xcol12.rbl) v(xcore.xcol13.rbl) v(xcore.xcol14.rbl) v(xcore.xcol15.rbl)
-+ v(xcore.xcol0.xsa.refl) v(xcore.xcol1.xsa.refl) v(xcore.xcol2.xsa.refl) v(xcore.xcol3.xsa.refl)
-+ v(xcore.xcol4.xsa.refl) v(xcore.xcol5.xsa.refl) v(xcore.xcol6.xsa.refl) v(xcore.xcol7.xsa.refl)
-+ v(xcore.xcol8.xsa.refl) v(xcore.xcol9.xsa.refl) v(xcore.xcol10.xsa.refl) v(xcore.xcol11.xsa.refl)
-+ v(xcore.xcol12.xsa.refl) v(xcore.xcol13.xsa.refl) v(xcore.xcol14.xsa.refl) v(xcore.xcol15.xsa.refl)
++ v(xcore.xcol0.xsa_refl) v(xcore.xcol1.xsa_refl) v(xcore.xcol2.xsa_refl) v(xcore.xcol3.xsa_refl)
++ v(xcore.xcol4.xsa_refl) v(xcore.xcol5.xsa_refl) v(xcore.xcol6.xsa_refl) v(xcore.xcol7.xsa_refl)
++ v(xcore.xcol8.xsa_refl) v(xcore.xcol9.xsa_refl) v(xcore.xcol10.xsa_refl) v(xcore.xcol11.xsa_refl)
++ v(xcore.xcol12.xsa_refl) v(xcore.xcol13.xsa_refl) v(xcore.xcol14.xsa_refl) v(xcore.xcol15.xsa_refl)
 
 * The grid source forces a time point every 0.1 ns from 1 ns before to 16 ns after each read edge, where the
 * latches decide. The idle spans between the cases may take steps of up to 50 ns.
@@ -81,10 +81,10 @@ wrdata core_read.dat v(vint) v(xcore.sae) v(xcore.pcb) v(xcore.done)
 + v(xcore.xcol0.rbl) v(xcore.xcol1.rbl) v(xcore.xcol2.rbl) v(xcore.xcol3.rbl) v(xcore.xcol4.rbl) v(xcore.xcol5.rbl)
 + v(xcore.xcol6.rbl) v(xcore.xcol7.rbl) v(xcore.xcol8.rbl) v(xcore.xcol9.rbl) v(xcore.xcol10.rbl) v(xcore.xcol11.rbl)
 + v(xcore.xcol12.rbl) v(xcore.xcol13.rbl) v(xcore.xcol14.rbl) v(xcore.xcol15.rbl)
-+ v(xcore.xcol0.xsa.refl) v(xcore.xcol1.xsa.refl) v(xcore.xcol2.xsa.refl) v(xcore.xcol3.xsa.refl)
-+ v(xcore.xcol4.xsa.refl) v(xcore.xcol5.xsa.refl) v(xcore.xcol6.xsa.refl) v(xcore.xcol7.xsa.refl)
-+ v(xcore.xcol8.xsa.refl) v(xcore.xcol9.xsa.refl) v(xcore.xcol10.xsa.refl) v(xcore.xcol11.xsa.refl)
-+ v(xcore.xcol12.xsa.refl) v(xcore.xcol13.xsa.refl) v(xcore.xcol14.xsa.refl) v(xcore.xcol15.xsa.refl)
++ v(xcore.xcol0.xsa_refl) v(xcore.xcol1.xsa_refl) v(xcore.xcol2.xsa_refl) v(xcore.xcol3.xsa_refl)
++ v(xcore.xcol4.xsa_refl) v(xcore.xcol5.xsa_refl) v(xcore.xcol6.xsa_refl) v(xcore.xcol7.xsa_refl)
++ v(xcore.xcol8.xsa_refl) v(xcore.xcol9.xsa_refl) v(xcore.xcol10.xsa_refl) v(xcore.xcol11.xsa_refl)
++ v(xcore.xcol12.xsa_refl) v(xcore.xcol13.xsa_refl) v(xcore.xcol14.xsa_refl) v(xcore.xcol15.xsa_refl)
 
 * Report the CPU time of the run
 rusage time

@@ -19,7 +19,7 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 * Keep only what the figures need
 .save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.vpark)
-+ v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1.sn)
++ v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1_sn)
 + v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
 
 .control
@@ -43,7 +43,7 @@ end
 echo "vint_write_min_v = $&vint_write_min_v"
 
 * Write the outputs for the bit count
-linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1.sn) v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
+linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1_sn) v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
 wrdata pattern.dat v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * Write the sense-time signals under short names
@@ -51,7 +51,7 @@ let rail = v(vint)
 let sae = v(xdut.xcore.sae)
 let ref = v(xdut.xcore.vref_sa)
 let wwl = v(xdut.xcore.wwl1)
-let sn = v(xdut.xcore.xcol0.xcell1.sn)
+let sn = v(xdut.xcore.xcol0.xcell1_sn)
 let rbl0 = v(xdut.xcore.xcol0.rbl)
 let rbl1 = v(xdut.xcore.xcol1.rbl)
 let rbl2 = v(xdut.xcore.xcol2.rbl)

@@ -143,3 +143,142 @@ Second review of the plan
      - None yet. A write in limiter mode, a move of VEXT and a read at the top of direct mode were added to the benches, and they show the fault.
      - mode_read at typical (write at VEXT 3.6 V, read at 1.74 V)
      - mode_read at typical: 96 bit errors, all ones written in limiter mode and read at VINT 1.64 to 1.76 V. Open in signoff/pending: SAE is timed by a replica holding a fresh 1.
+
+Review of the first cut, the amended read timing and the access-woken limiter
+-----------------------------------------------------------------------------
+
+Results below are from the sign-off run named in each row, on the netlist that it names. Rows
+still open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - C1
+     - The first read after CLK has been held low for 10 µs returns 0 on every 1, because the
+       replica cells stay selected for writing while CLK is low and fire SAE early.
+     - high
+     - The replica cells are written by one short pulse after every cycle, whatever the clock
+       does, and the local reference of each sense amplifier is precharged to VINT and brought to
+       VREF_SA within every read.
+     - reads at every corner (pause_read_errors, refresh_pause_read_errors, first_read_errors)
+     - @C1@
+   * - C2
+     - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
+       the edge where the precharge turns on.
+     - medium
+     - The read state ends when all 16 latches have decided (a shared completion line) or on a
+       timer from the rising edge; RWL and the precharge return only then.
+     - pattern and reads at every corner; access at slow
+     - @C2@
+   * - C3
+     - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
+       holds a fresh 1 at the present VINT.
+     - high
+     - Sense enable no earlier than a nine-stage chain, and the limiter's droop under access held
+       near 60 mV so that writes see 1.49 V or more.
+     - reads at every corner (mode_read_errors); read_mismatch at slow and fs_cold
+     - @C3@
+   * - C4
+     - The 1 mA pole pair near 17 MHz leaves 47.9° and, on the kit's other model set, 4.5 dB of
+       gain margin.
+     - medium
+     - Input pair of the error amplifier 4/5 µm and mirror load 4/4 µm, which take most of the
+       capacitance off the first-stage output; half the tail fades above about 550 µA. limiter_ac
+       prints the gain margin and counts unity crossings.
+     - limiter_ac at every corner, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken (rows
+       phase_margin, gain_margin, unity_crossings)
+     - @C4@
+   * - C5
+     - The 50 ns maximum step steps over latch decisions, and the default tolerances left the
+       first-cut macro at fs_cold in a false 220 µA state after power-up.
+     - high
+     - A time-step pacer holds the step near 0.1 ns while SAE is high; the tolerances were chosen
+       by tightening each once (notes/numerical-settings.md).
+     - sweeps/numerics.py on pattern and standby; burst at two tolerance settings
+     - @C5@
+   * - C6
+     - Retention was a rate extended a thousand times, with a sense time from the plan.
+     - medium
+     - The retention bench holds the written levels until the read signal reaches its threshold,
+       with the sense time taken from the core's own replica path in the same command.
+     - retention at fast, VEXT 1.6 and 3.6 V, three mismatch samples
+     - @C6@
+   * - C7
+     - A macro run holds about 1.8 GB, and the extracted column adds nodes.
+     - medium
+     - The read sequences share one macro run per corner (reads), and the peak memory of a run
+       with the extracted column is checked.
+     - access at slow with the extracted column
+     - @C7@
+   * - C8
+     - The first burst after standby pulls VINT to 1.45 V, and the pattern at fs_cold loses 200
+       bits from the true standby state.
+     - high
+     - The limiter is woken by the first clock edge after an idle (vint_wake).
+     - burst at every corner, two tolerance settings, and 10 mismatch samples; pattern at every
+       corner (vint_write_min, vint_pattern_min)
+     - @C8@
+   * - A1
+     - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
+     - high
+     - Droop under access held near 60 mV; sense enable bounded below by a fixed chain.
+     - read_mismatch at slow and fs_cold (written at 1.49 V, read at 1.49 and 1.90 V)
+     - @A1@
+   * - A2
+     - A self-timed read needs an upper bound, or a weak 1 runs the read into the next cycle.
+     - high
+     - A timer from the rising edge forces SAE and ends the read.
+     - core_read at slow and fs_cold; access at slow
+     - @A2@
+   * - A3
+     - Precharge and RWL still followed the clock.
+     - high
+     - PCB and RPH follow the read state, which ends on completion or on the timer.
+     - pattern and reads at every corner
+     - @A3@
+   * - A4
+     - A fixed ratio gives VINT - 0.227 V at 1.88 V, which eats the weakest 1's margin.
+     - medium
+     - Ratio 0.884, exact near 1.75 V: -20 mV at 1.90 V, +20 mV at 1.55 V, +38 mV at 1.40 V. No
+       ratio of VINT meets 20 mV over the whole range.
+     - reads (direct_ref_error_mv, limiter_ref_error_mv)
+     - @A4@
+   * - A5
+     - A read state that powers up set leaves the precharge off and one RWL low.
+     - medium
+     - The read state is cleared while VINT comes up and by the timer.
+     - reads at every corner (first_read_errors)
+     - @A5@
+   * - W1
+     - More second-stage bias alone moves the pass gate by only some 50 mV.
+     - high
+     - The wake adds 5.4 µA to the first stage's tail, which raises the error amplifier's gain,
+       and 8.1 µA to the second stage's sink.
+     - burst at every corner
+     - @W1@
+   * - W2
+     - The decap carries three times the planned charge, and continuous reads of ones draw
+       about 210 µA.
+     - high
+     - The wake is in place within a few ns of the first edge; supply_sweep steps to 250 µA.
+     - burst (t_wake_ns); supply_sweep at every corner
+     - @W2@
+   * - W3
+     - A woken loop with more gain fails the phase margin at 1 mA.
+     - high
+     - limiter_ac runs standby and with the wake held on; the wake fades above about 550 µA.
+     - limiter_ac at every corner
+     - @W3@
+   * - W4
+     - An active limiter beside the standby one would wind it up.
+     - high
+     - No second limiter: the wake changes the one loop's bias, so nothing can wind up.
+     - burst (back to standby after the last edge)
+     - @W4@

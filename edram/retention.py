@@ -198,6 +198,8 @@ def deck_head(title, env, vint):
     )
 
 
+# gc_column is simulated from its flat extraction, where a cell's storage node xcellN/sn is named
+# xcellN_sn, so the decks probe and preset it under that name.
 def column_instance(name, prefix, wwl, rwl):
     ports = " ".join(wwl) + " " + " ".join(rwl)
     return (
@@ -234,11 +236,11 @@ def core_deck(env, vint, vio, ports):
     clock_ns = read_ns + stimulus.EDGE_NS / 2
     text += (
         ".control\n"
-        "save v(xcore.rwl0) v(xcore.sae) v(xcore.vref_sa) v(xcore.xcol0.rbl) v(xcore.xcol0.xcell0.sn) "
-        "v(xcore.xcol0.xcell1.sn) v(q0)\n"
+        "save v(xcore.rwl0) v(xcore.sae) v(xcore.vref_sa) v(xcore.xcol0.rbl) v(xcore.xcol0.xcell0_sn) "
+        "v(xcore.xcol0.xcell1_sn) v(q0)\n"
         f"tran 0.01n {CORE_START_NS + 4 * stimulus.PERIOD_NS}n 0 {CORE_STEP_NS}n\n"
-        f"meas tran sn1_written find v(xcore.xcol0.xcell0.sn) at={read_ns - 1}n\n"
-        f"meas tran sn0_written find v(xcore.xcol0.xcell1.sn) at={read_ns - 1}n\n"
+        f"meas tran sn1_written find v(xcore.xcol0.xcell0_sn) at={read_ns - 1}n\n"
+        f"meas tran sn0_written find v(xcore.xcol0.xcell1_sn) at={read_ns - 1}n\n"
         f"meas tran rwl_fall_s when v(xcore.rwl0)={vint / 2} fall=1 td={read_ns}n\n"
         f"meas tran sae_rise_s when v(xcore.sae)={vint / 2} rise=1 td={read_ns}n\n"
         "meas tran rbl_at_sae find v(xcore.xcol0.rbl) at=sae_rise_s\n"
@@ -275,25 +277,25 @@ def hold_deck(env, vint, sn1, sn0, limit_one, limit_zero):
         "xpark vint vss wen vpark wbl_park\n"
     )
     text += column_instance("xcol", "", ["wwlx"] * 16, ["rwlx"] * 16)
-    text += f".ic v(xcol.xcell0.sn)={sn1} v(xcol.xcell1.sn)={sn0} v(vpark)={{vint/6}}\n"
-    text += "".join(f".ic v(xcol.xcell{row}.sn)=0\n" for row in range(2, 16))
-    stops = f"stop when v(xcol.xcell0.sn) < {limit_one}\n" if limit_one is not None else ""
-    stops += f"stop when v(xcol.xcell1.sn) > {limit_zero}\n" if limit_zero is not None else ""
+    text += f".ic v(xcol.xcell0_sn)={sn1} v(xcol.xcell1_sn)={sn0} v(vpark)={{vint/6}}\n"
+    text += "".join(f".ic v(xcol.xcell{row}_sn)=0\n" for row in range(2, 16))
+    stops = f"stop when v(xcol.xcell0_sn) < {limit_one}\n" if limit_one is not None else ""
+    stops += f"stop when v(xcol.xcell1_sn) > {limit_zero}\n" if limit_zero is not None else ""
     text += (
         ".control\n"
-        "save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(vpark)\n"
+        "save v(xcol.xcell0_sn) v(xcol.xcell1_sn) v(vpark)\n"
         + stops
         + f"tran 1n {HOLD_CAP_US}u 0 {HOLD_MAX_STEP_US}u\n"
         "let last = length(time) - 1\n"
         "let end_us = time[last] * 1e6\n"
-        "let sn1_end = v(xcol.xcell0.sn)[last]\n"
-        "let sn0_end = v(xcol.xcell1.sn)[last]\n"
+        "let sn1_end = v(xcol.xcell0_sn)[last]\n"
+        "let sn0_end = v(xcol.xcell1_sn)[last]\n"
         "let vpark_end = v(vpark)[last]\n"
         'echo "end_us = $&end_us"\n'
         'echo "sn1_end = $&sn1_end"\n'
         'echo "sn0_end = $&sn0_end"\n'
         'echo "vpark_end = $&vpark_end"\n'
-        + "".join(f"meas tran sn1_early{index} find v(xcol.xcell0.sn) at={time}u\n"
+        + "".join(f"meas tran sn1_early{index} find v(xcol.xcell0_sn) at={time}u\n"
                   for index, time in enumerate(EARLY_US))
         + ".endc\n.end\n"
     )
@@ -353,7 +355,7 @@ def transfer_deck(env, vint, levels, rwl_fall_ns, sense_delay_ns):
     ics = []
     for index, level in enumerate(levels):
         column = "xa" if index < rows else "xb"
-        ics.append(f"v({column}.xcell{index % rows}.sn)={level}")
+        ics.append(f"v({column}.xcell{index % rows}_sn)={level}")
     text += ".ic v(vpark)={vint/6} v(vref_sa)={vint - 0.2}\n"
     text += "".join(f".ic {ic}\n" for ic in ics)
     measures = ""

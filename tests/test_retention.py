@@ -223,7 +223,7 @@ def test_hold_deck_lowers_gmin(tmp_path):
     assert "gmin=1e-15" in deck
     assert "wbl_park" in deck
     assert "pwl" not in deck
-    assert "stop when v(xcol.xcell0.sn) < 0.55" in deck
+    assert "stop when v(xcol.xcell0_sn) < 0.55" in deck
     assert "stop when v(xcol.xcell1.sn) > 0.45" in deck
 
 
