@@ -224,7 +224,7 @@ def test_hold_deck_lowers_gmin(tmp_path):
     assert "wbl_park" in deck
     assert "pwl" not in deck
     assert "stop when v(xcol.xcell0_sn) < 0.55" in deck
-    assert "stop when v(xcol.xcell1.sn) > 0.45" in deck
+    assert "stop when v(xcol.xcell1_sn) > 0.45" in deck
 
 
 def test_ngspice_ignored_line_fails(tmp_path):
