@@ -6,10 +6,10 @@
 xpass VINT gate VEXT VEXT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=15 ; 300 um, 0.1 V dropout at 1 mA
 
 * Divide VINT for feedback
-xrtop VINT FB VSS sky130_fd_pr__res_high_po w=0.35 l=232 ; ratio 1.2/1.55 with the lower leg
-xrmid FB fbh VSS sky130_fd_pr__res_high_po w=0.35 l=15 ; tap 30 mV above target for the takeover sink
-xrbot fbh VSS VSS sky130_fd_pr__res_high_po w=0.35 l=785 ; 1.5 uA in the divider
-xcff VINT FB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 0.15 pF cancels the tap pole near 27 MHz
+xrtop VINT FB VSS sky130_fd_pr__res_high_po w=0.69 l=232 ; ratio 1.2/1.55 with the lower leg
+xrmid FB fbh VSS sky130_fd_pr__res_high_po w=0.69 l=15 ; tap 30 mV above target for the takeover sink
+xrbot fbh VSS VSS sky130_fd_pr__res_high_po w=0.69 l=785 ; 3.2 uA in the divider pulls VINT down at 11 mV/us after an overshoot
+xcff VINT FB sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 ; 0.32 pF cancels the tap pole near 27 MHz
 
 * Amplify the error
 xntail tail NBIAS tailsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; two bias units, 0.9 uA

@@ -9,4 +9,9 @@ Attempts that did not fix it (startup at typical, 10 us ramp, schematic):
 - A takeover sink threshold of 12 mV in place of 30 mV and a 6 pF window capacitor: 16.2 us at typical and 22.8 us at fs_cold. The sink held VINT at 1.555 V inside the window, but the window still closed before the ramp ended and VINT then rose to 1.60 V.
 - An input pair of 10/2 um: not run through startup, because limiter_ac then gave 33 degrees at fast, 1 mA, VEXT 3.6 V and 6 dB of gain margin at 250 uA woken.
 
-Status: open. The row startup is missed at typical and fs_cold on the 10 us ramp. A fix must raise the pair's gm at light load without raising the loop gain at 250 uA and 1 mA, for example a stronger fade of the tail above 250 uA with a wider pair, or keeping the overshoot comparator and its sink enabled outside the takeover window whenever VINT is 30 mV above target, at a cost of about 0.5 to 1.8 uA in standby.
+Fix: the feedback divider was widened from 0.35 to 0.69 um at the same lengths, so it draws 3.2 uA in place of 1.5 uA and keeps its ratio and the 30 mV tap. Above target with the pass device shut, VINT now falls at about 11 mV/us, and the larger standing current raises the pass device's gm at light load. The feed-forward capacitor was doubled to 0.32 pF to keep its zero where it was. The same startup runs (10 us ramp, schematic) read 8.33 us at typical and 6.83 us at fs_cold.
+
+Two other attempts failed first (typical and fs_cold, 10 us ramp, schematic):
+- The overshoot comparator and its sink enabled in the whole limiter mode: 18.3 us and 15.1 us. The sink held VINT near its 1.575 V threshold for about 12 us while the loop closed the pass gate, and VINT then still fell at the divider's rate.
+- The same, with the sink also waking the limiter through the load flag: 24.3 us and 21.2 us. The sink kept firing, so the wake stayed on, and NBIAS settled only at 11.6 us at typical.
+- The same, with the tail boost switched on by the sink in place of the wake and a 20 mV tap: 28.9 us at typical. VINT relaxed between 1.50 and 1.57 V, and the switching kicked NBIAS by up to 40 mV.
