@@ -30,7 +30,7 @@ Run one bench at one case with `signoff sim sweeps/crossed.toml BENCH --corner N
 
 Figures in bold miss their limit. Startup was run on the 10 us ramp only. At the three cases with VEXT 1.6 V it stays in direct mode and settles with the bias.
 
-## Misses
+## Misses of the first run
 
 The burst at ss_hot, VEXT 1.9 V, falls 1.5 mV below 1.49 V. The slow, hot corner needs the most gate drive for 250 uA at the lowest VEXT, and the burst at the locked fast corner (70 C) is also the closest there (1.4932 V).
 
@@ -39,3 +39,18 @@ supply_sweep misses at ss_hot (1.3873 V) and ss_rc_low (1.3952 V), both on the 2
 startup at ff_rc_high on the 10 us ramp settles in 11.13 us. It is the same miss as at typical and fs_cold (limiter-startup-ramp-tracking-gm.md): VINT rises above target after the takeover window closes and returns only at the divider's rate.
 
 At ss_hot and ss_rc_low the 1 mA crossover at VEXT 3.6 V is 9.7 to 10.5 MHz, because the fade threshold in bias units sits higher against the replica there and the wake is not wholly faded at 1 mA. The margins still hold.
+
+## After the wider divider
+
+The feedback divider now draws 3.2 uA (limiter-startup-ramp-tracking-gm.md). The cases that missed were run again on the schematic:
+
+| Case (limit) | Before | After |
+|---|---|---|
+| burst vint_min_v, ss_hot, VEXT 1.9 V (at least 1.49) | 1.4885 | 1.4960 |
+| supply_sweep vint_min_v, ss_hot (at least 1.40) | 1.3873 | 1.4135 |
+| supply_sweep vint_min_v, ss_rc_low (at least 1.40) | 1.3952 | 1.4308 |
+| startup t_settle_us, ff_rc_high, 10 us ramp (at most 10) | 11.13 | **10.25** |
+
+Every case but the startup at ff_rc_high now meets its limit. The supply_sweep minimum at ss_hot keeps only 13 mV of margin. The larger standing current in the pass device also lifts the burst minimum at the locked corners by 6 to 13 mV, so the burst at fast, VEXT 1.9 V, now reads 1.5008 V in place of 1.4932 V.
+
+startup at ff_rc_high still misses by 0.25 us. The high resistor corner raises the divider's resistance, so VINT falls back from the overshoot more slowly than at the locked corners. A divider 1.41 um wide would double its current again, at roughly 3 uA more standby current (estimated from the width ratio). It was not run.
