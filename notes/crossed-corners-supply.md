@@ -51,6 +51,6 @@ The feedback divider now draws 3.2 uA (limiter-startup-ramp-tracking-gm.md). The
 | supply_sweep vint_min_v, ss_rc_low (at least 1.40) | 1.3952 | 1.4308 |
 | startup t_settle_us, ff_rc_high, 10 us ramp (at most 10) | 11.13 | **10.25** |
 
-Every case but the startup at ff_rc_high now meets its limit. The supply_sweep minimum at ss_hot keeps only 13 mV of margin. The larger standing current in the pass device also lifts the burst minimum at the locked corners by 6 to 13 mV, so the burst at fast, VEXT 1.9 V, now reads 1.5008 V in place of 1.4932 V.
+Every case but the startup at ff_rc_high now meets its limit. The supply_sweep minimum at ss_hot keeps only 13 mV of margin. The larger standing current in the pass device also widens the burst margin at the locked fast corner, VEXT 1.9 V, which now reads 1.5008 V in place of 1.4932 V.
 
 startup at ff_rc_high still misses by 0.25 us. The high resistor corner raises the divider's resistance, so VINT falls back from the overshoot more slowly than at the locked corners. A divider 1.41 um wide would double its current again, at roughly 3 uA more standby current (estimated from the width ratio). It was not run.
