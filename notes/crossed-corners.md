@@ -13,12 +13,13 @@ Each block's shortest bench was run once, outside CI, at cases that the specific
 
 | Block | Bench | Case | Result | Note |
 |---|---|---|---|---|
-| Limiter | supply_sweep | ss_hot | lowest VINT 1.387 V against 1.40 V, on the 250 uA step with the clock stopped | crossed-corners-supply.md |
-| Limiter | supply_sweep | ss_rc_low | lowest VINT 1.395 V against 1.40 V, same step | crossed-corners-supply.md |
-| Limiter | burst | ss_hot, VEXT 1.9 V | lowest VINT 1.4885 V against 1.49 V | crossed-corners-supply.md |
-| Limiter | startup | ff_rc_high, 10 us ramp | settles in 11.13 us against 10 us, the same cause as the locked startup miss | limiter-startup-ramp-tracking-gm.md |
+| Limiter | startup | ff_rc_high, 10 us ramp | settles in 10.25 us against 10 us: the high resistor corner slows the divider that pulls VINT back after the overshoot | crossed-corners-supply.md |
 | Column (extracted) | column (signoff/column.toml) | fs, 0 C, SAE 4 ns after RWL | 16 ones lost | column-extracted-read-time.md |
 | Column (extracted) | column | ss, 0 C, VINT 1.49 V | 16 ones lost even with SAE 7 ns after RWL | column-extracted-read-time.md |
+
+## What was mended
+
+With the first access-woken limiter, supply_sweep missed at ss_hot (1.387 V) and ss_rc_low (1.395 V) on the 250 uA step with the clock stopped, the burst missed at ss_hot, VEXT 1.9 V (1.4885 V), and startup missed at ff_rc_high (11.13 us). The feedback divider, widened to 3.2 uA for the locked startup row, mended the first three: 1.4135 V, 1.4308 V and 1.4960 V.
 
 ## What passed
 
