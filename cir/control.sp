@@ -177,8 +177,10 @@ xover5 over4 over5 VINT VSS control_delay
 xover6 over5 over VINT VSS control_delay
 
 * Sense enable
-xsae rs early trip saen VINT VSS control_nand3 wn=1.26 wp=0.84 $ fanout of about 4 into the output stage
-xsae1 saen SAE VINT VSS control_inv wn=3 wp=6 $ 16 latch enables and the wire
+* The extracted column loads SAE with about 15 fF a column, a third of it to nodes that
+* switch the other way, so the output stage is sized for about 0.25 pF in 0.3 ns at slow.
+xsae rs early trip saen VINT VSS control_nand3 wn=3 wp=1.68 $ fanout of about 4 into the output stage
+xsae1 saen SAE VINT VSS control_inv wn=6 wp=24 $ 16 latch enables and the extracted wire
 
 * Completion
 * DONE is pulled up only while SAE is high. Every latch that has not decided holds it low.
