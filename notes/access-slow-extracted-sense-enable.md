@@ -32,7 +32,7 @@ Fix: the end timer has nine stages instead of six. The same fs_cold run then rea
 
 ## What is still open
 
-The access row is still missed at slow. The remaining time can only be recovered by changes that are not on the schematic side of the read path:
+The access row is still missed at slow (10.58 ns) and at fs_cold (14.29 ns). From SAE to Q the extracted sense amplifier takes about 4.2 ns at slow against 1.4 ns on the schematic, so for 8 ns SAE would have to rise about 3.8 ns after CLK, before the replica has tripped. The schematic side of the read path cannot close that alone.
 
-- the sense amplifier's enable chain (sense_amp.sp and its layout) with less Miller capacitance across its stages, or a shorter chain, because it now adds about 2 ns over its schematic delay;
-- the earliest-SAE chain in the control can be shortened by the delay that the extracted sense amplifier adds after SAE, because the latch, not SAE, fixes the instant at which the weakest 1 is sampled. This keeps that instant where it was on the schematic, but it must be confirmed with core_read at typical, slow and fs_cold before it is made.
+- The column must change: the sense amplifier's enable chain needs less Miller capacitance across its stages (the stages' nets drawn apart) or fewer stages, and its path from the latch clock to Q must come back towards its schematic 0.6 ns. This was not made, because the drawn column must keep matching its schematic.
+- The earliest-SAE chain holds SAE 1.5 to 1.8 ns after the replica at slow. Because the latch, not SAE, fixes the instant at which the weakest 1 is sampled, the chain could be shortened by the delay that the extracted sense amplifier adds after SAE and still sample at the schematic instant. This must be confirmed with core_read at typical, slow and fs_cold before it is made, and it would bring the slow access to about 9.1 ns at best.
