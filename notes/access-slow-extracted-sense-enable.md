@@ -28,7 +28,7 @@ With the wider SAE stage, `signoff sim signoff/edram.toml access --corner fs_col
 
 Cause: at fs_cold the replica trips late (9.6 ns after CLK), so the timeout starts SAE at about 10.1 ns, and the extracted sense amplifier clocks its latch about 2.5 ns later. The end timer ended the read six stages after the timeout, at 12.5 ns, before the latch clock had risen. With the old, slow SAE edge the latch still got a late pulse from the falling SAE and Q0 fell at 14.50 ns (same deck with the old control and the internal nodes saved). The faster falling edge of the wider stage cut that pulse.
 
-Fix: the end timer has nine stages instead of six. The same fs_cold run then read every word correctly, with the slowest Q at 14.29 ns (fastest 13.18 ns). The access row's 8 ns is missed at fs_cold as well, for the reasons above and because the replica itself needs 7.4 ns after RWL there.
+Fix: the end timer has nine stages instead of six. The same fs_cold run then read every word correctly, with the slowest Q at 14.29 ns (fastest 13.18 ns). With the internal nodes saved, the read state ended at 11.85, 13.57 and 13.63 ns after CLK in the three reads, well inside the 17 ns bound, the first two by DONE and the third by the end timer after its latch had clocked at 12.15 ns. The access row's 8 ns is missed at fs_cold as well, for the reasons above and because the replica itself needs 7.4 ns after RWL there.
 
 ## What is still open
 
