@@ -11,9 +11,6 @@ CYCLE_NS = 20.0
 ROWS = 16
 # Sample Q late in each read cycle, just before the next one starts.
 SAMPLE_NS = 19.0
-# A Q between these shares of VINT is undecided and counts as an error.
-LOW_SHARE = 0.3
-HIGH_SHARE = 0.7
 
 
 def expected_reads():
@@ -54,11 +51,8 @@ def score(table, reads):
 
         # data out before the next cycle
         level = waves.value_at(time, output, start + SAMPLE_NS * 1e-9)
-        if level >= HIGH_SHARE * rail:
-            got = 1
-        elif level <= LOW_SHARE * rail:
-            got = 0
-        else:
+        got = waves.logic_level(level, rail)
+        if got is None:
             errors += 1
             misses.append(f"row {row}, cycle {cycle}: Q undecided at {level:.3f} V")
             continue

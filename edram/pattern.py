@@ -9,9 +9,6 @@ from . import stimulus, waves
 
 # Sample Q late in each read cycle, just before the next rising edge.
 SAMPLE_NS = 19.0
-# A Q between these shares of VINT is undecided and counts as an error.
-LOW_SHARE = 0.3
-HIGH_SHARE = 0.7
 
 
 def score_each(table, reads, first_cycle_ns):
@@ -34,11 +31,8 @@ def score_each(table, reads, first_cycle_ns):
         for bit, values in enumerate(outputs):
             level = waves.value_at(time, values, when)
             expected = word >> bit & 1
-            if level >= HIGH_SHARE * rail:
-                got = 1
-            elif level <= LOW_SHARE * rail:
-                got = 0
-            else:
+            got = waves.logic_level(level, rail)
+            if got is None:
                 errors += 1
                 misses.append(f"read at {start_ns:g} ns, Q{bit}: undecided at {level:.3f} V")
                 continue

@@ -62,3 +62,17 @@ def first_crossing(time, values, level, after, rising):
             share = (level - before) / (now - before)
             return float(time[index - 1] + share * (time[index] - time[index - 1]))
     return None
+
+
+# A level between these shares of the rail is undecided
+LOW_SHARE = 0.3
+HIGH_SHARE = 0.7
+
+
+def logic_level(level, rail):
+    """1 or 0 for a level near either rail, or None for one in between."""
+    if level >= HIGH_SHARE * rail:
+        return 1
+    if level <= LOW_SHARE * rail:
+        return 0
+    return None

@@ -54,3 +54,12 @@ def test_crossing_direction_and_time():
 def test_value_outside_table_fails():
     with pytest.raises(waves.WaveError, match="outside"):
         waves.value_at(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.0]), 2.0)
+
+
+def test_logic_level_near_each_rail_and_between():
+    assert waves.logic_level(1.5, 1.55) == 1
+    assert waves.logic_level(0.05, 1.55) == 0
+    assert waves.logic_level(0.78, 1.55) is None
+    # the shares are of the rail, not absolute
+    assert waves.logic_level(1.2, 1.9) is None
+    assert waves.logic_level(1.2, 1.6) == 1
