@@ -65,8 +65,8 @@ The figures below come from two kinds of run. Rows marked CI are from `signoff r
 signoff/edram.toml` and `signoff run signoff/column.toml` in a clean clone of the committed
 circuits, on the extracted column. Rows marked sim are from `signoff sim signoff/edram.toml BENCH
 --corner CORNER` runs, and name the netlist of the column or core that they simulated. The
-standby and read-sequence runs were made before the limiter's feedback divider was widened to
-3.2 µA; the supply rows are from runs after it. The worst value over the
+read-sequence run was made before the limiter's feedback divider was widened to 3.2 µA, and the
+standby run after it but with the first-cut read path. The worst value over the
 corners that a row names is given with the point where it occurred. Rows still missed are listed in
 `signoff/pending` with their cause.
 
