@@ -168,7 +168,7 @@ still open are listed in ``signoff/pending``.
        does, and the local reference of each sense amplifier is precharged to VINT and brought to
        VREF_SA within every read.
      - reads at every corner (pause_read_errors, refresh_pause_read_errors, first_read_errors)
-     - @C1@
+     - reads at typical (sim, schematic column): 0 errors in the first read after power-up, after 10 µs pauses in limiter and direct mode and after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads run in CI.
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
        the edge where the precharge turns on.
@@ -176,7 +176,7 @@ still open are listed in ``signoff/pending``.
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
      - pattern and reads at every corner; access at slow
-     - @C2@
+     - pattern (CI, extracted column): 0 of 512 bits wrong at typical, slow, fast and sf_cold at 1.6 V and typical, slow and fast at 3.6 V. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
        holds a fresh 1 at the present VINT.
@@ -184,7 +184,7 @@ still open are listed in ``signoff/pending``.
      - Sense enable no earlier than a nine-stage chain, and the limiter's droop under access held
        near 60 mV so that writes see 1.49 V or more.
      - reads at every corner (mode_read_errors); read_mismatch at slow and fs_cold
-     - @C3@
+     - reads at typical (sim, schematic column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch loses ones written at 1.49 V and read at 1.90 V at slow (13 errors, one sample) and fs_cold (29 to 32 errors, three samples), sim, schematic column; see notes/weakest-one-sense-time.md.
    * - C4
      - The 1 mA pole pair near 17 MHz leaves 47.9° and, on the kit's other model set, 4.5 dB of
        gain margin.
@@ -194,7 +194,7 @@ still open are listed in ``signoff/pending``.
        prints the gain margin and counts unity crossings.
      - limiter_ac at every corner, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken (rows
        phase_margin, gain_margin, unity_crossings)
-     - @C4@
+     - limiter_ac (sim, schematic): worst phase margin 47.1° (fast, 1 mA, VEXT 3.6 V), worst gain margin 15.7 dB (slow), one unity crossing at every corner; the 180° point lies at least 4.7 times above the 1 mA crossover of 3.2 to 8.3 MHz.
    * - C5
      - The 50 ns maximum step steps over latch decisions, and the default tolerances left the
        first-cut macro at fs_cold in a false 220 µA state after power-up.
@@ -202,21 +202,21 @@ still open are listed in ``signoff/pending``.
      - A time-step pacer holds the step near 0.1 ns while SAE is high; the tolerances were chosen
        by tightening each once (notes/numerical-settings.md).
      - sweeps/numerics.py on pattern and standby; burst at two tolerance settings
-     - @C5@
+     - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. pattern at slow: the same figures with the half step, and the weakest signal 1.8 mV lower with trtol = 1. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. The comparison on the final read path is still open.
    * - C6
      - Retention was a rate extended a thousand times, with a sense time from the plan.
      - medium
      - The retention bench holds the written levels until the read signal reaches its threshold,
        with the sense time taken from the core's own replica path in the same command.
      - retention at fast, VEXT 1.6 and 3.6 V, three mismatch samples
-     - @C6@
+     - retention (sim, extracted column): 25.4 ms at fast, VEXT 1.6 V; 22.1 to 25.1 ms at fast, VEXT 3.6 V, three mismatch samples, on the schematic column.
    * - C7
      - A macro run holds about 1.8 GB, and the extracted column adds nodes.
      - medium
      - The read sequences share one macro run per corner (reads), and the peak memory of a run
        with the extracted column is checked.
      - access at slow with the extracted column
-     - @C7@
+     - A macro run with the extracted column holds 2.26 GB (pattern runs of the sign-off). The read sequences of the first read after power-up, the pauses, the mode changes and the reads of ones share one macro run a corner.
    * - C8
      - The first burst after standby pulls VINT to 1.45 V, and the pattern at fs_cold loses 200
        bits from the true standby state.
@@ -224,61 +224,61 @@ still open are listed in ``signoff/pending``.
      - The limiter is woken by the first clock edge after an idle (vint_wake).
      - burst at every corner, two tolerance settings, and 10 mismatch samples; pattern at every
        corner (vint_write_min, vint_pattern_min)
-     - @C8@
+     - burst (sim, schematic): lowest VINT 1.501 V (fast, VEXT 1.9 V), the same at both tolerance settings; 10 mismatch samples at typical 1.4985 V at the lowest. pattern (CI, extracted): lowest VINT 1.489 V (typical, 3.3 V), lowest during writes 1.502 V.
    * - A1
      - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
      - high
      - Droop under access held near 60 mV; sense enable bounded below by a fixed chain.
      - read_mismatch at slow and fs_cold (written at 1.49 V, read at 1.49 and 1.90 V)
-     - @A1@
+     - Open, as in C3: the weakest 1 needs about 4.8 ns after RWL at slow and about 10 ns at fs_cold, while the replica fires earlier at high VINT.
    * - A2
      - A self-timed read needs an upper bound, or a weak 1 runs the read into the next cycle.
      - high
      - A timer from the rising edge forces SAE and ends the read.
      - core_read at slow and fs_cold; access at slow
-     - @A2@
+     - access at fs_cold (sim, extracted): reads end by 13.63 ns. access at slow (sim, extracted): Q 10.58 ns after CLK, against 8 ns, because the drawn sense amplifier is slow (notes/access-slow-extracted-sense-enable.md); open.
    * - A3
      - Precharge and RWL still followed the clock.
      - high
      - PCB and RPH follow the read state, which ends on completion or on the timer.
      - pattern and reads at every corner
-     - @A3@
+     - pattern (CI, extracted): no bit lost at the eight points that finished; the read state, not the clock, ends every read.
    * - A4
      - A fixed ratio gives VINT - 0.227 V at 1.88 V, which eats the weakest 1's margin.
      - medium
      - Ratio 0.884, exact near 1.75 V: -20 mV at 1.90 V, +20 mV at 1.55 V, +38 mV at 1.40 V. No
        ratio of VINT meets 20 mV over the whole range.
      - reads (direct_ref_error_mv, limiter_ref_error_mv)
-     - @A4@
+     - reads at typical (sim, schematic column): VREF_SA 50 mV above VINT - 0.2 V at the first read after the change to direct mode and 45 mV above after the change back. Open: VREF must reach the core (notes/reference-ratio-range.md).
    * - A5
      - A read state that powers up set leaves the precharge off and one RWL low.
      - medium
      - The read state is cleared while VINT comes up and by the timer.
      - reads at every corner (first_read_errors)
-     - @A5@
+     - reads at typical (sim): the first read after power-up is right. core_read at slow and fs_cold (sim): right.
    * - W1
      - More second-stage bias alone moves the pass gate by only some 50 mV.
      - high
      - The wake adds 5.4 µA to the first stage's tail, which raises the error amplifier's gain,
        and 8.1 µA to the second stage's sink.
      - burst at every corner
-     - @W1@
+     - burst (sim, schematic): lowest VINT 1.501 to 1.519 V over the five corners, with the wake 2.1 to 5.0 ns after the first edge.
    * - W2
      - The decap carries three times the planned charge, and continuous reads of ones draw
        about 210 µA.
      - high
      - The wake is in place within a few ns of the first edge; supply_sweep steps to 250 µA.
      - burst (t_wake_ns); supply_sweep at every corner
-     - @W2@
+     - supply_sweep (sim, schematic) with 250 µA steps: lowest VINT 1.445 V (typical).
    * - W3
      - A woken loop with more gain fails the phase margin at 1 mA.
      - high
      - limiter_ac runs standby and with the wake held on; the wake fades above about 550 µA.
      - limiter_ac at every corner
-     - @W3@
+     - limiter_ac (sim, schematic), both states: worst phase margin 47.1°, worst gain margin 15.7 dB, one unity crossing.
    * - W4
      - An active limiter beside the standby one would wind it up.
      - high
      - No second limiter: the wake changes the one loop's bias, so nothing can wind up.
      - burst (back to standby after the last edge)
-     - @W4@
+     - burst (sim, schematic): back to standby 1.9 to 5.6 µs after the last edge.
