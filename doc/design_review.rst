@@ -119,16 +119,16 @@ Second review of the plan
        read as 1.
      - high
      - The hold capacitor of VREF_SA is a MIM capacitor to VINT, so the held level follows VINT.
-     - mode_read at typical
-     - mode_read at typical: the reference is 15 mV low at the first read after the change to direct mode and 8 mV low after the change back. The run still loses 96 bits, for the reason of S5.
+     - reads at every corner (mode_read_errors)
+     - reads at typical (sim, schematic column): no bit lost after either change of mode. The sense amplifiers now precharge their local reference and switch it to VREF_SA in every read, and VREF_SA is 50 and 45 mV above VINT - 0.2 V there (A4).
    * - S3
      - Unselected cells storing 1 conduct onto a discharged bitline until RWL rises, which can
        draw about 325 µA at the fast corner.
      - medium
      - RWL returns high about 1 ns after sense enable, so the current flows only while the
        latches decide.
-     - ones_read at every corner, VEXT 1.6 and 3.6 V
-     - ones_read: lowest VINT 1.453 V (typical, 3.6 V) over every corner at 1.6 and 3.6 V. fs_cold at 1.6 V loses one word (open).
+     - reads at every corner (ones_read_errors, ones_read_vint_min)
+     - reads at typical (sim, schematic column): no error in the back-to-back reads of ones, lowest VINT 1.508 V. RWL now returns once the latches have decided.
    * - S4
      - The swing budget leaves out the reference error and kickback, and no row checks the sense
        margin at the slow corner.
@@ -140,9 +140,9 @@ Second review of the plan
      - A 1 written in limiter mode (VINT 1.49 V) and read in direct mode near 1.79 V gets a faster
        sense enable and a lower signal.
      - medium
-     - None yet. A write in limiter mode, a move of VEXT and a read at the top of direct mode were added to the benches, and they show the fault.
-     - mode_read at typical (write at VEXT 3.6 V, read at 1.74 V)
-     - mode_read at typical: 96 bit errors, all ones written in limiter mode and read at VINT 1.64 to 1.76 V. Open in signoff/pending: SAE is timed by a replica holding a fresh 1.
+     - Sense enable no earlier than a nine-stage chain, and the limiter woken on access so that writes see 1.49 V or more. See C3 and A1.
+     - reads at every corner (write at VEXT 3.6 V, read at 1.74 V); read_mismatch at slow and fs_cold
+     - reads at typical (sim, schematic column): no error. The weakest 1 at slow and fs_cold is still open (C3).
 
 Review of the first cut, the amended read timing and the access-woken limiter
 -----------------------------------------------------------------------------
