@@ -176,7 +176,7 @@ still open are listed in ``signoff/pending``.
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
      - pattern and reads at every corner; access at slow
-     - pattern (CI, extracted column): 0 of 512 bits wrong at typical, slow, fast and sf_cold at 1.6 V and typical, slow and fast at 3.6 V. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
+     - pattern (CI, extracted column): 0 of 512 bits wrong at every corner at 1.6 V and at typical, slow and fast at 3.6 V; at fs_cold, 3.6 V, one read had no SAE and 24 bits were lost (open, notes/pattern-fs-cold-extracted.md). access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
        holds a fresh 1 at the present VINT.
@@ -224,7 +224,7 @@ still open are listed in ``signoff/pending``.
      - The limiter is woken by the first clock edge after an idle (vint_wake).
      - burst at every corner, two tolerance settings, and 10 mismatch samples; pattern at every
        corner (vint_write_min, vint_pattern_min)
-     - burst (sim, schematic): lowest VINT 1.501 V (fast, VEXT 1.9 V), the same at both tolerance settings; 10 mismatch samples at typical 1.4985 V at the lowest. pattern (CI, extracted): lowest VINT 1.489 V (typical, 3.3 V), lowest during writes 1.502 V.
+     - burst (sim, schematic): lowest VINT 1.501 V (fast, VEXT 1.9 V), the same at both tolerance settings; 10 mismatch samples at typical 1.4985 V at the lowest. pattern (CI, extracted): lowest VINT 1.487 V and lowest during writes 1.497 V (fs_cold, 3.6 V).
    * - A1
      - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
      - high
@@ -242,7 +242,7 @@ still open are listed in ``signoff/pending``.
      - high
      - PCB and RPH follow the read state, which ends on completion or on the timer.
      - pattern and reads at every corner
-     - pattern (CI, extracted): no bit lost at the eight points that finished; the read state, not the clock, ends every read.
+     - pattern (CI, extracted): the read state, not the clock, ends every read; no bit lost at nine of the ten points, 24 at fs_cold, 3.6 V (open).
    * - A4
      - A fixed ratio gives VINT - 0.227 V at 1.88 V, which eats the weakest 1's margin.
      - medium

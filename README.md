@@ -72,11 +72,11 @@ corners that a row names is given with the point where it occurred. Rows still m
 
 | Row | Limit | Result | Worst at | Bench, run |
 |---|---|---|---|---|
-| Pattern bit errors, VEXT 1.6 and 3.6 V, typical, slow, fast and sf_cold at 1.6 V | 0 | 0 of 512 bits at each of the eight points | every point | pattern, CI, extracted |
-| Lowest VINT during the pattern | at least 1.40 V | 1.489 V | typical, 3.3 V | pattern, CI, extracted |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 24 of 512 (open); 0 at the nine other points that finished | fs_cold, 3.6 V | pattern, CI, extracted |
+| Lowest VINT during the pattern | at least 1.40 V | 1.487 V | fs_cold, 3.6 V | pattern, CI, extracted |
 | Highest VINT during the pattern | at most 1.90 V | 1.600 V | slow, 1.6 V | pattern, CI, extracted |
-| Lowest VINT during the pattern's writes | at least 1.49 V | 1.502 V | slow, 3.6 V | pattern, CI, extracted |
-| Weakest read signal at sense enable | at least 60 mV | 69.2 mV | slow, 3.6 V | pattern, CI, extracted |
+| Lowest VINT during the pattern's writes | at least 1.49 V | 1.497 V | fs_cold, 3.6 V | pattern, CI, extracted |
+| Bits read with under 60 mV of signal at sense enable | 0 | 24 (open) | fs_cold, 3.6 V | pattern, CI, extracted |
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI, extracted |
 | Column area | | 10,452 µm² | | column, CI |
 | Read access at slow, VEXT 1.6 V | at most 8 ns | 10.58 ns (open) | slow | access, sim, extracted |
@@ -92,8 +92,7 @@ corners that a row names is given with the point where it occurred. Rows still m
 | Sense decision shift by kickback | at most 10 mV | 4.6 mV | slow | sa_kick, sim, schematic |
 | Reads after power-up, after 10 µs pauses, after mode changes and after one refresh interval | 0 errors | 0 of 864 bits | typical | reads, sim, schematic column |
 
-The pattern at fs_cold and at sf_cold with VEXT 3.6 V, the read sequence at the corners other than
-typical, the read energy, the retention at VEXT 3.6 V and the read mismatch run are part of the
+The pattern at sf_cold with VEXT 3.6 V, the read sequence, the read energy, the retention at VEXT 3.6 V and the read mismatch run are part of the
 sign-off run but had not finished when these figures were taken.
 
 ## The drawn column
