@@ -79,17 +79,18 @@ corners that a row names is given with the point where it occurred. Rows still m
 | Bits read with under 60 mV of signal at sense enable | 0 | 24 (open) | fs_cold, 3.6 V | pattern, CI, extracted |
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI, extracted |
 | Column area | | 10,452 µm² | | column, CI |
-| Read access at slow, VEXT 1.6 V | at most 8 ns | 10.58 ns (open) | slow | access, sim, extracted |
+| Read access at slow, VEXT 1.6 V | at most 8 ns | 10.55 ns (open) | slow | access, CI, extracted |
 | Retention at fast, VEXT 1.6 V | at least 5 µs (20 µs stretch) | 25.4 ms | fast | retention, sim, extracted |
-| Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken | at least 45° | 47.1° | fast, 1 mA, 3.6 V | limiter_ac, sim, schematic |
-| Limiter gain margin, same cases | at least 10 dB | 15.7 dB | slow | limiter_ac, sim, schematic |
-| Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.445 V | typical | supply_sweep, sim, schematic |
-| Highest VINT, VEXT swept | at most 1.90 V | 1.773 V | slow | supply_sweep, sim, schematic |
+| Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken | at least 45° | 47.1° | fast, 1 mA, 3.6 V | limiter_ac, CI, schematic |
+| Limiter gain margin, same cases | at least 10 dB | 15.7 dB | slow, 1 mA, 3.6 V | limiter_ac, CI, schematic |
+| Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.446 V | typical | supply_sweep, CI |
+| Highest VINT, VEXT swept | at most 1.90 V | 1.773 V | slow | supply_sweep, CI |
+| Rising switching point, every corner and 10 mismatch samples | at most 1.85 V | 1.767 V | typical, sample 1 | detector, CI |
 | Lowest VINT, burst of access from standby, two tolerance settings | at least 1.49 V | 1.501 V | fast, 1.9 V | burst, sim, schematic |
 | Regulated VINT in standby, 10 mismatch samples | 1.40 to 1.90 V | 1.536 to 1.557 V (sigma 6 mV) | typical | burst, sim, schematic |
-| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 8.33 µs | typical, 10 µs | startup, sim, schematic |
+| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 8.33 µs | typical, 10 µs | startup, CI |
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.5 µA | typical | standby, sim, first-cut core |
-| Sense decision shift by kickback | at most 10 mV | 4.6 mV | slow | sa_kick, sim, schematic |
+| Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
 | Reads after power-up, after 10 µs pauses, after mode changes and after one refresh interval | 0 errors | 0 of 864 bits | typical | reads, sim, schematic column |
 
 The pattern at sf_cold with VEXT 3.6 V, the read sequence, the read energy, the retention at VEXT 3.6 V and the read mismatch run are part of the
