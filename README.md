@@ -41,7 +41,7 @@ continuous access then stays within about 60 mV of 1.55 V.
 
 A stored 1 leaks away through its write device. The refresh interval is 100 µs: every row must be
 read and rewritten within 100 µs of its last write. The retention at the fast corner and 70 C is
-tens of milliseconds, so the interval leaves a margin of more than a hundred.
+18 ms or more, so the interval leaves a margin of more than a hundred.
 
 ## Ports
 
@@ -80,7 +80,8 @@ corners that a row names is given with the point where it occurred. Rows still m
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI, extracted |
 | Column area | | 10,452 µm² | | column, CI |
 | Read access at slow, VEXT 1.6 V | at most 8 ns | 10.55 ns (open) | slow | access, CI, extracted |
-| Retention at fast, VEXT 1.6 V | at least 5 µs (20 µs stretch) | 25.4 ms | fast | retention, sim, extracted |
+| Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 18.4 ms | fast, 3.6 V, sample 1 | retention, CI, extracted |
+| Read energy from VINT per word, all ones | at most 15 pJ | 16.0 pJ (open) | typical | read_energy, CI, extracted |
 | Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken | at least 45° | 47.1° | fast, 1 mA, 3.6 V | limiter_ac, CI, schematic |
 | Limiter gain margin, same cases | at least 10 dB | 15.7 dB | slow, 1 mA, 3.6 V | limiter_ac, CI, schematic |
 | Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.446 V | typical | supply_sweep, CI |
@@ -93,8 +94,9 @@ corners that a row names is given with the point where it occurred. Rows still m
 | Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
 | Reads after power-up, after 10 µs pauses, after mode changes and after one refresh interval | 0 errors | 0 of 864 bits | typical | reads, sim, schematic column |
 
-The pattern at sf_cold with VEXT 3.6 V, the read sequence, the read energy, the retention at VEXT 3.6 V and the read mismatch run are part of the
-sign-off run but had not finished when these figures were taken.
+The pattern at sf_cold, VEXT 3.6 V, read all 512 bits (weakest signal 148 mV). The read sequence,
+the read mismatch run, the burst and standby rows and the fault rerun are part of the sign-off run
+but had not finished when these figures were taken.
 
 ## The drawn column
 
