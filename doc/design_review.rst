@@ -209,7 +209,7 @@ still open are listed in ``signoff/pending``.
      - The retention bench holds the written levels until the read signal reaches its threshold,
        with the sense time taken from the core's own replica path in the same command.
      - retention at fast, VEXT 1.6 and 3.6 V, three mismatch samples
-     - retention (sim, extracted column): 25.4 ms at fast, VEXT 1.6 V; 22.1 to 25.1 ms at fast, VEXT 3.6 V, three mismatch samples, on the schematic column.
+     - retention (CI, extracted column): 23.1 to 26.3 ms at fast, VEXT 1.6 V, and 18.4 to 21.9 ms at VEXT 3.6 V, three mismatch samples each.
    * - C7
      - A macro run holds about 1.8 GB, and the extracted column adds nodes.
      - medium
