@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff numerics crossed clean
+.PHONY: setup stimulus test pattern signoff numerics crossed mismatch clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -45,6 +45,10 @@ crossed: layout
 	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner || status=1; \
 	  done; \
 	done; exit $$status
+
+# Read through the core over mismatch at slow and fs_cold, ten samples each (about 20 core runs)
+mismatch: layout
+	signoff sim sweeps/mismatch.toml read_mismatch --out build/mismatch
 
 clean:
 	rm -rf build

@@ -204,14 +204,6 @@ echo "vref_error_mv = $&vref_error_mv"
 echo "refl_error_mv = $&refl_error_mv"
 meas tran vpark_read_v find v(vpark) at=tsense1
 
-* completion and data out
-meas tran t_done0 when v(done)=$&vhalf rise=1 td=tsense0
-let t_sae_done_ns = (t_done0 - tsense0) * 1e9
-echo "t_sae_done_ns = $&t_sae_done_ns"
-meas tran t_q0 when v(q)=$&vhalf fall=1 td=tsense0
-let t_sae_q_ns = (t_q0 - tsense0) * 1e9
-echo "t_sae_q_ns = $&t_sae_q_ns"
-
 * data out before the next read
 let t_check1 = (tr + 19) * 1e-9
 let t_check0 = (tr + 39) * 1e-9
@@ -219,6 +211,16 @@ meas tran q1_v find v(q) at=$&t_check1
 meas tran q0_v find v(q) at=$&t_check0
 let bit_errors = (q1_v lt vhalf) + (q0_v gt vhalf)
 echo "bit_errors = $&bit_errors"
+
+* completion, and data out where Q held the 1 and so has an edge to time
+meas tran t_done0 when v(done)=$&vhalf rise=1 td=tsense0
+let t_sae_done_ns = (t_done0 - tsense0) * 1e9
+echo "t_sae_done_ns = $&t_sae_done_ns"
+if q1_v gt vhalf
+  meas tran t_q0 when v(q)=$&vhalf fall=1 td=tsense0
+  let t_sae_q_ns = (t_q0 - tsense0) * 1e9
+  echo "t_sae_q_ns = $&t_sae_q_ns"
+end
 rusage time
 .endc
 .end

@@ -1,4 +1,4 @@
-* Pattern: checkerboard and inverse on all rows at 20 ns
+* Pattern: checkerboard and inverse on all rows at 20 ns, then an array of ones read back to back
 
 .include power.inc
 .include pins.inc
@@ -22,25 +22,58 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 + v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1_sn)
 + v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)
 
+* Power up for 22 us, then the pattern and the array of ones from standby; only the cycles are stored
+.tran 0.1n {end_ns*1n} {first_cycle_ns*1n - 10n} 50n
+
+* Hand the plan times to the control section
+.csparam first_cycle_ns={first_cycle_ns}
+.csparam end_ns={end_ns}
+.csparam write1_from_ns={write1_from_ns}
+.csparam write1_to_ns={write1_to_ns}
+.csparam write2_from_ns={write2_from_ns}
+.csparam write2_to_ns={write2_to_ns}
+.csparam write3_from_ns={write3_from_ns}
+.csparam write3_to_ns={write3_to_ns}
+.csparam ones_from_ns={ones_from_ns}
+.csparam ones_to_ns={ones_to_ns}
+
+* Measure in the control section only. Batch ngspice runs the transient a second time when a
+* deck has .meas lines as well as a run command.
 .control
 set wr_singlescale
 set wr_vecnames
-* Power up for 22 us, then 64 cycles from standby; only the cycles are stored
-tran 0.1n 23.29u 21.99u 50n
+run
 
 * Judge VINT from the first cycle on
-meas tran vint_min_v min v(vint) from=22u to=23.28u
-meas tran vint_max_v max v(vint) from=22u to=23.28u
-meas tran vpark_max_v max v(xdut.xcore.vpark) from=22u to=23.28u
+let from = first_cycle_ns * 1e-9
+let to = end_ns * 1e-9
+meas tran vint_min_v min v(vint) from=$&from to=$&to
+meas tran vint_max_v max v(vint) from=$&from to=$&to
+meas tran vpark_max_v max v(xdut.xcore.vpark) from=$&from to=$&to
 
-* Judge VINT over the two write bursts
-meas tran vint_write1_v min v(vint) from=22u to=22.32u
-meas tran vint_write2_v min v(vint) from=22.64u to=22.96u
+* Judge VINT over the three write bursts
+let w1_from = write1_from_ns * 1e-9
+let w1_to = write1_to_ns * 1e-9
+let w2_from = write2_from_ns * 1e-9
+let w2_to = write2_to_ns * 1e-9
+let w3_from = write3_from_ns * 1e-9
+let w3_to = write3_to_ns * 1e-9
+meas tran vint_write1_v min v(vint) from=$&w1_from to=$&w1_to
+meas tran vint_write2_v min v(vint) from=$&w2_from to=$&w2_to
+meas tran vint_write3_v min v(vint) from=$&w3_from to=$&w3_to
 let vint_write_min_v = vint_write1_v
 if vint_write2_v < vint_write_min_v
   let vint_write_min_v = vint_write2_v
 end
+if vint_write3_v < vint_write_min_v
+  let vint_write_min_v = vint_write3_v
+end
 echo "vint_write_min_v = $&vint_write_min_v"
+
+* Judge VINT over the back-to-back reads of ones
+let ones_from = ones_from_ns * 1e-9
+let ones_to = ones_to_ns * 1e-9
+meas tran vint_ones_min_v min v(vint) from=$&ones_from to=$&ones_to
 
 * Write the outputs for the bit count
 linearize v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcore.sae) v(xdut.xcore.vref_sa) v(xdut.xcore.wwl1) v(xdut.xcore.xcol0.xcell1_sn) v(xdut.xcore.xcol0.rbl) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol2.rbl) v(xdut.xcore.xcol3.rbl) v(xdut.xcore.xcol4.rbl) v(xdut.xcore.xcol5.rbl) v(xdut.xcore.xcol6.rbl) v(xdut.xcore.xcol7.rbl) v(xdut.xcore.xcol8.rbl) v(xdut.xcore.xcol9.rbl) v(xdut.xcore.xcol10.rbl) v(xdut.xcore.xcol11.rbl) v(xdut.xcore.xcol12.rbl) v(xdut.xcore.xcol13.rbl) v(xdut.xcore.xcol14.rbl) v(xdut.xcore.xcol15.rbl)

@@ -65,6 +65,16 @@ def group_errors(results, groups):
     return found
 
 
+def group_results(results, spans):
+    """The results of the reads inside the given (first, last) spans, in order."""
+    picked = []
+    for first, last in spans:
+        if not 0 <= first <= last < len(results):
+            raise ValueError(f"span {first} to {last} lies outside the {len(results)} reads")
+        picked += results[first:last + 1]
+    return picked
+
+
 def main():
     parser = argparse.ArgumentParser(description="Count the bit errors of a pattern run.")
     parser.add_argument("--sequence", default="pattern", choices=sorted(stimulus.SEQUENCES))
@@ -77,17 +87,23 @@ def main():
         table = waves.read_table(path)
         reads = stimulus.expected_reads(stimulus.SEQUENCES[options.sequence]())
         results = score_each(table, reads, stimulus.START_NS[options.sequence])
-        errors, bits_read, misses = score(table, reads, stimulus.START_NS[options.sequence])
-        groups = group_errors(results, stimulus.GROUPS[options.sequence]()) if options.sequence in stimulus.GROUPS else {}
+        spans = stimulus.GROUPS[options.sequence]() if options.sequence in stimulus.GROUPS else {}
+        groups = group_errors(results, spans)
+        main_group = stimulus.MAIN_GROUP.get(options.sequence)
+        counted = group_results(results, spans[main_group]) if main_group else results
     except (waves.WaveError, ValueError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
+    misses = [miss for result in results for miss in result[2]]
     for miss in misses[:40]:
         print(f"miss: {miss}", file=sys.stderr)
-    print(f"bit_errors = {errors}")
-    print(f"bits_read = {bits_read}")
+    print(f"bit_errors = {sum(result[0] for result in counted)}")
+    print(f"bits_read = {sum(result[1] for result in counted)}")
     for name, count in groups.items():
+        if name == main_group:
+            continue
         print(f"{name}_errors = {count}")
+        print(f"{name}_bits_read = {sum(result[1] for result in group_results(results, spans[name]))}")
     return 0
 
 

@@ -74,7 +74,7 @@ def main():
     options = parser.parse_args()
     path = Path(options.data or Path(os.environ.get("SIGNOFF_DIR", "."), "sense.dat"))
     print(f"reading {path}", file=sys.stderr)
-    cycles = stimulus.pattern_cycles()
+    cycles = stimulus.SEQUENCES["pattern"]()
     first = stimulus.START_NS["pattern"]
     try:
         table = waves.read_table(path)

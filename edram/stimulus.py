@@ -44,6 +44,42 @@ def pattern_cycles():
     return cycles
 
 
+def ones_cycles():
+    """All ones written to all rows, then every row read back to back."""
+    return [Cycle("write", row, 0xFFFF) for row in range(ROWS)] + [Cycle("read", row) for row in range(ROWS)]
+
+
+def pattern_bench_cycles():
+    """The pattern, then the array of ones, in one run from one power-up."""
+    return pattern_cycles() + ones_cycles()
+
+
+def pattern_bench_groups():
+    """Reads of the checkerboard pair and of the array of ones, as (first, last) read indices."""
+    pattern_reads = len(expected_reads(pattern_cycles()))
+    ones_reads = len(expected_reads(ones_cycles()))
+    return {"pattern": [(0, pattern_reads - 1)], "ones": [(pattern_reads, pattern_reads + ones_reads - 1)]}
+
+
+def pattern_bench_marks():
+    """Spans of the three write bursts and of the reads of ones, in ns from the first cycle."""
+    cycles = pattern_bench_cycles()
+    starts = {kind: [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == kind]
+              for kind in ("write", "read")}
+    writes = starts["write"]
+    bursts = [writes[index:index + ROWS] for index in range(0, len(writes), ROWS)]
+    if len(bursts) != 3:
+        raise ValueError(f"the pattern bench has {len(bursts)} write bursts, not 3")
+    marks = {}
+    for number, burst in enumerate(bursts, start=1):
+        marks[f"write{number}_from_ns"] = burst[0]
+        marks[f"write{number}_to_ns"] = burst[-1] + PERIOD_NS
+    ones = pattern_bench_groups()["ones"][0]
+    marks["ones_from_ns"] = starts["read"][ones[0]]
+    marks["ones_to_ns"] = starts["read"][ones[1]] + PERIOD_NS
+    return marks
+
+
 def access_cycles():
     """Reads that toggle every Q in both directions: all zeros, all ones, all zeros."""
     return [Cycle("write", 0, 0x0000), Cycle("write", ROWS - 1, 0xFFFF),
@@ -204,10 +240,12 @@ def reads_supply(start_ns):
     return [(0.0, 0.0), (POWER_UP_NS, VEXT_HIGH), *ramps]
 
 
-SEQUENCES = {"pattern": pattern_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
+SEQUENCES = {"pattern": pattern_bench_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
              "idle": idle_cycles, "reads": reads_cycles}
-MARKS = {"reads": reads_marks}
-GROUPS = {"reads": reads_groups}
+MARKS = {"reads": reads_marks, "pattern": pattern_bench_marks}
+GROUPS = {"reads": reads_groups, "pattern": pattern_bench_groups}
+# Group whose reads alone make up bit_errors and bits_read, where a sequence has one
+MAIN_GROUP = {"pattern": "pattern"}
 SUPPLIES = {"reads": reads_supply}
 
 

@@ -101,3 +101,46 @@ def test_flipped_bit_lands_in_its_group():
     found = pattern.group_errors(results, groups)
     assert found["pause"] == 1
     assert sum(found.values()) == 1
+
+
+def run_bench_main(table, monkeypatch, capsys, tmp_path):
+    """Figures printed by the pattern bench's scoring for a table of Q waveforms."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["pattern"])
+    monkeypatch.setattr(waves, "read_table", lambda path: table)
+    assert pattern.main() == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+BENCH_READS = stimulus.expected_reads(stimulus.pattern_bench_cycles())
+BENCH_START = stimulus.START_NS["pattern"]
+
+
+def bench_table(wrong=None):
+    global START
+    saved, START = START, BENCH_START
+    try:
+        return table_for(BENCH_READS, wrong=wrong)
+    finally:
+        START = saved
+
+
+def test_bench_counts_the_pattern_and_the_ones_apart(monkeypatch, capsys, tmp_path):
+    figures = run_bench_main(bench_table(), monkeypatch, capsys, tmp_path)
+    assert figures == {"bit_errors": "0", "bits_read": "512", "ones_errors": "0", "ones_bits_read": "256"}
+
+
+def test_bench_error_in_the_ones_stays_out_of_the_pattern(monkeypatch, capsys, tmp_path):
+    figures = run_bench_main(bench_table(wrong=(40, 5)), monkeypatch, capsys, tmp_path)
+    assert (figures["bit_errors"], figures["ones_errors"]) == ("0", "1")
+
+
+def test_bench_error_in_the_pattern_stays_out_of_the_ones(monkeypatch, capsys, tmp_path):
+    figures = run_bench_main(bench_table(wrong=(31, 0)), monkeypatch, capsys, tmp_path)
+    assert (figures["bit_errors"], figures["ones_errors"]) == ("1", "0")
+
+
+def test_bench_reads_of_ones_follow_the_pattern():
+    assert len(BENCH_READS) == 48
+    assert all(word == 0xFFFF for _, word in BENCH_READS[32:])
+    assert BENCH_READS[32][0] == 80 * stimulus.PERIOD_NS

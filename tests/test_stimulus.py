@@ -49,3 +49,16 @@ def test_stimulus_text_names_every_pin():
     for pin in ["clk", "we", "a3", "d15"]:
         assert f"vsrc_{pin} src_{pin} 0 PWL(" in text
 
+
+
+def test_pattern_bench_marks_span_the_writes_and_the_ones():
+    marks = stimulus.pattern_bench_marks()
+    assert (marks["write1_from_ns"], marks["write1_to_ns"]) == (0.0, 16 * stimulus.PERIOD_NS)
+    assert (marks["write2_from_ns"], marks["write2_to_ns"]) == (32 * stimulus.PERIOD_NS, 48 * stimulus.PERIOD_NS)
+    assert (marks["write3_from_ns"], marks["write3_to_ns"]) == (64 * stimulus.PERIOD_NS, 80 * stimulus.PERIOD_NS)
+    assert (marks["ones_from_ns"], marks["ones_to_ns"]) == (80 * stimulus.PERIOD_NS, 96 * stimulus.PERIOD_NS)
+
+
+def test_pattern_bench_groups_split_the_reads():
+    groups = stimulus.pattern_bench_groups()
+    assert groups == {"pattern": [(0, 31)], "ones": [(32, 47)]}
