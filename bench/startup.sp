@@ -21,7 +21,8 @@ xdut vext 0 vref vint clk we a0 a1 a2 a3
 
 .control
 save vint xdut.nbias
-tran 20n $&stop 0 20n
+* A 100 ns maximum step moves the settling time by 0.04 us against 20 ns (notes/numerical-settings.md)
+tran 20n $&stop 0 100n
 
 * Take the final values
 let last = length(time) - 1

@@ -24,3 +24,30 @@ The weakest signal at SAE is taken at the rising edge of SAE, before the pacer s
 The settings kept are therefore the pacer at 1.6 GHz while SAE is high, the 50 ns maximum step elsewhere, and the default trtol and reltol. trtol = 1 costs 2.5 times the CPU time and reltol = 1e-4 more than that, which CI cannot carry on every macro run.
 
 Not yet done: the same comparison on the final read path with the extracted column (pattern at fs_cold and slow, the read sequence at slow and fs_cold). `make numerics` runs it, in about three CPU-hours.
+
+## Maximum step of the supply benches
+
+supply_sweep held the step to 10 ns over its 60 us, and startup to 20 ns over up to 130 us, although
+the macro is idle in both and the truncation-error control sets the step through every edge. Each
+run took 4 to 13 CPU-minutes, about 90 CPU-minutes over the five corners in CI.
+
+Fix: 50 ns for supply_sweep and 100 ns for startup. Compared at typical (`signoff sim`, extracted
+column, same deck otherwise):
+
+| Bench | Maximum step | Result | Wall time, one thread, loaded machine |
+|---|---|---|---|
+| supply_sweep | 10 ns | VINT 1.4459 to 1.7691 V | 593 s |
+| supply_sweep | 50 ns | VINT 1.4470 to 1.7713 V | 213 s |
+| startup, 10 us ramp | 20 ns | 8.33 us | 258 s |
+| startup, 10 us ramp | 100 ns | 8.37 us | 110 s |
+| startup, 100 us ramp | 20 ns | settled at the end of the ramp | 756 s |
+| startup, 100 us ramp | 100 ns | settled at the end of the ramp | 184 s |
+
+The coarser step reads the lowest VINT of the sweep 1.1 mV higher, against 46 mV of margin to
+the 1.40 V limit, and the settling time 0.04 us longer.
+
+## Device bypass
+
+`.option bypass=1` was tried on the first ten cycles of the pattern (typical, extracted column):
+217 s of analysis against 233 s, with more Newton iterations. The 7 % was not worth a setting
+that would need its own comparison on every macro bench, so it is not used.
