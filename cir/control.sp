@@ -167,10 +167,10 @@ xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 xtpull rrbl late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the replica bitline in about 0.2 ns
 
 * End timer
-* Thirteen stages after the timeout the read is ended whether or not the latches have decided,
-* so that RWL and the precharge are back before the next cycle. At fs_cold and VEXT 3.6 V
-* the timeout starts SAE in back-to-back reads and the extracted sense amplifier needs about
-* 3.6 ns from SAE to Q, which nine stages (3.9 ns after the timeout) only just covered.
+* Nine stages after the timeout the read is ended whether or not the latches have decided,
+* so that RWL and the precharge are back before the next cycle. The extracted sense
+* amplifier clocks its latch about 2.5 ns after SAE at fs_cold, so six stages cut a read
+* that the timeout had started before its latch could decide.
 xover1 late over1 VINT VSS control_delay
 xover2 over1 over2 VINT VSS control_delay
 xover3 over2 over3 VINT VSS control_delay
@@ -179,11 +179,7 @@ xover5 over4 over5 VINT VSS control_delay
 xover6 over5 over6 VINT VSS control_delay
 xover7 over6 over7 VINT VSS control_delay
 xover8 over7 over8 VINT VSS control_delay
-xover9 over8 over9 VINT VSS control_delay
-xover10 over9 over10 VINT VSS control_delay
-xover11 over10 over11 VINT VSS control_delay
-xover12 over11 over12 VINT VSS control_delay
-xover13 over12 over VINT VSS control_delay
+xover9 over8 over VINT VSS control_delay
 
 * Sense enable
 * The extracted column loads SAE with about 15 fF a column, a third of it to nodes that

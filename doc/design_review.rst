@@ -119,7 +119,7 @@ Second review of the plan
        read as 1.
      - high
      - The hold capacitor of VREF_SA is a MIM capacitor to VINT, so the held level follows VINT.
-     - reads at every corner (mode_read_errors)
+     - reads at typical (mode_read_errors)
      - reads at typical (sim, schematic column): no bit lost after either change of mode. The sense amplifiers now precharge their local reference and switch it to VREF_SA in every read, and VREF_SA is 50 and 45 mV above VINT - 0.2 V there (A4).
    * - S3
      - Unselected cells storing 1 conduct onto a discharged bitline until RWL rises, which can
@@ -127,7 +127,7 @@ Second review of the plan
      - medium
      - RWL returns high about 1 ns after sense enable, so the current flows only while the
        latches decide.
-     - reads at every corner (ones_read_errors, ones_read_vint_min)
+     - pattern at every corner, VEXT 1.6 and 3.6 V, which reads an array of ones back to back after the checkerboard pair (ones_read_errors, ones_read_bits, ones_read_vint_min)
      - reads at typical (sim, schematic column): no error in the back-to-back reads of ones, lowest VINT 1.508 V. RWL now returns once the latches have decided.
    * - S4
      - The swing budget leaves out the reference error and kickback, and no row checks the sense
@@ -141,7 +141,7 @@ Second review of the plan
        sense enable and a lower signal.
      - medium
      - Sense enable no earlier than a nine-stage chain, and the limiter woken on access so that writes see 1.49 V or more. See C3 and A1.
-     - reads at every corner (write at VEXT 3.6 V, read at 1.74 V); read_mismatch at slow and fs_cold
+     - reads at typical (write at VEXT 3.6 V, read at 1.74 V); read_mismatch at slow and fs_cold, outside CI (make mismatch)
      - reads at typical (sim, schematic column): no error. The weakest 1 at slow and fs_cold is still open (C3).
 
 Review of the first cut, the amended read timing and the access-woken limiter
@@ -167,7 +167,7 @@ still open are listed in ``signoff/pending``.
      - The replica cells are written by one short pulse after every cycle, whatever the clock
        does, and the local reference of each sense amplifier is precharged to VINT and brought to
        VREF_SA within every read.
-     - reads at every corner (pause_read_errors, refresh_pause_read_errors, first_read_errors)
+     - reads at typical (pause_read_errors, refresh_pause_read_errors, first_read_errors); the other corners are open (reads-corners)
      - reads at typical (sim, schematic column): 0 errors in the first read after power-up, after 10 µs pauses in limiter and direct mode and after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads run in CI.
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
@@ -175,7 +175,7 @@ still open are listed in ``signoff/pending``.
      - medium
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
-     - pattern and reads at every corner; access at slow
+     - pattern at every corner, reads at typical; access at slow
      - pattern (CI, extracted column): 0 of 512 bits wrong at every corner at 1.6 V and at typical, slow and fast at 3.6 V; at fs_cold, 3.6 V, one read had no SAE and 24 bits were lost (open, notes/pattern-fs-cold-extracted.md). access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
@@ -183,7 +183,7 @@ still open are listed in ``signoff/pending``.
      - high
      - Sense enable no earlier than a nine-stage chain, and the limiter's droop under access held
        near 60 mV so that writes see 1.49 V or more.
-     - reads at every corner (mode_read_errors); read_mismatch at slow and fs_cold
+     - reads at typical (mode_read_errors); read_mismatch at slow and fs_cold, outside CI (make mismatch)
      - reads at typical (sim, schematic column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch loses ones written at 1.49 V and read at 1.90 V at slow (13 errors, one sample) and fs_cold (29 to 32 errors, three samples), sim, schematic column; see notes/weakest-one-sense-time.md.
    * - C4
      - The 1 mA pole pair near 17 MHz leaves 47.9° and, on the kit's other model set, 4.5 dB of
@@ -229,7 +229,7 @@ still open are listed in ``signoff/pending``.
      - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
      - high
      - Droop under access held near 60 mV; sense enable bounded below by a fixed chain.
-     - read_mismatch at slow and fs_cold (written at 1.49 V, read at 1.49 and 1.90 V)
+     - read_mismatch at slow and fs_cold (written at 1.49 V, read at 1.49 and 1.90 V), outside CI (make mismatch)
      - Open, as in C3: the weakest 1 needs about 4.8 ns after RWL at slow and about 10 ns at fs_cold, while the replica fires earlier at high VINT.
    * - A2
      - A self-timed read needs an upper bound, or a weak 1 runs the read into the next cycle.
@@ -241,7 +241,7 @@ still open are listed in ``signoff/pending``.
      - Precharge and RWL still followed the clock.
      - high
      - PCB and RPH follow the read state, which ends on completion or on the timer.
-     - pattern and reads at every corner
+     - pattern at every corner, reads at typical
      - pattern (CI, extracted): the read state, not the clock, ends every read; no bit lost at nine of the ten points, 24 at fs_cold, 3.6 V (open).
    * - A4
      - A fixed ratio gives VINT - 0.227 V at 1.88 V, which eats the weakest 1's margin.
@@ -254,7 +254,7 @@ still open are listed in ``signoff/pending``.
      - A read state that powers up set leaves the precharge off and one RWL low.
      - medium
      - The read state is cleared while VINT comes up and by the timer.
-     - reads at every corner (first_read_errors)
+     - reads at typical (first_read_errors)
      - reads at typical (sim): the first read after power-up is right. core_read at slow and fs_cold (sim): right.
    * - W1
      - More second-stage bias alone moves the pass gate by only some 50 mV.

@@ -51,7 +51,11 @@ def signals(table, reads, first_cycle_ns):
 
 
 def probe_cell(table, cycles, first_cycle_ns):
-    """The probed storage node 1 ns after its first write ends, and at SAE of its first read."""
+    """The probed storage node 1 ns after its first write ends, and at SAE of its first read.
+
+    The second value is None where SAE never rises in that read; the read is then counted among
+    the weak bits by signals().
+    """
     time = waves.column(table, "time")
     node = waves.column(table, "sn")
     line = waves.column(table, "wwl")
@@ -63,9 +67,8 @@ def probe_cell(table, cycles, first_cycle_ns):
     if fall is None:
         raise waves.WaveError(f"the write word line of row {PROBE_ROW} never falls after its write")
     edge = sense_edge(table, read * stimulus.PERIOD_NS, first_cycle_ns)
-    if edge is None:
-        raise waves.WaveError(f"SAE never rises in the read of row {PROBE_ROW}")
-    return waves.value_at(time, node, fall + 1e-9), waves.value_at(time, node, edge)
+    at_sense = None if edge is None else waves.value_at(time, node, edge)
+    return waves.value_at(time, node, fall + 1e-9), at_sense
 
 
 def main():
@@ -94,7 +97,10 @@ def main():
     print(f"sense_signal_min_mv = {min(measured):.2f}")
     print(f"weak_bits = {len(weak)}")
     print(f"sn_written_v = {written:.4f}")
-    print(f"sn_at_sense_v = {at_sense:.4f}")
+    if at_sense is None:
+        print(f"probe: SAE never rises in the first read of row {PROBE_ROW}", file=sys.stderr)
+    else:
+        print(f"sn_at_sense_v = {at_sense:.4f}")
     return 0
 
 

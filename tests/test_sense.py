@@ -74,6 +74,14 @@ def test_probe_cell_after_write_and_at_sense():
     assert (written, at_sense) == (pytest.approx(0.74), pytest.approx(0.70))
 
 
+def test_probe_read_without_sense_enable_gives_no_level():
+    # The first pass reads row r as its read r
+    table, _ = table_for(CYCLES, no_sense=sense.PROBE_ROW)
+    written, at_sense = sense.probe_cell(table, CYCLES, START)
+    assert written == pytest.approx(0.74)
+    assert at_sense is None
+
+
 def test_missing_column_fails():
     table, reads = table_for(CYCLES)
     del table["ref"]

@@ -133,9 +133,11 @@ This runs the tests of the measurement code:
 
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Two longer sweeps are kept out of CI: `make numerics` reruns the pattern and the read sequence
-with the time step and tolerances tightened (notes/numerical-settings.md), and `make crossed`
-runs the short benches at crossed corners (notes/crossed-corners.md).
+Three longer sweeps are kept out of CI: `make numerics` reruns the pattern and the read sequence
+with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed` runs
+the short benches at crossed corners (notes/crossed-corners.md), and `make mismatch` reads words
+written at the lowest VINT through the core at slow and fs_cold over ten mismatch samples
+(`sweeps/mismatch.toml`).
 
 ## Layout of the repository
 
@@ -147,6 +149,6 @@ runs the short benches at crossed corners (notes/crossed-corners.md).
 | `edram/` | Measurement code that the benches call |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the specification's limits and the list of open items |
-| `sweeps/` | The numerical settings check and the crossed corners, run by hand |
+| `sweeps/` | The numerical settings check, the crossed corners and the read mismatch run, run by hand |
 | `notes/` | One note for each design failure met, with its cause and fix |
 | `doc/` | The design review table and the column picture |
