@@ -1,4 +1,4 @@
-* Reads: first read after power-up, reads of ones, reads after clock pauses and after changes of supply mode
+* Reads: first read after power-up, reads after clock pauses and after changes of supply mode
 
 .include pins.inc
 .include stimulus/reads.inc
@@ -29,8 +29,7 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 * Hand the plan times to the control section
 .csparam first_cycle_ns={first_cycle_ns}
 .csparam end_ns={end_ns}
-.csparam ones_from_ns={ones_from_ns}
-.csparam ones_to_ns={ones_to_ns}
+.csparam first_read_ns={first_read_ns}
 .csparam direct_read_ns={direct_read_ns}
 .csparam limiter_read_ns={limiter_read_ns}
 
@@ -39,15 +38,13 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 .control
 run
 
-* Judge VINT from the first cycle on, during the writes of ones, and during the reads of ones
+* Judge VINT from the first cycle on, and during the writes of ones that start the run
 let from = first_cycle_ns * 1e-9
 let to = end_ns * 1e-9
-let ones_from = ones_from_ns * 1e-9
-let ones_to = ones_to_ns * 1e-9
+let first_read = first_read_ns * 1e-9
 meas tran vint_min_v min v(vint) from=$&from to=$&to
 meas tran vint_max_v max v(vint) from=$&from to=$&to
-meas tran vint_write_min_v min v(vint) from=$&from to=$&ones_from
-meas tran vint_ones_min_v min v(vint) from=$&ones_from to=$&ones_to
+meas tran vint_write_min_v min v(vint) from=$&from to=$&first_read
 
 * Time each change of mode against the first read after it
 let direct_from = direct_read_ns * 1e-9 - 2e-6

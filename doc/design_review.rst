@@ -167,7 +167,7 @@ still open are listed in ``signoff/pending``.
      - The replica cells are written by one short pulse after every cycle, whatever the clock
        does, and the local reference of each sense amplifier is precharged to VINT and brought to
        VREF_SA within every read.
-     - reads at typical (pause_read_errors, refresh_pause_read_errors, first_read_errors); the other corners are open (reads-corners)
+     - reads at typical (pause_read_errors, first_read_errors) and refresh at typical (refresh_pause_read_errors); the other corners are open (reads-corners)
      - reads at typical (sim, schematic column): 0 errors in the first read after power-up, after 10 µs pauses in limiter and direct mode and after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads run in CI.
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
@@ -213,10 +213,11 @@ still open are listed in ``signoff/pending``.
    * - C7
      - A macro run holds about 1.8 GB, and the extracted column adds nodes.
      - medium
-     - The read sequences share one macro run per corner (reads), and the peak memory of a run
-       with the extracted column is checked.
-     - access at slow with the extracted column
-     - A macro run with the extracted column holds 2.26 GB (pattern runs of the sign-off). The read sequences of the first read after power-up, the pauses, the mode changes and the reads of ones share one macro run a corner.
+     - The reads of ones follow the pattern in its macro run, the first read after power-up, the
+       pauses and the mode changes share one macro run (reads), the refresh interval has a run of
+       its own (refresh), and the peak memory of a run with the extracted column is checked.
+     - pattern at every corner; reads at typical
+     - A macro run with the extracted column holds 2.33 GB (pattern runs of `signoff sim`, nine at once in 21 GB). The first read after power-up, the pauses and the mode changes share one macro run; the refresh interval runs beside it.
    * - C8
      - The first burst after standby pulls VINT to 1.45 V, and the pattern at fs_cold loses 200
        bits from the true standby state.

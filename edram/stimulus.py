@@ -119,14 +119,11 @@ DETECTOR_DELAY_NS = 96.0
 # change at each of them and still starts within 0.2 us of it.
 MODE_MARGIN_NS = 100.0
 
-# Settling time left at the top of the last ramp, before the refresh interval starts
-SETTLE_NS = 500.0
-
 LIMITER_ROWS = range(0, 4)
 DIRECT_ROWS = range(4, 8)
 ONES_ROWS = range(8, 16)
 
-# Clock pauses: a short one in each mode, and one refresh interval at the end
+# Clock pauses: a short one in each mode, and one refresh interval in a run of its own
 SHORT_PAUSE_NS = 10000.0
 REFRESH_INTERVAL_NS = 100000.0
 
@@ -134,10 +131,11 @@ REFRESH_INTERVAL_NS = 100000.0
 def reads_plan():
     """Cycles, VEXT corners, marks and named groups of reads of the read sequence.
 
-    The sequence writes ones to half the rows and reads them back to back, so its first read is the
-    first after power-up. It then reads words after a short clock pause in limiter mode, straight
-    after the change to direct mode, after a short pause in direct mode, at the top of direct mode,
-    straight after the change back to limiter mode, and after one refresh interval. VEXT corners
+    The sequence writes ones to half the rows and reads one of them, so its first read is the first
+    after power-up. It then reads words after a short clock pause in limiter mode, straight after
+    the change to direct mode, after a short pause in direct mode, at the top of direct mode, and
+    straight after the change back to limiter mode. The read after one refresh interval is a
+    sequence of its own (refresh_cycles), so that both can run at once. VEXT corners
     are (ns, volts) from the first cycle, which starts at VEXT_HIGH. The clock is stopped on every
     ramp except where a read follows a change of mode. Groups map a name to (first, last) spans
     of read indices.
@@ -169,10 +167,9 @@ def reads_plan():
         level = target
         return start, end
 
-    # Fill half the array with ones and read it back to back
+    # Fill half the array with ones and read one of them
     writes(ONES_ROWS, word=0xFFFF)
     reads("first", [ONES_ROWS[0]])
-    reads("ones", ONES_ROWS[1:])
 
     # Load VINT with writes and reads, so that the ones of the limiter words see the lowest VINT
     writes(LIMITER_ROWS, inverse=True)
@@ -206,12 +203,6 @@ def reads_plan():
     wait_until(start + (RISE_POINT_V - VEXT_BELOW_RISE) / SLEW_V_PER_NS + DETECTOR_DELAY_NS + MODE_MARGIN_NS)
     marks["limiter_read_ns"] = now()
     reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
-
-    # Hold the clock for one refresh interval once VEXT is at the top, then read the limiter words
-    # and half the ones
-    wait_until(end + SETTLE_NS + REFRESH_INTERVAL_NS)
-    marks["refresh_read_ns"] = now()
-    reads("long_pause", [*LIMITER_ROWS, *ONES_ROWS[:4]])
     return cycles, supply, marks, groups
 
 
@@ -220,16 +211,29 @@ def reads_cycles():
 
 
 def reads_marks():
-    """First read after each change of mode and after the refresh interval, and the span of the
-    back-to-back reads of ones, in ns from the first cycle."""
+    """First read after each change of mode, and the first read of all, which ends the writes of
+    ones, in ns from the first cycle."""
     cycles, _, marks, groups = reads_plan()
     starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
-    return marks | {"ones_from_ns": starts[groups["first"][0][0]],
-                    "ones_to_ns": starts[groups["ones"][0][1]] + PERIOD_NS}
+    return marks | {"first_read_ns": starts[groups["first"][0][0]]}
 
 
 def reads_groups():
     return reads_plan()[3]
+
+
+def refresh_cycles():
+    """Limiter words and ones written, the clock held low for one refresh interval, then every word read.
+
+    The last word is written one refresh interval before the first read, so every word has been
+    held at least that long.
+    """
+    rows = [*LIMITER_ROWS, *ONES_ROWS[:4]]
+    cycles = [Cycle("write", row, checkerboard(row)) for row in LIMITER_ROWS]
+    cycles += [Cycle("write", row, 0xFFFF) for row in ONES_ROWS[:4]]
+    cycles += [Cycle("idle")] * math.ceil(REFRESH_INTERVAL_NS / PERIOD_NS - 1)
+    cycles += [Cycle("read", row) for row in rows]
+    return cycles
 
 
 def reads_supply(start_ns):
@@ -241,7 +245,7 @@ def reads_supply(start_ns):
 
 
 SEQUENCES = {"pattern": pattern_bench_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
-             "idle": idle_cycles, "reads": reads_cycles}
+             "idle": idle_cycles, "reads": reads_cycles, "refresh": refresh_cycles}
 MARKS = {"reads": reads_marks, "pattern": pattern_bench_marks}
 GROUPS = {"reads": reads_groups, "pattern": pattern_bench_groups}
 # Group whose reads alone make up bit_errors and bits_read, where a sequence has one
@@ -316,7 +320,7 @@ def stimulus_text(name, start_ns):
 
 
 START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0,
-            "reads": 22000.0}
+            "reads": 22000.0, "refresh": 22000.0}
 
 
 def main():

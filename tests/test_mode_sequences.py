@@ -46,25 +46,33 @@ def crossing(supply, level, after_ns, rising):
 def test_read_sequence_starts_with_ones_and_pauses_as_planned():
     cycles, _, marks, groups = stimulus.reads_plan()
     print(f"reads: {len(cycles)} cycles")
-    assert [cycle.kind for cycle in cycles[:16]] == ["write"] * 8 + ["read"] * 8
+    assert [cycle.kind for cycle in cycles[:9]] == ["write"] * 8 + ["read"]
     reads = stimulus.expected_reads(cycles)
-    assert [word for _, word in reads[:8]] == [0xFFFF] * 8
-    assert stimulus.reads_marks()["ones_from_ns"] == 160.0
-    assert stimulus.reads_marks()["ones_to_ns"] == 320.0
-    # 16 cycles of ones and 16 of limiter words end at 640 ns, then 10 us with no clock edge
+    assert reads[0] == (160.0, 0xFFFF)
+    assert stimulus.reads_marks()["first_read_ns"] == 160.0
+    # 9 cycles of ones and 16 of limiter words end at 500 ns, then 10 us with no clock edge
     starts = [time for time, _ in reads]
-    assert starts[groups["pause"][0][0]] == 640.0 + 10000.0
-    # After the top of the last ramp (41080 ns) and 500 ns of settling, one refresh interval
-    assert marks["refresh_read_ns"] == 41080.0 + 500.0 + 100000.0
-    assert starts[groups["long_pause"][0][0]] == marks["refresh_read_ns"]
+    assert starts[groups["pause"][0][0]] == 500.0 + 10000.0
+    assert "long_pause" not in groups and "refresh_read_ns" not in marks
+
+
+def test_refresh_sequence_holds_every_word_one_interval():
+    cycles = stimulus.refresh_cycles()
+    writes = [index * stimulus.PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "write"]
+    reads = stimulus.expected_reads(cycles)
+    print(f"refresh: {len(cycles)} cycles, last write at {writes[-1]:g} ns, first read at {reads[0][0]:g} ns")
+    assert reads[0][0] - writes[-1] == stimulus.REFRESH_INTERVAL_NS
+    assert len(reads) * stimulus.WORD_BITS == 128
+    assert [word for _, word in reads] == [0xAAAA, 0x5555, 0xAAAA, 0x5555] + [0xFFFF] * 4
+    assert all(cycle.kind == "idle" for cycle in cycles[len(writes):len(writes) + 4999])
 
 
 def test_reads_after_each_change_start_on_the_hand_computed_cycle():
     marks = stimulus.reads_marks()
-    # Fall: 10740 + (3.6 - 1.6834) / 0.2e-3 + 96 + 100 = 20519 ns, next cycle 20520 ns
-    assert marks["direct_read_ns"] == 20520.0
-    # Rise: 31780 + (1.7515 - 1.74) / 0.2e-3 + 96 + 100 = 32033.5 ns, next cycle 32040 ns
-    assert marks["limiter_read_ns"] == 32040.0
+    # Fall: 10600 + (3.6 - 1.6834) / 0.2e-3 + 96 + 100 = 20379 ns, next cycle 20380 ns
+    assert marks["direct_read_ns"] == 20380.0
+    # Rise: 31640 + (1.7515 - 1.74) / 0.2e-3 + 96 + 100 = 31893.5 ns, next cycle 31900 ns
+    assert marks["limiter_read_ns"] == 31900.0
 
 
 @pytest.mark.parametrize("delay_ns", [50.0, 160.0])
@@ -115,8 +123,8 @@ def test_limiter_words_are_read_in_each_mode_at_their_vext():
 
 def test_read_include_carries_vext_and_marks():
     text = stimulus.stimulus_text("reads", START)
-    assert "direct_read_ns=42520 limiter_read_ns=54040 refresh_read_ns=163580" in text
-    assert "vvext vext 0 PWL(0n 0 10000n 3.6 32740n 3.6 42740n 1.6 " in text
+    assert "direct_read_ns=42380 limiter_read_ns=53900 first_read_ns=22160" in text
+    assert "vvext vext 0 PWL(0n 0 10000n 3.6 32600n 3.6 42600n 1.6 " in text
 
 
 def test_ramp_inside_power_up_is_refused():
@@ -143,7 +151,7 @@ def test_stale_first_read_after_change_counts_every_bit():
 
 
 def test_run_cut_before_the_last_reads_fails_them():
-    end = START + stimulus.reads_marks()["refresh_read_ns"]
+    end = START + stimulus.reads_marks()["limiter_read_ns"]
     errors, bits_read, _ = pattern.score(table_for(READS, START, end_ns=end), READS, START)
     assert errors == 8 * 16
     assert bits_read == (len(READS) - 8) * 16

@@ -122,8 +122,8 @@ machines. `signoff` runs every bench at every corner that the specification name
 figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, this draws the column and runs the main job, the checkerboard pattern at the
-typical corner, and prints its bit errors:
+On a fresh machine, this draws the column and runs the main job, the checkerboard pattern and the
+back-to-back reads of an array of ones at the typical corner, and prints their bit errors:
 
     make setup pattern
 
