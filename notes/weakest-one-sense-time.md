@@ -12,3 +12,22 @@ At fs_cold the weak cell needs about 10 ns at any VINT, and at slow about 4.8 ns
 Cause: the replica and the delay chain both speed up as VINT rises, while the weakest 1 does not. Nothing in the core holds a level that is independent of VINT: every node is a ratio of VINT or a device threshold, and the host reference VREF is not brought into edram_core. A lower bound on SAE that covers the weakest 1 at slow (4.8 ns after RWL at 1.90 V) would add about 0.7 ns at VINT 1.59 V, where the access at slow must stay within 8 ns, and at fs_cold the bound would have to be about 10 ns.
 
 Fix: partial. The chain that bounds SAE from below was lengthened to nine stages, which covers typical and the faster corners. The weakest 1 at 1.90 V stays missed at slow and fs_cold. Closing it needs a VINT-independent level in the core (VREF through edram_core, for the replica's write word line or for an RC bound on SAE), or a boosted WWL so that the stored level follows VINT.
+
+## First read after a burst of writes
+
+Failing case: the pattern bench on the extracted column (CI run at commit 3eff9db), which reads
+an array of ones after the checkerboard pair. At fs_cold, VEXT 3.6 V, the first read of each read
+burst is the weakest: 56.5 mV of signal at SAE in the first read of the checkerboard (320 ns), 8
+ones lost in the first read of its inverse (960 ns), and all 16 ones lost in the first read of
+the array of ones (1600 ns). At slow, VEXT 3.6 V, the first read of the ones sensed 41.0 mV and
+was still right. The other reads of each burst, and every read at the other points, had more
+than 60 mV.
+
+Cause: the row read first was written at the start of the write burst, while VINT was sagging
+under the writes (lowest 1.49 V at VEXT 3.6 V), and it is read when VINT has recovered. The
+replica cells were written after the last write, at a higher VINT, so they trip earlier than the
+weakest cell needs. This is the same case as the 1 written at 1.49 V and read at 1.90 V above, at
+a smaller step of VINT.
+
+Fix: none yet; the rows pattern, sense_margin and ones_read_errors stay in signoff/pending at
+these points.
