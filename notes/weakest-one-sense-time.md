@@ -23,11 +23,11 @@ the array of ones (1600 ns). At slow, VEXT 3.6 V, the first read of the ones sen
 was still right. The other reads of each burst, and every read at the other points, had more
 than 60 mV.
 
-Cause: the row read first was written at the start of the write burst, while VINT was sagging
-under the writes (lowest 1.49 V at VEXT 3.6 V), and it is read when VINT has recovered. The
-replica cells were written after the last write, at a higher VINT, so they trip earlier than the
-weakest cell needs. This is the same case as the 1 written at 1.49 V and read at 1.90 V above, at
-a smaller step of VINT.
+Probable cause, not yet confirmed with the internal nodes saved: the row read first was written
+at the start of the write burst, while VINT was sagging under the writes (lowest 1.49 V at VEXT
+3.6 V), and it is read when VINT has recovered. The replica cells were written after the last
+write, at a higher VINT, so they trip earlier than the weakest cell needs. That is the same case
+as the 1 written at 1.49 V and read at 1.90 V above, at a smaller step of VINT.
 
 Fix: none yet; the rows pattern, sense_margin and ones_read_errors stay in signoff/pending at
 these points.
