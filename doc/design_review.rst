@@ -128,21 +128,21 @@ Second review of the plan
      - RWL returns high about 1 ns after sense enable, so the current flows only while the
        latches decide.
      - pattern at every corner, VEXT 1.6 and 3.6 V, which reads an array of ones back to back after the checkerboard pair (ones_read_errors, ones_read_bits, ones_read_vint_min)
-     - reads at typical (sim, schematic column): no error in the back-to-back reads of ones, lowest VINT 1.508 V. RWL now returns once the latches have decided.
+     - pattern (CI, extracted column, commit 3eff9db): the reads of ones were right at nine of the ten points, lowest VINT during them 1.489 V (fs_cold, 3.6 V); at fs_cold, 3.6 V, the first read after the sixteen writes of ones lost all 16 bits (open, notes/weakest-one-sense-time.md). RWL returns once the latches have decided.
    * - S4
      - The swing budget leaves out the reference error and kickback, and no row checks the sense
        margin at the slow corner.
      - medium
      - Read swing budgeted at 0.32 V, and the pattern bench counts every bit whose signal at sense enable is under 60 mV.
      - pattern at every corner
-     - pattern: no bit under 60 mV at sense enable at any corner; weakest 107 mV (fs_cold, 1.6 V).
+     - pattern (CI, extracted column): no bit under 60 mV at eight of the ten points; 40 bits at fs_cold, 3.6 V (weakest 33.9 mV) and 16 at slow, 3.6 V (41.0 mV), in the first read after a burst of writes and in the late reads of fs_cold (open).
    * - S5
      - A 1 written in limiter mode (VINT 1.49 V) and read in direct mode near 1.79 V gets a faster
        sense enable and a lower signal.
      - medium
      - Sense enable no earlier than a nine-stage chain, and the limiter woken on access so that writes see 1.49 V or more. See C3 and A1.
      - reads at typical (write at VEXT 3.6 V, read at 1.74 V); read_mismatch at slow and fs_cold, outside CI (make mismatch)
-     - reads at typical (sim, schematic column): no error. The weakest 1 at slow and fs_cold is still open (C3).
+     - reads at typical (sim, extracted column): no error. The weakest 1 at slow and fs_cold is still open (C3).
 
 Review of the first cut, the amended read timing and the access-woken limiter
 -----------------------------------------------------------------------------
@@ -168,7 +168,7 @@ still open are listed in ``signoff/pending``.
        does, and the local reference of each sense amplifier is precharged to VINT and brought to
        VREF_SA within every read.
      - reads at typical (pause_read_errors, first_read_errors) and refresh at typical (refresh_pause_read_errors); the other corners are open (reads-corners)
-     - reads at typical (sim, schematic column): 0 errors in the first read after power-up, after 10 µs pauses in limiter and direct mode and after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads run in CI.
+     - reads at typical (sim, extracted column): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (sim, extracted column): 0 of 128 bits after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads and refresh are open (reads-corners).
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
        the edge where the precharge turns on.
@@ -176,7 +176,7 @@ still open are listed in ``signoff/pending``.
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
      - pattern at every corner, reads at typical; access at slow
-     - pattern (CI, extracted column): 0 of 512 bits wrong at every corner at 1.6 V and at typical, slow and fast at 3.6 V; at fs_cold, 3.6 V, one read had no SAE and 24 bits were lost (open, notes/pattern-fs-cold-extracted.md). access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
+     - pattern (CI, extracted column, commit 3eff9db): 0 of 512 bits wrong at nine of the ten points and at typical, 3.3 V; at fs_cold, 3.6 V, 24 bits were lost, in a read whose SAE came too late in the cycle and in the first read after a burst of writes (open, notes/pattern-fs-cold-extracted.md). A thirteen-stage end timer made fs_cold and slow worse and was withdrawn. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
        holds a fresh 1 at the present VINT.
@@ -184,7 +184,7 @@ still open are listed in ``signoff/pending``.
      - Sense enable no earlier than a nine-stage chain, and the limiter's droop under access held
        near 60 mV so that writes see 1.49 V or more.
      - reads at typical (mode_read_errors); read_mismatch at slow and fs_cold, outside CI (make mismatch)
-     - reads at typical (sim, schematic column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch loses ones written at 1.49 V and read at 1.90 V at slow (13 errors, one sample) and fs_cold (29 to 32 errors, three samples), sim, schematic column; see notes/weakest-one-sense-time.md.
+     - reads at typical (sim, extracted column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch loses ones written at 1.49 V and read at 1.90 V at slow (13 errors, one sample) and fs_cold (29 to 32 errors, three samples), sim, schematic column, not yet rerun on the extracted column; see notes/weakest-one-sense-time.md.
    * - C4
      - The 1 mA pole pair near 17 MHz leaves 47.9° and, on the kit's other model set, 4.5 dB of
        gain margin.
@@ -194,7 +194,7 @@ still open are listed in ``signoff/pending``.
        prints the gain margin and counts unity crossings.
      - limiter_ac at every corner, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken (rows
        phase_margin, gain_margin, unity_crossings)
-     - limiter_ac (sim, schematic): worst phase margin 47.1° (fast, 1 mA, VEXT 3.6 V), worst gain margin 15.7 dB (slow), one unity crossing at every corner; the 180° point lies at least 4.7 times above the 1 mA crossover of 3.2 to 8.3 MHz.
+     - limiter_ac (CI, schematic): worst phase margin 47.1° (fast, 1 mA, VEXT 3.6 V), worst gain margin 15.7 dB (slow, 1 mA, VEXT 3.6 V), one unity crossing in every case; the 180° point lies at least 4.7 times above the 1 mA crossover of 3.2 to 8.3 MHz.
    * - C5
      - The 50 ns maximum step steps over latch decisions, and the default tolerances left the
        first-cut macro at fs_cold in a false 220 µA state after power-up.
@@ -225,7 +225,7 @@ still open are listed in ``signoff/pending``.
      - The limiter is woken by the first clock edge after an idle (vint_wake).
      - burst at every corner, two tolerance settings, and 10 mismatch samples; pattern at every
        corner (vint_write_min, vint_pattern_min)
-     - burst (sim, schematic): lowest VINT 1.501 V (fast, VEXT 1.9 V), the same at both tolerance settings; 10 mismatch samples at typical 1.4985 V at the lowest. pattern (CI, extracted): lowest VINT 1.487 V and lowest during writes 1.497 V (fs_cold, 3.6 V).
+     - burst (CI): lowest VINT 1.5007 V (fast, VEXT 1.9 V), the worse of both tolerance settings; 10 mismatch samples at typical: standby VINT 1.536 to 1.557 V, lowest in the burst 1.498 V. pattern (CI, extracted): lowest VINT 1.487 V and lowest during writes 1.4906 V (fs_cold, 3.6 V).
    * - A1
      - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
      - high
@@ -250,13 +250,13 @@ still open are listed in ``signoff/pending``.
      - Ratio 0.884, exact near 1.75 V: -20 mV at 1.90 V, +20 mV at 1.55 V, +38 mV at 1.40 V. No
        ratio of VINT meets 20 mV over the whole range.
      - reads (direct_ref_error_mv, limiter_ref_error_mv)
-     - reads at typical (sim, schematic column): VREF_SA 50 mV above VINT - 0.2 V at the first read after the change to direct mode and 45 mV above after the change back. Open: VREF must reach the core (notes/reference-ratio-range.md).
+     - reads at typical (sim, extracted column): VREF_SA 111 mV above VINT - 0.2 V at the first read after the change to direct mode and 70 mV above after the change back (50 and 45 mV on the schematic column). Open: VREF must reach the core (notes/reference-ratio-range.md).
    * - A5
      - A read state that powers up set leaves the precharge off and one RWL low.
      - medium
      - The read state is cleared while VINT comes up and by the timer.
      - reads at typical (first_read_errors)
-     - reads at typical (sim): the first read after power-up is right. core_read at slow and fs_cold (sim): right.
+     - reads at typical (sim, extracted column): the first read after power-up is right. core_read at slow and fs_cold (sim, schematic): right.
    * - W1
      - More second-stage bias alone moves the pass gate by only some 50 mV.
      - high

@@ -94,7 +94,7 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.55 µA | typical | standby, CI, extracted |
 | Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
 | Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, sim, extracted |
-| Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | READS_RESULT | typical | reads, sim, extracted |
+| Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, sim, extracted |
 
 Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`)
 was not run on the extracted column; its last result is in `signoff/pending`.
