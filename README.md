@@ -63,8 +63,8 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 
 The figures below come from two kinds of run. Rows marked CI are from the clean-clone run of
 `.ci/run` at commit 3eff9db (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
-extracted column; that run was stopped after its benches had finished and before its old read
-sequence and its fault rerun had. Rows marked sim are from `signoff sim signoff/edram.toml BENCH
+extracted column, and were the same in the second clean-clone run at commit 400ac8a, which ended
+SIGNOFF OPEN with its planted fault caught (97 minutes, 586 CPU-minutes on eight cores). Rows marked sim are from `signoff sim signoff/edram.toml BENCH
 --corner CORNER` runs of the committed benches, and name the netlist of the column that they
 simulated. The worst value over the corners that a row names is given with the point where it
 occurred. Rows still missed are listed in `signoff/pending` with their cause.
