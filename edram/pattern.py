@@ -53,26 +53,25 @@ def score(table, reads, first_cycle_ns):
     return errors, bits_read, misses
 
 
-def group_errors(results, groups):
-    """Bit errors of each named group of reads, given as a list of (first, last) read indices."""
-    found = {}
-    for name, spans in groups.items():
-        found[name] = 0
-        for first, last in spans:
-            if not 0 <= first <= last < len(results):
-                raise ValueError(f"group {name} spans reads {first} to {last} of {len(results)}")
-            found[name] += sum(result[0] for result in results[first:last + 1])
-    return found
-
-
 def group_results(results, spans):
     """The results of the reads inside the given (first, last) spans, in order."""
     picked = []
     for first, last in spans:
         if not 0 <= first <= last < len(results):
-            raise ValueError(f"span {first} to {last} lies outside the {len(results)} reads")
+            raise ValueError(f"spans reads {first} to {last} of {len(results)}")
         picked += results[first:last + 1]
     return picked
+
+
+def group_errors(results, groups):
+    """Bit errors of each named group of reads, given as a list of (first, last) read indices."""
+    found = {}
+    for name, spans in groups.items():
+        try:
+            found[name] = sum(result[0] for result in group_results(results, spans))
+        except ValueError as error:
+            raise ValueError(f"group {name} {error}") from None
+    return found
 
 
 def main():
