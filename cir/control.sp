@@ -100,12 +100,15 @@ xrph0 rs rphn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 3 into the 
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
 
 * Replica write pulse
-* The replica cells are cleared and written with a 1 once after every cycle, for a fixed
-* pulse of about 5 ns that starts when both CLK and rs are low, so that they hold the level
-* of a cell written once whatever the clock does. The pulse capacitor is held empty while
-* the cycle runs and charges after it.
-xbusy0 rs ck busyn VINT VSS control_nor2 wn=0.42 wp=1.68 $ one gate load
-xbusy1 busyn busy VINT VSS control_inv wn=0.84 wp=1.68 $ five gate loads
+* The replica cells are cleared and written with a 1 once in every cycle, for a fixed pulse
+* of about 5 ns, so that they hold the level of a cell written once whatever the clock does.
+* The pulse starts when CLK falls, or when the replica trips if a read is still waiting for
+* it then. It does not wait for the read to end, because a read that the timeout started
+* ends late and would leave the next read a replica that is still being written.
+* The pulse capacitor is held empty while busy is high and charges after it.
+xtripn trip tripn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xwait rs tripn waitn VINT VSS control_nand2 wn=0.84 wp=0.84 $ low while a read waits for the replica
+xbusy1 clkn waitn busy VINT VSS control_nand2 wn=0.84 wp=1.68 $ five gate loads
 xwpu wpr busy VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor after the cycle
 xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
 xwpd wpc busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor during the cycle

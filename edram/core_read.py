@@ -196,7 +196,7 @@ def judge(table, plan, start_ns):
     pcb = waves.column(table, "v(xcore.pcb)")
     outputs = [waves.column(table, f"v(q{bit})") for bit in range(WORD_BITS)]
     bitlines = [waves.column(table, f"v(xcore.xcol{bit}.rbl)") for bit in range(WORD_BITS)]
-    references = [waves.column(table, f"v(xcore.xcol{bit}.xsa.refl)") for bit in range(WORD_BITS)]
+    references = [waves.column(table, f"v(xcore.xcol{bit}.xsa_refl)") for bit in range(WORD_BITS)]
     expected = stimulus.expected_reads(plan.cycles)
     if len(expected) != len(plan.cases):
         raise ValueError(f"{len(expected)} reads in the cycles but {len(plan.cases)} cases")

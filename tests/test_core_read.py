@@ -46,7 +46,7 @@ def synthetic(plan, q_ns=6.0, end_ns=8.0, sae_ns=4.0, signals_mv=None, flip=None
     for bit in range(stimulus.WORD_BITS):
         table[f"v(q{bit})"] = outputs[bit]
         table[f"v(xcore.xcol{bit}.rbl)"] = lines[bit]
-        table[f"v(xcore.xcol{bit}.xsa.refl)"] = references[bit]
+        table[f"v(xcore.xcol{bit}.xsa_refl)"] = references[bit]
     return table
 
 
