@@ -36,3 +36,11 @@ The access row is still missed at slow (10.58 ns) and at fs_cold (14.29 ns). Fro
 
 - The column must change: the sense amplifier's enable chain needs less Miller capacitance across its stages (the stages' nets drawn apart) or fewer stages, and its path from the latch clock to Q must come back towards its schematic 0.6 ns. This was not made, because the drawn column must keep matching its schematic.
 - The earliest-SAE chain holds SAE 1.5 to 1.8 ns after the replica at slow. Because the latch, not SAE, fixes the instant at which the weakest 1 is sampled, the chain could be shortened by the delay that the extracted sense amplifier adds after SAE and still sample at the schematic instant. This must be confirmed with core_read at typical, slow and fs_cold before it is made, and it would bring the slow access to about 9.1 ns at best.
+
+## Shorter latch-enable chain, tried and withdrawn
+
+The three long-channel stages of the sense amplifier's latch-enable chain (NMOS L = 1 um, PMOS L = 0.5 um, NMOS L = 1 um) were shortened to L = 0.35, 0.15 and 0.35 um in the schematic and in the layout script. `signoff run signoff/column.toml` (extracted column) kept DRC and LVS clean, but column_read_errors rose from 0 to 16 of 32 bits at typical, slow and fast: every stored 1 read as 0, with 498 mV of signal.
+
+The column deck rerun with the amplifier's nodes saved (typical, VINT 1.55 V) showed why. The latch clock now rose 0.8 ns after SAE but only 0.25 ns after the preamplifier's tail switch. At that moment both preamplifier outputs were still falling together from VINT (1.251 and 1.267 V for a stored 1), and their difference still had the sign of a stored 0, so the latch decided 0. The preamplifier needs about 1 ns after its tail switch before its outputs carry the bitline's sign, and that time is set by its 30 kOhm loads, not by the transistors, so it does not shrink at the fast corner.
+
+The chain is back as drawn. A faster read needs the latch clock timed from the preamplifier's own settling, or a preamplifier with a shorter common-mode transient, rather than a shorter fixed delay.
