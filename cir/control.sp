@@ -118,13 +118,14 @@ xwpi2 wpn wps VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 xwpd1 wps wpd VINT VSS control_delay
 xbsd1 busy busyd1 VINT VSS control_delay
 xbsd2 busyd1 busyd2 VINT VSS control_delay
-xrwwl busy wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ six write gates
-xrwbl busyd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ six write devices, low for the first 0.8 ns to clear the cells
+xrwwl busy wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ five write gates
+xrwbl busyd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ five write devices, low for the first 0.8 ns to clear the cells
 
 * Replica read path
-* Six replica cells discharge a bitline of column load. Each holds a 1 written by one pulse
+* Five replica cells discharge a bitline of column load. Each holds a 1 written by one pulse
 * at the present VINT, so SAE comes when a cell written at the same VINT has moved the bitline
-* about 0.13 V.
+* about 0.15 V. Five rather than six leave time for cells written while VINT sags under a
+* burst of writes, which hold some 40 mV less than the replica.
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
 xrpre VINT rs rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
@@ -132,10 +133,9 @@ xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell3 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell4 rwbl rrbl rwwl rrwl VSS gc_cell
-xrcell5 rwbl rrbl rwwl rrwl VSS gc_cell
-xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drains of the 10 unselected cells of a column
+xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ drains of the 11 unselected cells of a column
 xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate load of a sense input
-xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ read sources of the 10 other cells of a row
+xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ read sources of the 11 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
 crrbl rrbl VSS 13f $ wire estimate
 

@@ -16,3 +16,20 @@ From the second read of a burst on, the replica trips after the timeout, so the 
 Attempted fix, withdrawn: an end timer of thirteen stages instead of nine (about 1.7 ns more at fs_cold). `signoff sim signoff/edram.toml pattern` (extracted column, the pattern followed by the array of ones) then lost 120 bits at fs_cold, 3.6 V, and 152 at slow, 3.6 V, where nine stages lost none. In back-to-back reads SAE came 1.5 to 1.8 ns later in each read (fs_cold, 3.6 V: 8.4, 9.1, 10.4, 12.1, 13.6 ns after CLK), until one read had no SAE within its cycle; the series then started again. A read that ends later leaves less of the cycle for the replica write pulse and the precharge, so the next read's replica trips later, which ends that read later still. The reads of ones were right at every point that finished, because their latches decide early and DONE ends those reads.
 
 The end timer is back at nine stages. Closing the case needs a replica that is written whatever the length of the read before it (for instance a pulse that starts at the falling clock edge), or a faster sense amplifier, so that the timeout-started read ends well inside the cycle.
+
+## Replica pulse from the clock's fall
+
+The replica write pulse now starts when CLK falls, or when the replica trips if a read is still waiting for it then, instead of when both CLK and the read state are low. A read that the timeout started can then no longer leave the next read a replica that is still being written.
+
+A 50-cycle rerun of the pattern at fs_cold, VEXT 3.6 V, with the control's nodes saved showed the pulse at 10.6 to 16.8 ns after every rising edge, and the fourth read of the first burst (380 ns), which had lost 16 bits, ended by completion at 12.9 ns with every bit right. Every read of the run ended by 14.0 ns.
+
+`signoff sim signoff/edram.toml pattern --corner CORNER --at vdd=3.6` (extracted column, nine-stage end timer, six replica cells):
+
+| Corner | Bit errors | Reads of ones | Bits under 60 mV (weakest) |
+|---|---|---|---|
+| fs_cold, before | 24 | 16 | 40 (33.9 mV) |
+| fs_cold, pulse from the clock's fall | 32 | 24 | 208 (3.9 mV) |
+| slow, before | 0 | 0 | 16 (41.0 mV) |
+| slow, pulse from the clock's fall | 0 | 0 | 8 (47.9 mV) |
+
+The cascade of late reads is gone, but at fs_cold the weak bits rose, and three reads after the second write burst (980 to 1020 ns) and the first read of ones lost bits. With a full write pulse the replica holds 0.757 to 0.768 V and trips 7.7 to 9.5 ns after CLK, about 1 ns earlier than before, while the cells written during the inverse burst hold 0.716 V (VINT near 1.50 V under the writes). The earlier results at fs_cold had depended on a replica that the late reads left half written.
