@@ -6,6 +6,10 @@ Cause: with a coarse maximum step the simulator can take one step across a latch
 
 Fix: each macro deck includes bench/pacer.inc, a sine on an isolated node whose truncation error holds the step to about 0.1 ns (1.6 GHz; at most 0.13 ns measured on a test deck) while SAE is high. A voltage-controlled source copies SAE to the pacer's gate and loads nothing. Power-up, writes and pauses keep the coarse step. The pacer cost little: 15.1 against 14.7 CPU-min for the pattern at fs_cold, VEXT 3.6 V, on the first-cut circuits, which then read all 512 bits. A pacer running through every cycle read the same and cost 28.5 CPU-min.
 
+## Pacer gated by the latch clock
+
+The pacer's sine is now switched by a step function of its gate instead of a tanh, and the pattern, reads, refresh and standby decks gate it with the latch clock of the first column (xcol0.xsa_clk in the extracted column) instead of SAE. The latches decide only after that clock rises, and the extracted sense amplifier raises it some 1.5 to 2.7 ns after SAE, so the paced window is shorter. On the first 32 cycles of the pattern at typical the run took 11 % less analysis time, no bit changed and every Q edge moved by at most 0.13 ns (notes/pattern-cpu-time.md). access and read_energy keep the gate on SAE.
+
 ## Tightening once more
 
 `python3 sweeps/numerics.py BENCH --deck bench/BENCH.sp --corner CORNER [--at vdd=V] --settings NAME` reruns a bench in a copy of the project with one setting tightened: half_step (pacer at 3.2 GHz), trtol (trtol = 1 against the default 7) or reltol (1e-4 against 1e-3). `make numerics` runs all of them for the pattern and the read sequence at slow and fs_cold.

@@ -29,5 +29,25 @@ at the start of the write burst, while VINT was sagging under the writes (lowest
 write, at a higher VINT, so they trip earlier than the weakest cell needs. That is the same case
 as the 1 written at 1.49 V and read at 1.90 V above, at a smaller step of VINT.
 
-Fix: none yet; the rows pattern, sense_margin and ones_read_errors stay in signoff/pending at
-these points.
+Cause, confirmed in a 50-cycle rerun of the pattern at fs_cold, VEXT 3.6 V, with the storage
+nodes saved (extracted column, replica pulse from the clock's fall): the cells of row 0 written at
+the start of the inverse burst hold 0.716 V, written while VINT sagged to about 1.50 V, and the
+six replica cells hold 0.753 to 0.768 V. The first read of the following read burst was started
+by the timeout, 10.0 ns after CLK.
+
+Fix, partial: the replica has five cells instead of six, so that it trips later for the same
+stored level. `signoff sim signoff/edram.toml pattern --at vdd=3.6` (extracted column, replica
+pulse from the clock's fall):
+
+| Corner | Replica cells | Bit errors | Reads of ones | Bits under 60 mV (weakest) |
+|---|---|---|---|---|
+| fs_cold | 6 | 32 | 24 | 208 (3.9 mV) |
+| fs_cold | 5 | 0 | 16 | 48 (21 mV) |
+| slow | 6 | 0 | 0 | 8 (47.9 mV) |
+| slow | 5 | 0 | 0 | 0 (81.6 mV) |
+
+At fs_cold the first read of the array of ones, straight after its sixteen writes, still loses
+its 16 bits, and 48 bits of the pattern are read right with under 60 mV. There the replica trips
+after the timeout, so the timeout alone sets SAE, and the weakest cells need more time than the
+cycle leaves with the drawn sense amplifier. The rows sense_margin and ones_read_errors stay in
+signoff/pending at that point.
