@@ -42,7 +42,7 @@ Plan review
      - Read device L = 0.35 µm, MIM storage capacitor of about 22 fF, reference VREF_SA tracking
        VINT at VINT - 0.2 V, made only during reads.
      - access at slow; pattern at slow and fs_cold, VEXT 1.6 and 3.6 V
-     - access at slow: 5.74 ns. pattern: storage node of row 1, column 0 after WWL falls and at SAE 0.784 and 0.767 V at slow, 3.6 V, and 0.773 and 0.755 V at fs_cold, 3.6 V; weakest signal at SAE 132 and 114 mV. fs_cold at 3.6 V still loses 32 bits (open in signoff/pending).
+     - access at slow: 5.74 ns. pattern: storage node of row 1, column 0 after WWL falls and at SAE 0.784 and 0.767 V at slow, 3.6 V, and 0.773 and 0.755 V at fs_cold, 3.6 V; weakest signal at SAE 132 and 114 mV. fs_cold at 3.6 V still lost 32 bits then; the pattern there reads every bit since the replica changes of C2 (CI, extracted column, commit f0b9c59).
    * - R4
      - A rising point at 1.84 V plus the detector delay at 0.2 V/µs lets VINT reach about 1.91 V.
      - medium
@@ -74,7 +74,7 @@ Plan review
      - medium
      - Corner fs_cold added, and sense enable timed against the bitline there.
      - pattern at fs_cold, VEXT 1.6 and 3.6 V
-     - pattern at fs_cold: 0 bit errors at 1.6 V, 32 at 3.6 V (open). Weakest signal at SAE 107 mV (1.6 V) and 114 mV (3.6 V), so the loss at 3.6 V comes after SAE.
+     - pattern at fs_cold: 0 bit errors at 1.6 V, 32 at 3.6 V. Weakest signal at SAE 107 mV (1.6 V) and 114 mV (3.6 V), so the loss at 3.6 V came after SAE. Both now read every bit (CI, extracted column, commit f0b9c59; see C2).
    * - R9
      - StrongARM kickback pulls the floating bitline down and moves the decision point by
        55 to 65 mV.
@@ -128,14 +128,14 @@ Second review of the plan
      - RWL returns high about 1 ns after sense enable, so the current flows only while the
        latches decide.
      - pattern at every corner, VEXT 1.6 and 3.6 V, which reads an array of ones back to back after the checkerboard pair (ones_read_errors, ones_read_bits, ones_read_vint_min)
-     - pattern (CI, extracted column, commit 3eff9db): the reads of ones were right at nine of the ten points, lowest VINT during them 1.489 V (fs_cold, 3.6 V); at fs_cold, 3.6 V, the first read after the sixteen writes of ones lost all 16 bits (open, notes/weakest-one-sense-time.md). RWL returns once the latches have decided.
+     - pattern (CI, extracted column, commit f0b9c59): the reads of ones were right at nine of the ten points, lowest VINT during them 1.488 V (fs_cold, 3.6 V); at fs_cold, 3.6 V, the first read after the sixteen writes of ones lost all 16 bits (open, notes/weakest-one-sense-time.md). RWL returns once the latches have decided.
    * - S4
      - The swing budget leaves out the reference error and kickback, and no row checks the sense
        margin at the slow corner.
      - medium
      - Read swing budgeted at 0.32 V, and the pattern bench counts every bit whose signal at sense enable is under 60 mV.
      - pattern at every corner
-     - pattern (CI, extracted column): no bit under 60 mV at eight of the ten points; 40 bits at fs_cold, 3.6 V (weakest 33.9 mV) and 16 at slow, 3.6 V (41.0 mV), in the first read after a burst of writes and in the late reads of fs_cold (open).
+     - pattern (CI, extracted column, commit f0b9c59): no bit under 60 mV at nine of the ten points; 48 bits at fs_cold, 3.6 V (weakest 21 mV), all read right, in cells written while VINT sagged under a burst of writes (open).
    * - S5
      - A 1 written in limiter mode (VINT 1.49 V) and read in direct mode near 1.79 V gets a faster
        sense enable and a lower signal.
@@ -164,11 +164,11 @@ still open are listed in ``signoff/pending``.
      - The first read after CLK has been held low for 10 µs returns 0 on every 1, because the
        replica cells stay selected for writing while CLK is low and fire SAE early.
      - high
-     - The replica cells are written by one short pulse after every cycle, whatever the clock
-       does, and the local reference of each sense amplifier is precharged to VINT and brought to
-       VREF_SA within every read.
+     - The replica cells are written by one short pulse in every cycle, from the falling edge of
+       CLK or from the replica's trip if a read still waits for it, and the local reference of
+       each sense amplifier is precharged to VINT and brought to VREF_SA within every read.
      - reads at typical (pause_read_errors, first_read_errors) and refresh at typical (refresh_pause_read_errors); the other corners are open (reads-corners)
-     - reads at typical (sim, extracted column): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (sim, extracted column): 0 of 128 bits after the 100 µs refresh interval. core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads and refresh are open (reads-corners).
+     - reads at typical (CI, extracted column, commit f0b9c59): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (sim, extracted column, commit 67425d2): 0 of 128 bits after the 100 µs refresh interval, once the stimulus gave the edges after 100 µs their rise time (notes/stimulus-edges-after-100us.md). core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. The other corners of reads and refresh are open (reads-corners).
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
        the edge where the precharge turns on.
@@ -176,7 +176,7 @@ still open are listed in ``signoff/pending``.
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
      - pattern at every corner, reads at typical; access at slow
-     - pattern (CI, extracted column, commit 3eff9db): 0 of 512 bits wrong at nine of the ten points and at typical, 3.3 V; at fs_cold, 3.6 V, 24 bits were lost, in a read whose SAE came too late in the cycle and in the first read after a burst of writes (open, notes/pattern-fs-cold-extracted.md). A thirteen-stage end timer made fs_cold and slow worse and was withdrawn. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
+     - pattern (CI, extracted column, commit f0b9c59): 0 of 512 bits wrong at all ten points and at typical, 3.3 V. At commit 3eff9db fs_cold, 3.6 V, had lost 24 bits, in a read whose replica was still being written after a late read and in the first read after a burst of writes. The replica pulse now starts at the falling edge of CLK, and five replica cells instead of six leave time for cells written while VINT sags (notes/pattern-fs-cold-extracted.md, notes/weakest-one-sense-time.md). A thirteen-stage end timer made fs_cold and slow worse and was withdrawn. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
        holds a fresh 1 at the present VINT.
@@ -199,8 +199,9 @@ still open are listed in ``signoff/pending``.
      - The 50 ns maximum step steps over latch decisions, and the default tolerances left the
        first-cut macro at fs_cold in a false 220 µA state after power-up.
      - high
-     - A time-step pacer holds the step near 0.1 ns while SAE is high; the tolerances were chosen
-       by tightening each once (notes/numerical-settings.md).
+     - A time-step pacer holds the step near 0.1 ns while the latches decide (from the latch clock
+       of the first column); the tolerances were chosen by tightening each once
+       (notes/numerical-settings.md).
      - sweeps/numerics.py on pattern and standby; burst at two tolerance settings
      - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. pattern at slow: the same figures with the half step, and the weakest signal 1.8 mV lower with trtol = 1. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. The comparison on the final read path is still open.
    * - C6
@@ -209,7 +210,7 @@ still open are listed in ``signoff/pending``.
      - The retention bench holds the written levels until the read signal reaches its threshold,
        with the sense time taken from the core's own replica path in the same command.
      - retention at fast, VEXT 1.6 and 3.6 V, three mismatch samples
-     - retention (CI, extracted column): 23.1 to 26.3 ms at fast, VEXT 1.6 V, and 18.4 to 21.9 ms at VEXT 3.6 V, three mismatch samples each.
+     - retention (CI, extracted column, commit f0b9c59): 24.7 to 24.9 ms at fast, VEXT 1.6 V, and 20.0 to 20.5 ms at VEXT 3.6 V, three mismatch samples each.
    * - C7
      - A macro run holds about 1.8 GB, and the extracted column adds nodes.
      - medium
@@ -217,7 +218,7 @@ still open are listed in ``signoff/pending``.
        pauses and the mode changes share one macro run (reads), the refresh interval has a run of
        its own (refresh), and the peak memory of a run with the extracted column is checked.
      - pattern at every corner; reads at typical
-     - A macro run with the extracted column holds 2.33 GB (pattern runs of `signoff sim`, nine at once in 21 GB). The first read after power-up, the pauses and the mode changes share one macro run; the refresh interval runs beside it.
+     - A macro run with the extracted column holds 2.33 GB (pattern runs of `signoff sim`, nine at once in 21 GB; largest process of the clean-clone CI run at commit f0b9c59: 2.34 GB). The first read after power-up, the pauses and the mode changes share one macro run; the refresh interval runs beside it.
    * - C8
      - The first burst after standby pulls VINT to 1.45 V, and the pattern at fs_cold loses 200
        bits from the true standby state.
@@ -225,7 +226,7 @@ still open are listed in ``signoff/pending``.
      - The limiter is woken by the first clock edge after an idle (vint_wake).
      - burst at every corner, two tolerance settings, and 10 mismatch samples; pattern at every
        corner (vint_write_min, vint_pattern_min)
-     - burst (CI): lowest VINT 1.5007 V (fast, VEXT 1.9 V), the worse of both tolerance settings; 10 mismatch samples at typical: standby VINT 1.536 to 1.557 V, lowest in the burst 1.498 V. pattern (CI, extracted): lowest VINT 1.487 V and lowest during writes 1.4906 V (fs_cold, 3.6 V).
+     - burst (CI, commit f0b9c59): lowest VINT 1.5008 V (fast, VEXT 1.9 V), the worse of both tolerance settings; 10 mismatch samples at typical: standby VINT 1.536 to 1.557 V. pattern (CI, extracted, commit f0b9c59): lowest VINT 1.487 V and lowest during writes 1.4905 V (fs_cold, 3.6 V).
    * - A1
      - The weakest 1 (written at VINT 1.49 V, read at 1.90 V) needs 6 ns of bitline at slow.
      - high
@@ -237,13 +238,13 @@ still open are listed in ``signoff/pending``.
      - high
      - A timer from the rising edge forces SAE and ends the read.
      - core_read at slow and fs_cold; access at slow
-     - access at fs_cold (sim, extracted): reads end by 13.63 ns. access at slow (sim, extracted): Q 10.58 ns after CLK, against 8 ns, because the drawn sense amplifier is slow (notes/access-slow-extracted-sense-enable.md); open.
+     - access at fs_cold (sim, extracted): reads end by 13.63 ns. access at slow (CI, extracted, commit f0b9c59): Q 10.59 ns after CLK, against 8 ns, because the drawn sense amplifier is slow (notes/access-slow-extracted-sense-enable.md); open.
    * - A3
      - Precharge and RWL still followed the clock.
      - high
      - PCB and RPH follow the read state, which ends on completion or on the timer.
      - pattern at every corner, reads at typical
-     - pattern (CI, extracted): the read state, not the clock, ends every read; no bit lost at nine of the ten points, 24 at fs_cold, 3.6 V (open).
+     - pattern (CI, extracted, commit f0b9c59): the read state, not the clock, ends every read; no bit lost at any of the ten points.
    * - A4
      - A fixed ratio gives VINT - 0.227 V at 1.88 V, which eats the weakest 1's margin.
      - medium

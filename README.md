@@ -29,8 +29,9 @@ estimated wire loads.
 
 A rising edge of CLK registers WE, A and D. A write raises the selected write word line for most of
 the high phase. A read pulls the selected read word line low, and each sense amplifier compares its
-read bitline with VREF_SA, about 0.2 V below VINT. Sense enable is timed by replica cells that
-are written for one short pulse after every cycle, and no earlier than a chain of fixed stages.
+read bitline with VREF_SA, about 0.2 V below VINT. Sense enable is timed by five replica cells
+that are written for one short pulse from the falling edge of CLK in every cycle, and no earlier
+than a chain of fixed stages.
 The read ends when all 16 latches have decided (a shared completion line), or on a timer from the
 rising edge, and only then do the read word line and the bitline precharge return. Q holds the
 read word until the next read.
@@ -62,39 +63,38 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 ## Results
 
 The figures below come from two kinds of run. Rows marked CI are from the clean-clone run of
-`.ci/run` at commit 3eff9db (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
-extracted column, and were the same in the second clean-clone run at commit 400ac8a, which ended
-SIGNOFF OPEN with its planted fault caught (97 minutes, 586 CPU-minutes on eight cores). Rows marked sim are from `signoff sim signoff/edram.toml BENCH
---corner CORNER` runs of the committed benches, and name the netlist of the column that they
-simulated. The worst value over the corners that a row names is given with the point where it
+`.ci/run` at commit f0b9c59 (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
+extracted column (90 minutes, 557 CPU-minutes on eight cores). Its planted fault was caught. Rows
+marked sim are from `signoff sim signoff/edram.toml BENCH --corner CORNER` runs of the committed
+benches, and name the netlist of the column that they simulated. The worst value over the corners that a row names is given with the point where it
 occurred. Rows still missed are listed in `signoff/pending` with their cause.
 
 | Row | Limit | Result | Worst at | Bench, run |
 |---|---|---|---|---|
-| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 24 of 512 (open); 0 at the other nine points and at typical, 3.3 V | fs_cold, 3.6 V | pattern, CI, extracted |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 0 of 512 at all ten points and at typical, 3.3 V | | pattern, CI, extracted |
 | Bit errors of back-to-back reads of an array of ones, same points | 0 | 16 of 256 (open); 0 at the other nine points | fs_cold, 3.6 V | pattern, CI, extracted |
 | Lowest VINT during the pattern and the reads of ones | at least 1.40 V | 1.487 V | fs_cold, 3.6 V | pattern, CI, extracted |
 | Highest VINT during the pattern | at most 1.90 V | 1.600 V | fs_cold, 1.6 V | pattern, CI, extracted |
-| Lowest VINT during the pattern's writes | at least 1.49 V | 1.4906 V | fs_cold, 3.6 V | pattern, CI, extracted |
-| Bits read with under 60 mV of signal at sense enable | 0 | 40 (open), and 16 at slow, 3.6 V | fs_cold, 3.6 V | pattern, CI, extracted |
+| Lowest VINT during the pattern's writes | at least 1.49 V | 1.4905 V | fs_cold, 3.6 V | pattern, CI, extracted |
+| Bits read with under 60 mV of signal at sense enable | 0 | 48 (open), all read right; 0 at the other nine points | fs_cold, 3.6 V | pattern, CI, extracted |
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI, extracted |
 | One column with the sense reference, a 1 and a 0 | 0 | 0 of 2 bits | typical | column_rw, CI, extracted |
 | Column area | | 10,452 µm² | | column, CI |
-| Read access at slow, VEXT 1.6 V | at most 8 ns | 10.55 ns (open) | slow | access, CI, extracted |
-| Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 18.4 ms | fast, 3.6 V, sample 1 | retention, CI, extracted |
-| Read energy from VINT per word, all ones | at most 15 pJ | 16.0 pJ (open) | typical | read_energy, CI, extracted |
+| Read access at slow, VEXT 1.6 V | at most 8 ns | 10.59 ns (open) | slow | access, CI, extracted |
+| Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 19.98 ms | fast, 3.6 V, sample 1 | retention, CI, extracted |
+| Read energy from VINT per word, all ones | at most 15 pJ | 16.04 pJ (open) | typical | read_energy, CI, extracted |
 | Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken | at least 45° | 47.1° | fast, 1 mA, 3.6 V | limiter_ac, CI, schematic |
 | Limiter gain margin, same cases | at least 10 dB | 15.7 dB | slow, 1 mA, 3.6 V | limiter_ac, CI, schematic |
-| Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.422 V | fs_cold | supply_sweep, CI |
-| Highest VINT, VEXT swept | at most 1.90 V | 1.776 V | slow | supply_sweep, CI |
+| Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.426 V | fs_cold | supply_sweep, CI |
+| Highest VINT, VEXT swept | at most 1.90 V | 1.772 V | slow | supply_sweep, CI |
 | Rising switching point, every corner and 10 mismatch samples | at most 1.85 V | 1.767 V | typical, sample 1 | detector, CI |
 | Lowest VINT, burst of access from standby, two tolerance settings | at least 1.49 V | 1.5007 V | fast, 1.9 V | burst, CI |
 | Regulated VINT in standby, 10 mismatch samples | 1.40 to 1.90 V | 1.536 to 1.557 V | typical | burst, CI |
-| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 8.37 µs | typical, 10 µs | startup, CI |
+| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 6.78 µs | fs_cold, 10 µs | startup, CI |
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.55 µA | typical | standby, CI, extracted |
 | Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
-| Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, sim, extracted |
-| Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, sim, extracted |
+| Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, sim (commit 67425d2), extracted |
+| Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, CI, extracted |
 
 Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`)
 was not run on the extracted column; its last result is in `signoff/pending`.
