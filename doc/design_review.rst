@@ -176,7 +176,7 @@ still open are listed in ``signoff/pending``.
      - The read state ends when all 16 latches have decided (a shared completion line) or on a
        timer from the rising edge; RWL and the precharge return only then.
      - pattern at every corner, reads at typical; access at slow
-     - pattern (CI, extracted column, commit f0b9c59): 0 of 512 bits wrong at all ten points and at typical, 3.3 V. At commit 3eff9db fs_cold, 3.6 V, had lost 24 bits, in a read whose replica was still being written after a late read and in the first read after a burst of writes. The replica pulse now starts at the falling edge of CLK, and five replica cells instead of six leave time for cells written while VINT sags (notes/pattern-fs-cold-extracted.md, notes/weakest-one-sense-time.md). A thirteen-stage end timer made fs_cold and slow worse and was withdrawn. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
+     - pattern (CI, extracted column, commit f0b9c59): 0 of 512 bits wrong at all ten points and at typical, 3.3 V, though with no margin in one read at fs_cold, 3.6 V, where half the paced step loses it (C5). At commit 3eff9db fs_cold, 3.6 V, had lost 24 bits, in a read whose replica was still being written after a late read and in the first read after a burst of writes. The replica pulse now starts at the falling edge of CLK, and five replica cells instead of six leave time for cells written while VINT sags (notes/pattern-fs-cold-extracted.md, notes/weakest-one-sense-time.md). A thirteen-stage end timer made fs_cold and slow worse and was withdrawn. access at fs_cold (sim, extracted): the three reads end 11.85, 13.57 and 13.63 ns after CLK.
    * - C3
      - A 1 written in limiter mode is read as 0 at the top of direct mode, because the replica
        holds a fresh 1 at the present VINT.
@@ -203,7 +203,7 @@ still open are listed in ``signoff/pending``.
        of the first column); the tolerances were chosen by tightening each once
        (notes/numerical-settings.md).
      - sweeps/numerics.py on pattern and standby; burst at two tolerance settings
-     - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. pattern at slow: the same figures with the half step, and the weakest signal 1.8 mV lower with trtol = 1. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. The comparison on the final read path is still open.
+     - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. Final read path (sim, extracted column, commit 67425d2): pattern at slow, VEXT 3.6 V, reads every bit at half the paced step (weakest 80.9 against 81.6 mV); at fs_cold, VEXT 3.6 V, the half step loses the read at 420 ns, a timeout-started read that races the end timer, where the signed-off step reads every bit. Open (numerics-final).
    * - C6
      - Retention was a rate extended a thousand times, with a sense time from the plan.
      - medium

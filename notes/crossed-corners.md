@@ -16,8 +16,8 @@ Each block's shortest bench was run once, outside CI, at cases that the specific
 | Limiter | startup | ff_rc_high, 10 us ramp | settles in 10.25 us against 10 us: the high resistor corner slows the divider that pulls VINT back after the overshoot | crossed-corners-supply.md |
 | Column (extracted) | column (signoff/column.toml) | fs, 0 C, SAE 4 ns after RWL | 16 ones lost | column-extracted-read-time.md |
 | Column (extracted) | column | ss, 0 C, VINT 1.49 V | 16 ones lost even with SAE 7 ns after RWL | column-extracted-read-time.md |
-| Core read path (extracted column) | core_read | ss_hot, reads at VINT 1.40 V | 16 of 256 bits lost: SAE 10.09 ns and Q 16.63 ns after CLK, two reads past 15 ns | below |
-| Core read path (extracted column) | core_read | ss_rc_low, the weakest 1 (written at 1.49 V, held 100 us, read at 1.90 V) and reads at 1.40 V | 64 of 256 bits lost: 40 weak ones (SAE 7.09 ns) and 24 at 1.40 V (SAE 11.89 ns, Q 17.81 ns) | below |
+| Core read path (extracted column) | core_read | ss_hot, reads at VINT 1.40 V | 16 of 256 bits lost: SAE 10.32 ns and Q 16.83 ns after CLK, three reads past the cycle | below |
+| Core read path (extracted column) | core_read | ss_rc_low, the weakest 1 (written at 1.49 V, held 100 us, read at 1.90 V) and reads at 1.40 V | 64 of 256 bits lost: 40 weak ones (SAE 7.27 ns) and 24 at 1.40 V (SAE 12.05 ns, Q 17.97 ns) | below |
 
 ## What was mended
 
@@ -29,16 +29,16 @@ limiter_ac (phase margin at least 54.5 degrees, gain margin at least 11.2 dB, on
 
 ## Core read at the crossed corners
 
-`make crossed` ran core_read at the four cases (`signoff sim sweeps/crossed.toml core_read --corner CASE`, extracted column, control with the replica pulse from the clock's fall). The bench reads after power-up, back-to-back ones, a 10 us pause, the weakest 1, and at both ends of VINT.
+`make crossed` ran core_read at the four cases (`signoff sim sweeps/crossed.toml core_read --corner CASE`, extracted column, control with the replica pulse from the clock's fall and five replica cells, stimulus with its rise times kept after 100 us; notes/stimulus-edges-after-100us.md). The bench reads after power-up, back-to-back ones, a 10 us pause, the weakest 1, and at both ends of VINT.
 
 | Case | Bit errors | Worst signal at SAE | Slowest Q after CLK |
 |---|---|---|---|
-| ss_hot | 16 of 256, at VINT 1.40 V | -4.7 mV (1.40 V) | 16.63 ns |
-| ff_cold_low | 0 | 73.5 mV (1.40 V) | 11.81 ns |
-| ff_rc_high | 0 | 186 mV (1.40 V) | 9.91 ns |
-| ss_rc_low | 64 of 256: 40 weakest ones, 24 at 1.40 V | -173 mV (1.40 V) | 17.81 ns |
+| ss_hot | 16 of 256, at VINT 1.40 V | 33.8 mV (1.40 V) | 16.83 ns |
+| ff_cold_low | 0 | 101 mV | 12.96 ns |
+| ff_rc_high | 0 | 186 mV (1.40 V) | 10.05 ns |
+| ss_rc_low | 64 of 256: 40 weakest ones, 24 at 1.40 V | -173 mV (1.40 V) | 17.97 ns |
 
-Cause: at ss the read path is slowest at the bottom of the VINT range. At 1.40 V the replica trips late, so the timeout starts SAE about 10 to 12 ns after CLK, and the extracted sense amplifier needs some 4 to 6 ns more, which runs Q past 15 ns and the read past the cycle. The weakest 1 at ss_rc_low has the same cause as at slow and fs_cold on the locked corners (weakest-one-sense-time.md): the replica, written at the present VINT, fires too early for a cell written at 1.49 V. Both cases need the faster sense amplifier and a VINT-independent bound on SAE; they stay listed as crossed-core in signoff/pending. In the macro's pattern runs at the locked corners VINT stayed at 1.487 V or above, but 1.40 V is inside the specified range.
+Cause: at ss the read path is slowest at the bottom of the VINT range. At 1.40 V the replica trips late, so the timeout starts SAE 10.3 ns (ss_hot) and 12.1 ns (ss_rc_low) after CLK, and the extracted sense amplifier needs some 6 ns more, which runs Q past 15 ns and the read past the cycle. The weakest 1 at ss_rc_low (SAE 7.3 ns) has the same cause as at slow and fs_cold on the locked corners (weakest-one-sense-time.md): the replica, written at the present VINT, fires too early for a cell written at 1.49 V. Both cases need the faster sense amplifier and a VINT-independent bound on SAE; they stay listed as crossed-core in signoff/pending. In the macro's pattern runs at the locked corners VINT stayed at 1.487 V or above, but 1.40 V is inside the specified range.
 
 ## Not run
 

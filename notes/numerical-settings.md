@@ -27,7 +27,21 @@ The weakest signal at SAE is taken at the rising edge of SAE, before the pacer s
 
 The settings kept are therefore the pacer at 1.6 GHz while SAE is high, the 50 ns maximum step elsewhere, and the default trtol and reltol. trtol = 1 costs 2.5 times the CPU time and reltol = 1e-4 more than that, which CI cannot carry on every macro run.
 
-Not yet done: the same comparison on the final read path with the extracted column (pattern at fs_cold and slow, the read sequence at slow and fs_cold). `make numerics` runs it, in about three CPU-hours.
+## Final read path, extracted column
+
+`python3 sweeps/numerics.py pattern --deck bench/pattern.sp --corner CORNER --at vdd=3.6 --settings SETTING` on commit 67425d2 (replica pulse from the clock's fall, five replica cells, pacer on the first column's latch clock). The base row is the clean-clone CI run at commit f0b9c59, which has the same circuits and pattern deck.
+
+| Bench, corner | Setting | Bit errors | Reads of ones | Weakest signal, bits under 60 mV |
+|---|---|---|---|---|
+| pattern, fs_cold, 3.6 V | base | 0 | 16 | 21.00 mV, 48 |
+| pattern, fs_cold, 3.6 V | half_step | 16 | 16 | 20.59 mV |
+| pattern, slow, 3.6 V | base | 0 | 0 | 81.55 mV, 0 |
+| pattern, slow, 3.6 V | half_step | 0 | 0 | 80.89 mV, 0 |
+TRTOLROW
+
+At fs_cold, VEXT 3.6 V, the half step lost the whole read at 420 ns: Q kept the word of the read before, which is the race of a timeout-started read against the end timer that notes/pattern-fs-cold-extracted.md describes. The signal at SAE moved by 0.4 mV, so the bits are decided alike, but whether the latches finish before the end timer ends that read depends on the step. The pattern row at fs_cold, VEXT 3.6 V, is therefore met at the signed-off settings with no margin in that read, and it is listed as numerics-final in signoff/pending until a faster sense amplifier takes the race away.
+
+Not run: the read sequence at slow and fs_cold, and reltol = 1e-4 on the final read path.
 
 ## Maximum step of the supply benches
 

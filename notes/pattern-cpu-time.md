@@ -52,4 +52,4 @@ On the first 32 cycles (16 writes and 16 reads, same conditions):
 
 Fix, partial: the pacer's sine is now switched by a step function, and the pattern, reads, refresh and standby decks gate it with the latch clock of the first column instead of SAE, because the latches decide only after their clock rises. Every Q edge of the 32 cycles moved by at most 0.13 ns, about one paced step, and no bit changed. That saves about 11 % of each macro run.
 
-Still open: CI stays near 90 minutes and over 500 CPU-minutes on eight cores, so it would not finish on two. A pattern run costs about 96 cycles x 170 time points x 5 Newton iterations x 20 ms. The locked rows fix the pattern at eleven points and 512 bits each, and the landed rows of the array of ones add 32 cycles to each. What is left is the per-iteration cost of the netlist: about 2,900 transistors, each with its own model copy, of which the sixteen sense amplifiers hold about 1,050 (66 each in the extraction, with their split fingers and dummies) and the control about 680 (21 registers with their input buffers about 420). Halving it needs a smaller sense amplifier, which the access and read-energy rows need as well.
+Still open: the clean-clone run of `.ci/run` at commit f0b9c59 took 90 minutes and 557 CPU-minutes on eight cores (29 fewer than at commit 400ac8a), so it would still not finish on two. A pattern run costs about 96 cycles x 170 time points x 5 Newton iterations x 20 ms. The locked rows fix the pattern at eleven points and 512 bits each, and the landed rows of the array of ones add 32 cycles to each. What is left is the per-iteration cost of the netlist: about 2,900 transistors, each with its own model copy, of which the sixteen sense amplifiers hold about 1,050 (66 each in the extraction, with their split fingers and dummies) and the control about 680 (21 registers with their input buffers about 420). Halving it needs a smaller sense amplifier, which the access and read-energy rows need as well.

@@ -33,3 +33,7 @@ A 50-cycle rerun of the pattern at fs_cold, VEXT 3.6 V, with the control's nodes
 | slow, pulse from the clock's fall | 0 | 0 | 8 (47.9 mV) |
 
 The cascade of late reads is gone, but at fs_cold the weak bits rose, and three reads after the second write burst (980 to 1020 ns) and the first read of ones lost bits. With a full write pulse the replica holds 0.757 to 0.768 V and trips 7.7 to 9.5 ns after CLK, about 1 ns earlier than before, while the cells written during the inverse burst hold 0.716 V (VINT near 1.50 V under the writes). The earlier results at fs_cold had depended on a replica that the late reads left half written.
+
+## Five replica cells
+
+With five replica cells instead of six (notes/weakest-one-sense-time.md) the pattern at fs_cold, VEXT 3.6 V, read all 512 bits, in `signoff sim` and in the clean-clone CI run at commit f0b9c59; only the first read of the array of ones still loses its 16 bits there. The reads at fs_cold are still started by the timeout, though, and with the paced step halved the read at 420 ns lost all 16 bits in the same race against the end timer (notes/numerical-settings.md). The row is met, with no margin in that read, until the sense amplifier is fast enough that a timeout-started read ends well inside the cycle.
