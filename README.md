@@ -88,7 +88,7 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 | Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.426 V | fs_cold | supply_sweep, CI |
 | Highest VINT, VEXT swept | at most 1.90 V | 1.772 V | slow | supply_sweep, CI |
 | Rising switching point, every corner and 10 mismatch samples | at most 1.85 V | 1.767 V | typical, sample 1 | detector, CI |
-| Lowest VINT, burst of access from standby, two tolerance settings | at least 1.49 V | 1.5007 V | fast, 1.9 V | burst, CI |
+| Lowest VINT, burst of access from standby, two tolerance settings | at least 1.49 V | 1.5008 V | fast, 1.9 V | burst, CI |
 | Regulated VINT in standby, 10 mismatch samples | 1.40 to 1.90 V | 1.536 to 1.557 V | typical | burst, CI |
 | Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 6.78 µs | fs_cold, 10 µs | startup, CI |
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.55 µA | typical | standby, CI, extracted |
