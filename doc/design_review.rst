@@ -184,7 +184,7 @@ still open are listed in ``signoff/pending``.
      - Sense enable no earlier than a nine-stage chain, and the limiter's droop under access held
        near 60 mV so that writes see 1.49 V or more.
      - reads at typical (mode_read_errors); read_mismatch at slow and fs_cold, outside CI (make mismatch)
-     - reads at typical (sim, extracted column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch loses ones written at 1.49 V and read at 1.90 V at slow (13 errors, one sample) and fs_cold (29 to 32 errors, three samples), sim, schematic column, not yet rerun on the extracted column; see notes/weakest-one-sense-time.md.
+     - reads at typical (sim, extracted column): 0 mode-change errors, against 96 in the first cut. Open for the weakest 1: read_mismatch (make mismatch, extracted column, commit 129b8dc) loses 23 to 35 of 128 bits in each of ten samples at slow and 49 to 61 in six samples at fs_cold, written at 1.49 V and read at the nominal VINT and at 1.90 V; see notes/weakest-one-sense-time.md.
    * - C4
      - The 1 mA pole pair near 17 MHz leaves 47.9° and, on the kit's other model set, 4.5 dB of
        gain margin.

@@ -96,8 +96,8 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 | Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, sim (commit 67425d2), extracted |
 | Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, CI, extracted |
 
-Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`)
-was not run on the extracted column; its last result is in `signoff/pending`.
+Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`,
+extracted column) is missed at slow and fs_cold; its result is in `signoff/pending`.
 
 ## The drawn column
 

@@ -51,3 +51,14 @@ its 16 bits, and 48 bits of the pattern are read right with under 60 mV. There t
 after the timeout, so the timeout alone sets SAE, and the weakest cells need more time than the
 cycle leaves with the drawn sense amplifier. The rows sense_margin and ones_read_errors stay in
 signoff/pending at that point.
+
+## Read mismatch on the extracted column
+
+`make mismatch` (sweeps/mismatch.toml, commit 129b8dc, extracted column, five replica cells) writes words at VINT 1.49 V and reads them at the nominal VINT and at 1.90 V over mismatch samples:
+
+| Corner | Samples | Bit errors of 128 | At the nominal VINT | At 1.90 V | Slowest Q |
+|---|---|---|---|---|---|
+| slow | 10 | 23 to 35 | 0 to 10 | 21 to 27 | 17.47 ns |
+| fs_cold | 6 of 10 | 49 to 61 | 21 to 29 | 28 to 32 | 16.60 ns |
+
+Four fs_cold samples did not finish within the session. The weakest 1 is lost at both corners, as on the schematic column, and more often, because the extracted sense amplifier also makes the timeout-started reads late. The fix is the one above: a VINT-independent bound on SAE from VREF inside edram_core, and a faster sense amplifier.
