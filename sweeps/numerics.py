@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = {
     "base": {},
     "half_step": {"pace_ghz": 3.2},
-    "trtol": {"option": "trtol=1"},
-    "reltol": {"option": "reltol=1e-4"},
+    "trtol": {"option": "trtol=1", "patience": 3},
+    "reltol": {"option": "reltol=1e-4", "patience": 3},
 }
 
 FIGURE = re.compile(r"^(\S+) (\S+)(?: (\S+))?: (.*)$")
@@ -35,6 +35,11 @@ def apply_setting(copy, deck, setting):
         lines = path.read_text().splitlines()
         lines.insert(1, f".option {setting['option']}")
         path.write_text("\n".join(lines) + "\n")
+
+    # Give a tighter tolerance more time: at fs_cold the pattern takes over 85 minutes with trtol = 1
+    if "patience" in setting:
+        config = copy / "signoff" / "edram.toml"
+        config.write_text(f"patience = {setting['patience']}\n" + config.read_text())
 
 
 def figures_line(output, bench):

@@ -10,6 +10,8 @@ import numerics  # noqa: E402
 
 
 def project_copy(tmp_path):
+    (tmp_path / "signoff").mkdir(parents=True)
+    (tmp_path / "signoff" / "edram.toml").write_text('include = "signoff/edram.limits.toml"\n')
     (tmp_path / "bench").mkdir()
     (tmp_path / "bench" / "pacer.inc").write_text("* Time-step pacer\n.param pace_ghz=1.6\nbpace pace 0 V=0\n")
     (tmp_path / "bench" / "pattern.sp").write_text("* Pattern\n.include pacer.inc\n.end\n")
@@ -27,6 +29,16 @@ def test_option_goes_under_the_title(tmp_path):
     numerics.apply_setting(copy, "bench/pattern.sp", numerics.SETTINGS["trtol"])
     lines = (copy / "bench" / "pattern.sp").read_text().splitlines()
     assert lines[:2] == ["* Pattern", ".option trtol=1"]
+
+
+def test_tighter_tolerance_gets_more_time_and_the_step_does_not(tmp_path):
+    copy = project_copy(tmp_path)
+    numerics.apply_setting(copy, "bench/pattern.sp", numerics.SETTINGS["reltol"])
+    lines = (copy / "signoff" / "edram.toml").read_text().splitlines()
+    assert lines[:2] == ["patience = 3", 'include = "signoff/edram.limits.toml"']
+    other = project_copy(tmp_path / "half")
+    numerics.apply_setting(other, "bench/pattern.sp", numerics.SETTINGS["half_step"])
+    assert "patience" not in (other / "signoff" / "edram.toml").read_text()
 
 
 def test_pacer_without_its_parameter_fails(tmp_path):
