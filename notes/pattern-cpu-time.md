@@ -53,3 +53,11 @@ On the first 32 cycles (16 writes and 16 reads, same conditions):
 Fix, partial: the pacer's sine is now switched by a step function, and the pattern, reads, refresh and standby decks gate it with the latch clock of the first column instead of SAE, because the latches decide only after their clock rises. Every Q edge of the 32 cycles moved by at most 0.13 ns, about one paced step, and no bit changed. That saves about 11 % of each macro run.
 
 Still open: the clean-clone run of `.ci/run` at commit f0b9c59 took 90 minutes and 557 CPU-minutes on eight cores (29 fewer than at commit 400ac8a), so it would still not finish on two. A pattern run costs about 96 cycles x 170 time points x 5 Newton iterations x 20 ms. The locked rows fix the pattern at eleven points and 512 bits each, and the landed rows of the array of ones add 32 cycles to each. What is left is the per-iteration cost of the netlist: about 2,900 transistors, each with its own model copy, of which the sixteen sense amplifiers hold about 1,050 (66 each in the extraction, with their split fingers and dummies) and the control about 680 (21 registers with their input buffers about 420). Halving it needs a smaller sense amplifier, which the access and read-energy rows need as well.
+
+## Where the time points go, and a pacer gated by completion
+
+On the first 32 cycles of the pattern (typical, VEXT 3.6 V, extracted column, ngspice alone on the machine, all time points written out) a write cycle took about 81 accepted time points and a read cycle about 156, of which 45 fell while the pacer ran. Power-up took about 530. The run had 4,363 accepted and 1,272 rejected points, 27,162 Newton iterations and 552 s of matrix load, so an iteration costs about 20 ms even with no other run on the machine, the same as with eight at once.
+
+A pacer gated by the first column's latch clock and by the completion line (paced only while that clock is high and DONE is still low) was tried on the same 32 cycles. The paced points fell from about 45 to 19 a read cycle, but the read cycles still took about 150 points, because the latches, the completion line and the output latches hold the step near 0.1 ns through the same window by their own truncation error. Accepted points fell 2.7 % (4,247) and the analysis took no less time, so the gate is not used.
+
+The time points of a cycle are therefore set by the circuit's own edges. What is left to cut is the cost of an iteration, which scales with the number of transistors.
