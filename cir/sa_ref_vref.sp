@@ -15,12 +15,12 @@ xcf vrf VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF takes the input pair's
 * becomes a 6/7 divider, which is exact at 1.40 V less the drop on the pass device.
 xr2 VINT a VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one unit, 0.94 kOhm
 xpass a g x a sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.15 V of headroom at VINT 1.55 V, bulk on its source
-xr1a x n1 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
-xr1b n1 n2 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
-xr1c n2 n3 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
-xr1d n3 n4 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
-xr1e n4 n5 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
-xr1f n5 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ unit, R1 is six of xr2
+xr1a x n1 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
+xr1b n1 n2 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
+xr1c n2 n3 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
+xr1d n3 n4 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
+xr1e n4 n5 VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
+xr1f n5 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ one of six units that set the current with VREF
 
 * error amplifier
 xina d x t VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow and short, so the tail sits near 0.1 V
