@@ -251,7 +251,7 @@ still open are listed in ``signoff/pending``.
      - Ratio 0.884, exact near 1.75 V: -20 mV at 1.90 V, +20 mV at 1.55 V, +38 mV at 1.40 V. No
        ratio of VINT meets 20 mV over the whole range.
      - reads (direct_ref_error_mv, limiter_ref_error_mv)
-     - reads at typical (sim, extracted column): VREF_SA 111 mV above VINT - 0.2 V at the first read after the change to direct mode and 70 mV above after the change back (50 and 45 mV on the schematic column). Open: VREF must reach the core (notes/reference-ratio-range.md).
+     - reads at typical (sim, extracted column): VREF_SA 111 mV above VINT - 0.2 V at the first read after the change to direct mode and 70 mV above after the change back (50 and 45 mV on the schematic column). A reference that subtracts VREF / 6 from VINT (cir/sa_ref_vref.sp, its block bench at five corners, schematic) is within 20 mV at every corner and VINT except slow at 1.40 V (+20.9 mV), but it is not wired in. Open: VREF must reach the core (notes/reference-ratio-range.md).
    * - A5
      - A read state that powers up set leaves the precharge off and one RWL low.
      - medium
