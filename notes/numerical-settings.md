@@ -37,11 +37,14 @@ The settings kept are therefore the pacer at 1.6 GHz while SAE is high, the 50 n
 | pattern, fs_cold, 3.6 V | half_step | 16 | 16 | 20.59 mV |
 | pattern, slow, 3.6 V | base | 0 | 0 | 81.55 mV, 0 |
 | pattern, slow, 3.6 V | half_step | 0 | 0 | 80.89 mV, 0 |
-TRTOLROW
+| pattern, fs_cold, 3.6 V | trtol | 8 | 16 | 21.82 mV, 40 |
+| pattern, slow, 3.6 V | trtol | 0 | 0 | 85.87 mV, 0 |
 
 At fs_cold, VEXT 3.6 V, the half step lost the whole read at 420 ns: Q kept the word of the read before, which is the race of a timeout-started read against the end timer that notes/pattern-fs-cold-extracted.md describes. The signal at SAE moved by 0.4 mV, so the bits are decided alike, but whether the latches finish before the end timer ends that read depends on the step. The pattern row at fs_cold, VEXT 3.6 V, is therefore met at the signed-off settings with no margin in that read, and it is listed as numerics-final in signoff/pending until a faster sense amplifier takes the race away.
 
-Not run: the read sequence at slow and fs_cold, and reltol = 1e-4 on the final read path.
+With trtol = 1 (commit 39fb5b6, same circuits, about 5,600 s of analysis a run against some 2,300 s at the signed-off settings, four runs sharing the machine) the pattern at fs_cold, VEXT 3.6 V, lost the eight ones of the read at 960 ns (read as 0), a different read from the one that the half step lost, and the first read of the array of ones as at the signed-off settings. At slow, VEXT 3.6 V, it read every bit. So at fs_cold, VEXT 3.6 V, whether the weakest ones are read in time depends on the numerical settings: the half step and trtol = 1 each lose a different read. The pattern row passes there at the signed-off settings, but it is not shown to be met, and that stays listed as numerics-final.
+
+Not run: the read sequence at slow and fs_cold at tightened settings, and reltol = 1e-4 on the final read path.
 
 ## Maximum step of the supply benches
 
