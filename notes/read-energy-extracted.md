@@ -1,13 +1,58 @@
 # Read energy above 15 pJ with the completion-ended read
 
-Failing case: the sign-off run of read_energy (typical, extracted column, all ones) drew 10.37 pC from VINT for one read at 1.519 V, 16.0 pJ against the 15 pJ limit. The first cut drew about 4.1 pC (6.42 pJ).
+Failing case: the sign-off run of read_energy (typical, extracted column, all ones) gave 16.04 pJ against the 15 pJ limit. The first cut drew about 4.1 pC (6.42 pJ). `signoff sim signoff/edram.toml read_energy --corner typical` on commit 39fb5b6 (extracted column) gives the same 16.04 pJ (q_read 11.26 pC, q_idle 0.69 pC, VINT 1.518 V).
 
-Cause: not yet measured branch by branch. Two changes of the read path are the likely sources. The read now lasts until all 16 latches have decided (about 9 ns at typical against about 4 ns before), and in an all-ones array the fifteen unselected cells of each column conduct from their read word lines at VINT onto the discharged bitline for that whole time. sa_ref's divider also draws about 200 uA, twice its first-cut current, from the start of the read until SAE.
+## Where the charge goes
 
-Fix: none yet. Returning RWL and starting the precharge of each column as soon as its own latch has decided, and a smaller reference current once VREF reaches the core, are the candidates. The row read_energy stays in signoff/pending.
+The run's own deck and netlist were rerun with a zero-volt source in the VINT connection of every core instance, of every group of devices in the control, and of every group of devices in each extracted column (typical, extracted column, ngspice batch). The read cycle is 22.32 to 22.34 us and the idle cycle 22.36 to 22.38 us, as in the bench.
+
+| Branch | Read cycle (pC) | Idle cycle (pC) |
+|---|---|---|
+| Sense amplifiers, enable chain to the latch clock (16) | 2.569 | -0.011 |
+| Sense amplifiers, StrongARM latch and its reset (16) | 1.840 | 0.008 |
+| Sense amplifiers, preamplifier loads and tail (16) | 1.064 | 0.011 |
+| Sense amplifiers, output latch and Q driver (16) | 0.662 | 0.003 |
+| Sense amplifiers, local reference node (16) | 0.171 | 0.000 |
+| Read bitline precharge (16) | 0.602 | 0.002 |
+| Write drivers and column wiring to VINT (16) | -0.019 | 0.006 |
+| Control, SAE driver | 0.817 | 0.000 |
+| Control, replica write pulse | 0.267 | 0.003 |
+| Control, earliest-SAE chain | 0.245 | -0.003 |
+| Control, DONE pull-up and its inverters | 0.234 | 0.000 |
+| Control, PCB driver | 0.234 | -0.001 |
+| Control, clock buffers | 0.202 | 0.001 |
+| Control, end timer | 0.195 | 0.009 |
+| Control, read state | 0.169 | 0.000 |
+| Control, replica read path and detector | 0.148 | 0.001 |
+| Control, RPH driver | 0.092 | 0.001 |
+| Control, timeout | 0.074 | -0.001 |
+| Control, other (delayed clock, REN, registers, write strobes) | 0.106 | 0.007 |
+| sa_ref divider and its inverter | 0.506 | 0.000 |
+| Write bitline park | 0.165 | 0.005 |
+| RWL driver of row 5 | 0.103 | 0.001 |
+| RWL drivers of the other 15 rows | -0.006 | 0.003 |
+| Row decoder | 0.068 | 0.001 |
+| WWL drivers | 0.000 | 0.001 |
+| Total through vprobe | 10.510 | 0.049 |
+
+The sixteen sense amplifiers draw 6.31 pC, 60 % of the read. Their energy is the switched capacitance of the extracted layout. The enable chain draws 0.16 pC a column, of which the latch-clock driver alone takes 53 fC. The latch draws 0.115 pC a column when it resets, because the reset devices recharge orr, xr, xb and, through the input pair whose gates sit at VINT once the preamplifier is off, the tail node to about 0.93 V. The preamplifier draws its 14 uA for as long as SAE is high, 6.0 to 11.3 ns after CLK.
+
+The unselected cells draw nothing measurable. The fifteen unselected RWL drivers deliver -0.006 pC in all, and the bitline of a 1 is still at 0.23 V when the read ends, so its recharge is only the 0.60 pC of sixteen 25 fF bitlines. The cause given in the first version of this note, unselected cells feeding the discharged bitline for the length of the read, is therefore not the one.
+
+At typical the read state lasts 8.9 ns (rs 1.86 to 10.77 ns after CLK). The 8 ns timeout therefore fires near the end of every read and toggles the nine stages of the end timer, which costs 0.27 pC with the timeout itself, although the replica tripped at 4.0 ns. The SAE driver's 0.82 pC is its load and not a crossover current: with the output stage split into a PMOS on the NAND output and an NMOS held off through the read, the probed deck drew 0.84 pC there (typical, extracted column).
+
+## Run-to-run scatter of the bench
+
+Two effects move e_read_pj by about 1 pJ each without any change to the read, so a change of the circuit must be judged with the branch currents, not by the figure alone.
+
+The read of ones flips Q only in the columns whose Q held 0, and each flip costs about 0.07 pC (the 20 fF load, the output latch and the driver). Before the read Q holds whatever the output latches powered up to, and that moves with any change to the netlist, even the probes: 5 of 16 columns flipped in the probed run and all 16 in the sign-off run, which drew 0.75 pC more, all of it between 9 and 10 ns when Q changes.
+
+After the clock stops the time step grows to about 10 ns, and the current through vprobe alternates in sign from one time point to the next (+84, -47, +83, -53 and +69 uA in the sign-off run). The idle cycle holds two or three such points, so q_idle takes whatever values they give: 0.69 pC in the sign-off run and 0.12 pC in the probed run, against about 0.05 pC from the mean of neighbouring points. The -1.4 pC idle charge of the withdrawn reference attempt below is probably the same ringing.
+
+With every Q flipping and the idle charge at 0.05 pC, the read of commit 39fb5b6 is about 17.1 pJ.
 
 ## Smaller reference current, tried and withdrawn
 
-sa_ref's divider was lengthened by 1.54 (upper leg 3.54 um, lower units 6.16 um), which lowers its current from about 200 to 130 uA while REN is high. `signoff sim signoff/edram.toml read_energy --corner typical` (extracted column, control with the replica pulse from the clock's fall) gave 18.5 pJ against 15.8 pJ for the same tree with the divider as drawn. The idle cycle that the bench subtracts then returned charge to VINT (-1.4 pC against +0.03 pC): with a time constant near 1 ns for its 0.6 pF, the divider no longer settles VREF_SA and the sixteen local references within the read, and the difference is drawn in the following cycles. The divider is back as drawn.
+sa_ref's divider was lengthened by 1.54 (upper leg 3.54 um, lower units 6.16 um), which lowers its current from about 200 to 130 uA while REN is high. `signoff sim signoff/edram.toml read_energy --corner typical` (extracted column, control with the replica pulse from the clock's fall) gave 18.5 pJ against 15.8 pJ for the same tree with the divider as drawn. The idle cycle that the bench subtracts then returned charge to VINT (-1.4 pC against +0.03 pC). The explanation given at the time was that, with a time constant near 1 ns for its 0.6 pF, the divider no longer settles VREF_SA and the sixteen local references within the read. The probed run shows that, with the divider as drawn, refl comes within 5 mV of its final level only about 3.3 ns after REN rises, 0.7 ns before SAE, so a smaller divider current leaves it short of its level at SAE. The divider is back as drawn.
 
-The replica write pulse from the clock's fall alone moved the figure from 16.0 to 15.8 pJ (same bench, sim). What is left is the length of the read: the bitlines of an all-ones word discharge for about 9 ns while the unselected cells conduct onto them from their read word lines.
+The replica write pulse from the clock's fall alone moved the figure from 16.0 to 15.8 pJ (same bench, sim).
