@@ -35,7 +35,7 @@ The run's own deck and netlist were rerun with a zero-volt source in the VINT co
 | WWL drivers | 0.000 | 0.001 |
 | Total through vprobe | 10.510 | 0.049 |
 
-The sixteen sense amplifiers draw 6.31 pC, 60 % of the read. Their energy is the switched capacitance of the extracted layout. The enable chain draws 0.16 pC a column, of which the latch-clock driver alone takes 53 fC. The latch draws 0.115 pC a column when it resets, because the reset devices recharge orr, xr, xb and, through the input pair whose gates sit at VINT once the preamplifier is off, the tail node to about 0.93 V. The preamplifier draws its 14 uA for as long as SAE is high, 6.0 to 11.3 ns after CLK.
+The sixteen sense amplifiers draw 6.31 pC, 60 % of the read. Their energy is the switched capacitance of the extracted layout. The enable chain draws 0.16 pC a column, of which the latch-clock driver alone takes 53 fC. The latch draws 0.115 pC a column, most of it when it resets, because the reset devices recharge orr, xr, xb and, through the input pair whose gates return to VINT once the preamplifier is off, the tail node to about 0.93 V. The preamplifier draws its 14 uA for as long as SAE is high, 6.0 to 11.3 ns after CLK.
 
 The unselected cells draw nothing measurable. The fifteen unselected RWL drivers deliver -0.006 pC in all, and the bitline of a 1 is still at 0.23 V when the read ends, so its recharge is only the 0.60 pC of sixteen 25 fF bitlines. The cause given in the first version of this note, unselected cells feeding the discharged bitline for the length of the read, is therefore not the one.
 
@@ -56,3 +56,31 @@ With every Q flipping and the idle charge at 0.05 pC, the read of commit 39fb5b6
 sa_ref's divider was lengthened by 1.54 (upper leg 3.54 um, lower units 6.16 um), which lowers its current from about 200 to 130 uA while REN is high. `signoff sim signoff/edram.toml read_energy --corner typical` (extracted column, control with the replica pulse from the clock's fall) gave 18.5 pJ against 15.8 pJ for the same tree with the divider as drawn. The idle cycle that the bench subtracts then returned charge to VINT (-1.4 pC against +0.03 pC). The explanation given at the time was that, with a time constant near 1 ns for its 0.6 pF, the divider no longer settles VREF_SA and the sixteen local references within the read. The probed run shows that, with the divider as drawn, refl comes within 5 mV of its final level only about 3.3 ns after REN rises, 0.7 ns before SAE, so a smaller divider current leaves it short of its level at SAE. The divider is back as drawn.
 
 The replica write pulse from the clock's fall alone moved the figure from 16.0 to 15.8 pJ (same bench, sim).
+
+## Timer held after the replica trips, SAE ended by DONE, tried and withdrawn
+
+Two changes in the control were made together. The timeout's charging device took waitn instead of rsx as its gate, so that the timer charges only while the read waits for the replica and then holds its level until rs falls. The SAE gate became a four-input NAND of rs, early, trip and donen (4 um devices, as strong as the three of 3 um before), so that SAE falls when DONE rises instead of 0.5 ns after rs falls.
+
+| Run (extracted column) | Commit 39fb5b6 | This attempt |
+|---|---|---|
+| read_energy, typical | 16.04 pJ | 14.97 pJ (q_read 9.98 pC, q_idle 0.13 pC) |
+| access, slow | 10.59 ns (fastest 10.19 ns) | 10.61 ns (fastest 10.16 ns) |
+| pattern, fs_cold, VEXT 3.6 V | 0 of 512 errors, 48 bits under 60 mV (weakest 21.0 mV), 16 of 256 lost in the reads of ones | 0 of 512 errors, 56 bits under 60 mV (weakest -23.0 mV), 8 of 256 lost in the reads of ones |
+
+The probed deck of this attempt (typical, extracted column, 5 of 16 Q flipping as in the probed run above) drew 10.25 pC against 10.51 pC. The end timer no longer ran (0.195 pC saved) and the timeout drew 0.054 pC less. The NAND did nothing: donen, which now drives a NAND input through the 0.42 um NMOS of its inverter, fell 0.45 ns after DONE crossed VINT/2, so SAE still fell at 11.30 ns and rs fell 0.3 ns later than before (11.07 ns). The change is worth about 0.4 pJ, and the figure's fall to 14.97 pJ came mostly from the scatter above. It was withdrawn because access at slow became 0.02 ns slower and the pattern at fs_cold had more weak bits, the weakest of them on the wrong side of the reference at SAE.
+
+## Same timer, NAND ordered for speed, tried and withdrawn
+
+The second attempt kept the timer change and the four-input NAND, put early on the device next to the output (early is the last input at typical and slow, so the nodes below it are already empty when it switches), and widened the NMOS of the DONE inverter to 1.26 um, so that donen falls about 0.2 ns after DONE crosses VINT/2 rather than 0.45 ns.
+
+| Run (extracted column) | Commit 39fb5b6 | This attempt |
+|---|---|---|
+| read_energy, typical | 16.04 pJ | 16.46 pJ (q_read 10.94 pC, q_idle 0.10 pC) |
+| access, slow | 10.59 ns (fastest 10.19 ns) | 10.59 ns (fastest 10.21 ns) |
+| pattern, fs_cold, VEXT 3.6 V | 0 of 512 errors, 48 bits under 60 mV (weakest 21.0 mV), 16 of 256 lost in the reads of ones | 16 of 512 errors, 48 bits under 60 mV (weakest 23.4 mV), 16 of 256 lost in the reads of ones |
+
+The probed deck (typical, extracted column, 6 of 16 Q flipping) drew 10.28 pC, 0.30 pC less than commit 39fb5b6 at equal flips, about 0.45 pJ. SAE fell at 11.05 ns instead of 11.28 ns, only 0.23 ns earlier, because saen still rises through the NAND's 1.68 um PMOS into the 30 um output stage in about 0.5 ns, so the preamplifiers saved only 0.06 pC. In the pattern at fs_cold the first read (320 ns) had no sense enable within its cycle and kept the previous word, and the read at 960 ns lost 8 ones. The cause was not traced. The attempt was withdrawn because the figure stayed over 15 pJ and the pattern lost bits.
+
+## What is left
+
+To read a word of ones in 15 pJ, with every Q flipping and the true idle charge, the read must draw about 1.3 pC less than today's 11.2 pC. That is half of everything the control draws and more than any change of its timing can save. The timer change alone saves 0.25 pC at typical without touching the sense path, but it was only run together with the NAND, so it must be checked on its own, at fs_cold above all, before it is taken up. The rest must come from the sixteen drawn sense amplifiers, which must draw about a quarter less, and that needs the smaller, pitch-matched amplifier that the column floorplan calls for in any case.
