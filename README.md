@@ -71,7 +71,7 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 
 | Row | Limit | Result | Worst at | Bench, run |
 |---|---|---|---|---|
-| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 0 of 512 at all ten points and at typical, 3.3 V; at fs_cold, 3.6 V, one read is lost with half the paced step (numerics-final) | fs_cold, 3.6 V | pattern, CI, extracted |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 0 of 512 at all ten points and at typical, 3.3 V; at fs_cold, 3.6 V, 8 ones are lost with trtol = 1 and with reltol = 1e-4, and one read with half the paced step, so that point is taken as missed (numerics-final) | fs_cold, 3.6 V | pattern, CI, extracted |
 | Bit errors of back-to-back reads of an array of ones, same points | 0 | 16 of 256 (open); 0 at the other nine points | fs_cold, 3.6 V | pattern, CI, extracted |
 | Lowest VINT during the pattern and the reads of ones | at least 1.40 V | 1.487 V | fs_cold, 3.6 V | pattern, CI, extracted |
 | Highest VINT during the pattern | at most 1.90 V | 1.600 V | fs_cold, 1.6 V | pattern, CI, extracted |
