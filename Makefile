@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff numerics crossed mismatch clean
+.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -49,6 +49,10 @@ crossed: layout
 # Read through the core over mismatch at slow and fs_cold, ten samples each (about 20 core runs)
 mismatch: layout
 	signoff sim sweeps/mismatch.toml read_mismatch --out build/mismatch
+
+# Run the candidate sense reference derived from VREF at every corner (a few CPU-minutes)
+reference:
+	signoff sim sweeps/reference.toml sa_ref_vref --schematic --out build/reference
 
 clean:
 	rm -rf build

@@ -203,7 +203,7 @@ still open are listed in ``signoff/pending``.
        of the first column); the tolerances were chosen by tightening each once
        (notes/numerical-settings.md).
      - sweeps/numerics.py on pattern and standby; burst at two tolerance settings
-     - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. Final read path (sim, extracted column, commit 67425d2): pattern at slow, VEXT 3.6 V, reads every bit at half the paced step (weakest 80.9 against 81.6 mV); at fs_cold, VEXT 3.6 V, the half step loses the read at 420 ns, a timeout-started read that races the end timer, where the signed-off step reads every bit. Open (numerics-final).
+     - pattern at fs_cold, VEXT 3.6 V, first-cut circuits: 32 bit errors at the 50 ns step, none with the pacer, for 15.1 against 14.7 CPU-minutes. standby at fs_cold: 12.342 µA, and 12.346 µA at reltol = 1e-4. Final read path (sim, extracted column, commit 67425d2): pattern at slow, VEXT 3.6 V, reads every bit at half the paced step (weakest 80.9 against 81.6 mV); at fs_cold, VEXT 3.6 V, the half step loses the read at 420 ns, a timeout-started read that races the end timer, where the signed-off step reads every bit. Same path, commit 39fb5b6: trtol = 1 and reltol = 1e-4 both read every bit at slow, VEXT 3.6 V (weakest 85.9 mV), and both lose the eight ones of the read at 960 ns at fs_cold, VEXT 3.6 V, so the pattern row there is taken as missed although CI passes it. Open (numerics-final).
    * - C6
      - Retention was a rate extended a thousand times, with a sense time from the plan.
      - medium

@@ -138,7 +138,9 @@ Three longer sweeps are kept out of CI: `make numerics` reruns the pattern and t
 with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed` runs
 the short benches at crossed corners (notes/crossed-corners.md), and `make mismatch` reads words
 written at the lowest VINT through the core at slow and fs_cold over ten mismatch samples
-(`sweeps/mismatch.toml`).
+(`sweeps/mismatch.toml`). `make reference` runs the block bench of `cir/sa_ref_vref.sp`, a sense
+reference that subtracts VREF / 6 from VINT, at every corner (`sweeps/reference.toml`). That block
+is not instantiated yet, because VREF does not reach the core (notes/reference-ratio-range.md).
 
 ## Layout of the repository
 
@@ -150,6 +152,6 @@ written at the lowest VINT through the core at slow and fs_cold over ten mismatc
 | `edram/` | Measurement code that the benches call |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the specification's limits and the list of open items |
-| `sweeps/` | The numerical settings check, the crossed corners and the read mismatch run, run by hand |
+| `sweeps/` | The numerical settings check, the crossed corners, the read mismatch run and the candidate reference, run by hand |
 | `notes/` | One note for each design failure met, with its cause and fix |
 | `doc/` | The design review table and the column picture |
