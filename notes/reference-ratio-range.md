@@ -17,7 +17,7 @@ been traced yet.
 
 cir/sa_ref_vref.sp takes VREF as a fifth port and subtracts VREF / 6 from VINT, so the drop does not depend on VINT at all. One 0.94 kOhm poly unit (xr2) runs from VINT to the output node, a PMOS pass device (80 um) carries its current down into six more units of the same size to ground, and a five-transistor error amplifier drives the pass gate so that the top of the six units sits at VREF. The current is then VREF over six units and the drop on the seventh is VREF / 6, set only by the count of matched units. VREF reaches the amplifier through 93 kOhm onto 0.4 pF, so the channel charge of the input pair never reaches the pin. Between reads the pass gate is held at VINT, the tail is off and the output switch (xout) is open, so nothing but leakage flows. The output switch opens with REN because REN can fall before SAE has opened the local switches.
 
-bench/sa_ref_vref.sp drives sixteen copies of the sense amplifier's reference input and preamplifier (precharge, switch, dummy, 20 fF MIM capacitor and preamplifier half) from a VINT source, with VREF at 1.2 V through 10 kOhm and 50 fF at the pin. Every read starts with VREF_SA and the local nodes precharged to VINT. REN rises at 0.1 ns and SAE starts to rise at 2.9 ns. The figures below are VREF_SA at that instant less VINT - 0.2 V, from `signoff sim` on a copy of signoff/edram.toml with the bench added (schematic netlist, one run a corner).
+bench/sa_ref_vref.sp drives sixteen copies of the sense amplifier's reference input and preamplifier (precharge, switch, dummy, 20 fF MIM capacitor and preamplifier half) from a VINT source, with VREF at 1.2 V through 10 kOhm and 50 fF at the pin. Every read starts with VREF_SA and the local nodes precharged to VINT. REN rises at 0.1 ns and SAE starts to rise at 2.9 ns. The figures below are VREF_SA at that instant less VINT - 0.2 V, from `make reference` (`signoff sim sweeps/reference.toml sa_ref_vref`, schematic netlist, one run a corner).
 
 | Corner | 1.40 V | 1.55 V | 1.70 V | 1.90 V |
 |---|---|---|---|---|
