@@ -63,8 +63,10 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 ## Results
 
 The figures below come from two kinds of run. Rows marked CI are from the clean-clone run of
-`.ci/run` at commit f0b9c59 (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
-extracted column (90 minutes, 557 CPU-minutes on eight cores). Its planted fault was caught. Rows
+`.ci/run` at commit aff3dbc (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
+extracted column (77 minutes, 499 CPU-minutes on eight cores). The circuits are those of commit
+f0b9c59, whose CI run gave the same figures apart from the reads after the refresh interval,
+which the stimulus fix of notes/stimulus-edges-after-100us.md mended. The planted fault of each configuration was caught. Rows
 marked sim are from `signoff sim signoff/edram.toml BENCH --corner CORNER` runs of the committed
 benches, and name the netlist of the column that they simulated. The worst value over the corners that a row names is given with the point where it
 occurred. Rows still missed are listed in `signoff/pending` with their cause.
@@ -93,7 +95,7 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 | Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 6.78 µs | fs_cold, 10 µs | startup, CI |
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.55 µA | typical | standby, CI, extracted |
 | Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
-| Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, sim (commit 67425d2), extracted |
+| Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, CI, extracted |
 | Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, CI, extracted |
 
 Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`,

@@ -61,3 +61,5 @@ On the first 32 cycles of the pattern (typical, VEXT 3.6 V, extracted column, ng
 A pacer gated by the first column's latch clock and by the completion line (paced only while that clock is high and DONE is still low) was tried on the same 32 cycles. The paced points fell from about 45 to 19 a read cycle, but the read cycles still took about 150 points, because the latches, the completion line and the output latches hold the step near 0.1 ns through the same window by their own truncation error. Accepted points fell 2.7 % (4,247) and the analysis took no less time, so the gate is not used.
 
 The time points of a cycle are therefore set by the circuit's own edges. What is left to cut is the cost of an iteration, which scales with the number of transistors.
+
+The clean-clone run of `.ci/run` at commit aff3dbc (same circuits and benches as f0b9c59, eight cores, nothing else on the machine) took 77 minutes and 499 CPU-minutes (29,740 s user and 186 s system), largest process 2.34 GB. The eleven pattern runs took 21,484 s of analysis between them, reads 1,145 s, refresh 475 s, standby 344 s and read_energy 247 s.
