@@ -168,7 +168,7 @@ still open are listed in ``signoff/pending``.
        CLK or from the replica's trip if a read still waits for it, and the local reference of
        each sense amplifier is precharged to VINT and brought to VREF_SA within every read.
      - reads at typical (pause_read_errors, first_read_errors) and refresh at typical (refresh_pause_read_errors); the other corners are open (reads-corners)
-     - reads at typical (CI, extracted column, commit f0b9c59): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (sim, extracted column, commit 67425d2): 0 of 128 bits after the 100 µs refresh interval, once the stimulus gave the edges after 100 µs their rise time (notes/stimulus-edges-after-100us.md). core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. reads at the other corners (sim, extracted column, commits 39fb5b6 and 4bdc35b): 0 of 624 bits lost at slow, fast and sf_cold, and refresh 0 of 128 at slow and fs_cold; at fs_cold the first read is right but 24 bits are lost after the pauses and 104 after the mode changes, all ones written at a low VINT (notes/reads-at-other-corners.md). The other corners of reads and refresh are open (reads-corners).
+     - reads at typical (CI, extracted column, commit f0b9c59): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (CI, extracted column, commit aff3dbc): 0 of 128 bits after the 100 µs refresh interval, once the stimulus gave the edges after 100 µs their rise time (notes/stimulus-edges-after-100us.md). core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. reads at the other corners (sim, extracted column, commits 39fb5b6 and 4bdc35b): 0 of 624 bits lost at slow, fast and sf_cold, and refresh 0 of 128 at slow and fs_cold; at fs_cold the first read is right but 24 bits are lost after the pauses and 104 after the mode changes, all ones written at a low VINT (notes/reads-at-other-corners.md). The other corners of reads and refresh are open (reads-corners).
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
        the edge where the precharge turns on.

@@ -44,7 +44,7 @@ The settings kept are therefore the pacer at 1.6 GHz while SAE is high, the 50 n
 
 At fs_cold, VEXT 3.6 V, the half step lost the whole read at 420 ns: Q kept the word of the read before, which is the race of a timeout-started read against the end timer that notes/pattern-fs-cold-extracted.md describes. The signal at SAE moved by 0.4 mV, so the bits are decided alike, but whether the latches finish before the end timer ends that read depends on the step. The pattern row at fs_cold, VEXT 3.6 V, is therefore met at the signed-off settings with no margin in that read, and it is listed as numerics-final in signoff/pending until a faster sense amplifier takes the race away.
 
-With trtol = 1 (commit 39fb5b6, same circuits, about 5,600 s of analysis a run against some 2,300 s at the signed-off settings, four runs sharing the machine) the pattern at fs_cold, VEXT 3.6 V, lost the eight ones of the read at 960 ns (read as 0), a different read from the one that the half step lost, and the first read of the array of ones as at the signed-off settings. At slow, VEXT 3.6 V, it read every bit. reltol = 1e-4 (same commit, about 6,500 s of analysis a run) gave the same bits as trtol = 1 at both corners. So at fs_cold, VEXT 3.6 V, whether the weakest ones are read in time depends on the numerical settings: the half step loses one read, and trtol = 1 and reltol = 1e-4 both lose another. The two tighter tolerances agree with each other and not with the signed-off settings, so the pattern row at fs_cold, VEXT 3.6 V, is taken as missed by 8 bits, although CI's run at the signed-off settings passes it. It stays listed as numerics-final, with the weakest-1 timing of notes/weakest-one-sense-time.md as its cause.
+With trtol = 1 (commit 39fb5b6, same circuits, about 5,600 s of analysis a run with four runs sharing the machine, against 1,797 s at fs_cold and 2,203 s at slow in the CI run at commit aff3dbc) the pattern at fs_cold, VEXT 3.6 V, lost the eight ones of the read at 960 ns (read as 0), a different read from the one that the half step lost, and the first read of the array of ones as at the signed-off settings. At slow, VEXT 3.6 V, it read every bit. reltol = 1e-4 (same commit, about 6,500 s of analysis a run) gave the same bits as trtol = 1 at both corners. So at fs_cold, VEXT 3.6 V, whether the weakest ones are read in time depends on the numerical settings: the half step loses one read, and trtol = 1 and reltol = 1e-4 both lose another. The two tighter tolerances agree with each other and not with the signed-off settings, so the pattern row at fs_cold, VEXT 3.6 V, is taken as missed by 8 bits, although CI's run at the signed-off settings passes it. It stays listed as numerics-final, with the weakest-1 timing of notes/weakest-one-sense-time.md as its cause.
 
 Not run: the read sequence at slow and fs_cold at tightened settings.
 

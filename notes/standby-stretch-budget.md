@@ -14,7 +14,7 @@ The supply unit alone was measured with the deck of the burst bench (typical, VE
 | vint_wake, vint_switch | under 0.1 nA |
 | Total | 15.43 uA |
 
-Inside the limiter the bias units account for the rest: the feedback divider 3.2 uA, the second-stage sink 4.5 uA, the error amplifier's tail 1.8 uA with the fade branch 0.45 uA, and the load flag 0.9 uA.
+Inside the limiter the branches were not probed. By their design currents (the comments in cir/vint_limiter.sp) the feedback divider takes 3.2 uA, the second-stage sink 4.5 uA, the error amplifier's tail 1.8 uA with the fade branch 0.45 uA, and the load flag 0.9 uA, 10.85 uA with the 1 uA load making 11.85 of the 12.54 uA measured.
 
 ## What the goal needs
 
