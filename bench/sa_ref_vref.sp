@@ -67,37 +67,19 @@ set num_threads=1
 save v(vref_sa) v(vref) v(xl0.refl) i(vvint) i(vmeter) i(vvref)
 
 * error at SAE over VINT
-echo "single read at VINT 1.40 V"
-alterparam vint = 1.40
-reset
-tran 5p 4n
-meas tran ref_at_sae find v(vref_sa) at=2.9n
-let error_1v40_mv = (ref_at_sae - 1.40 + 0.2) * 1e3
-echo "error_1v40_mv = $&error_1v40_mv"
-
-echo "single read at VINT 1.55 V"
-alterparam vint = 1.55
-reset
-tran 5p 4n
-meas tran ref_at_sae find v(vref_sa) at=2.9n
-let error_1v55_mv = (ref_at_sae - 1.55 + 0.2) * 1e3
-echo "error_1v55_mv = $&error_1v55_mv"
-
-echo "single read at VINT 1.70 V"
-alterparam vint = 1.70
-reset
-tran 5p 4n
-meas tran ref_at_sae find v(vref_sa) at=2.9n
-let error_1v70_mv = (ref_at_sae - 1.70 + 0.2) * 1e3
-echo "error_1v70_mv = $&error_1v70_mv"
-
-echo "single read at VINT 1.90 V"
-alterparam vint = 1.90
-reset
-tran 5p 4n
-meas tran ref_at_sae find v(vref_sa) at=2.9n
-let error_1v90_mv = (ref_at_sae - 1.90 + 0.2) * 1e3
-echo "error_1v90_mv = $&error_1v90_mv"
+compose levels values 1.40 1.55 1.70 1.90
+let index = 0
+foreach name error_1v40_mv error_1v55_mv error_1v70_mv error_1v90_mv
+  let level = levels[index]
+  echo "single read at VINT $&level V"
+  alterparam vint = $&level
+  reset
+  tran 5p 4n
+  meas tran ref_at_sae find v(vref_sa) at=2.9n
+  let error_mv = (ref_at_sae - level + 0.2) * 1e3
+  echo "$name = $&error_mv"
+  let index = index + 1
+end
 
 * standby with REN low
 echo "standby at VINT 1.90 V"
