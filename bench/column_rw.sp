@@ -18,6 +18,8 @@ Column write and read
 * supplies
 vvint vint 0 pwl(0 {vw} 42n {vw} {42n + 0.5n*hold_ns} {vr})
 vvss vss 0 0
+vhostref vref_source 0 1.2
+rvref vref_source vref 10k
 
 * write strobes at vint_write
 vpcb pcb 0 pwl(0 0 {tr*1n+0.2n} 0 {tr*1n+0.4n} {vr} {tr*1n+15.9n} {vr} {tr*1n+16.1n} 0
@@ -55,7 +57,7 @@ xcol vint vss vpark vref_sa pcb wen sae d q done wwl0 wwl1 wwlx wwlx wwlx wwlx w
 cq q 0 20f
 
 * shared blocks
-xref vint vss ren vref_sa sa_ref
+xref vint vss vref ren vref_sa vw sa_ref
 xpark vint vss wen vpark wbl_park
 cvref vref_sa vss 20f
 

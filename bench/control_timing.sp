@@ -5,6 +5,8 @@
 * Supplies
 vvint vint 0 {vint}
 vvio vio 0 {vio}
+vhostref vref_source 0 1.2
+rvref vref_source vref 10k
 
 * Host inputs through 1 kOhm with 200 ps edges
 * Cycles start at 20, 40, 60 and 80 ns: write row 5, read row 5, write row 10, read row 10.
@@ -180,7 +182,7 @@ xpre15 vint pcb rbl15 rbl_precharge
 crbl15 rbl15 0 23f
 
 * Sense amplifiers and their reference, which end each read through DONE
-xref vint 0 ren vref_sa sa_ref
+xref vint 0 vref ren vref_sa vw sa_ref
 cdone done 0 20f
 cvref vref_sa 0 20f
 xsa0 vint 0 pcb sae rbl0 vref_sa q0 done sense_amp

@@ -7,6 +7,10 @@
 * VINT comes from the stimulus, which ramps it from 0 V and moves it between the cases.
 vvio vio 0 {vio}
 
+* Host reference behind 10 kOhm
+vhostref vref_source 0 1.2
+rvref vref_source vref 10k
+
 * Host drive through 1 kOhm
 rsrc_clk src_clk clk 1k
 rsrc_we src_we we 1k
@@ -32,8 +36,8 @@ rsrc_d14 src_d14 d14 1k
 rsrc_d15 src_d15 d15 1k
 
 * Core under test
-xcore vint 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_core
+xcore vint 0 vref clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy edram_core
 
 * Load each Q with 20 fF
 cq0 q0 0 20f

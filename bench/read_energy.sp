@@ -23,8 +23,8 @@ cwakeb wakeb 0 20f
 vprobe vint vint_core 0
 
 * Core with all ones written, then one read of row 5
-xcore vint_core 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_core
+xcore vint_core 0 vref clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy edram_core
 
 * Pace the time step while SAE is high
 epace pace_gate 0 xcore.sae 0 1

@@ -16,6 +16,8 @@ Sense amplifier kickback
 * supplies
 vvint vint 0 {vint}
 vvss vss 0 0
+vhostref vref_source 0 1.2
+rvref vref_source vref 10k
 
 * strobes: precharge off and REN high at 0.1 ns, SAE at 3 ns, REN off 0.5 ns after SAE
 vpcb pcb 0 pwl(0 0 0.1n 0 0.3n {vint})
@@ -28,7 +30,7 @@ xdonep done saen vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 cdone done 0 20f
 
 * reference
-xref vint vss ren vref_sa sa_ref
+xref vint vss vref ren vref_sa vw sa_ref
 
 * amplifiers under test
 vbld bld 0 {level_driven}

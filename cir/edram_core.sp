@@ -1,7 +1,7 @@
 * Memory core
-.subckt edram_core VINT VSS CLK WE A0 A1 A2 A3
+.subckt edram_core VINT VSS VREF CLK WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY
 
 * Control and row selection
 xctl VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -78,7 +78,7 @@ xcol15 VINT VSS vpark vref_sa pcb wen sae dq15 Q15 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
 
 * Sense reference and write bitline park level
-xref VINT VSS ren vref_sa sa_ref
+xref VINT VSS VREF ren vref_sa vw sa_ref
 xpark VINT VSS wen vpark wbl_park
 
 * Word line wires across 16 columns of about 5 um

@@ -20,7 +20,7 @@ cdce dce VSS 30f ; wire estimate
 cwakeb wakeb VSS 20f ; wire estimate
 
 * Add the array and periphery
-xcore VINT VSS CLK WE A0 A1 A2 A3
+xcore VINT VSS VREF CLK WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 edram_core
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 busy edram_core
 .ends edram_macro

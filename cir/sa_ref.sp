@@ -1,5 +1,5 @@
 * Sense reference
-.subckt sa_ref VINT VSS REN VREF_SA
+.subckt sa_ref VINT VSS VREF REN VREF_SA VW
 
 * enable inversion
 xip renb REN VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small gate

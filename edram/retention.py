@@ -195,6 +195,8 @@ def deck_head(title, env, vint):
         f".param vint={vint}\n"
         "vvint vint 0 {vint}\n"
         "vvss vss 0 0\n"
+        "vhostref vref_source 0 1.2\n"
+        "rvref vref_source vref 10k\n"
     )
 
 
@@ -214,7 +216,7 @@ def core_deck(env, vint, vio, ports):
     The read strobes come from the control's replica path at this corner and VINT, so the
     transfer run below samples the bitline at the core's own sense time.
     """
-    known = {"VINT": "vint", "VSS": "0"}
+    known = {"VINT": "vint", "VSS": "0", "VREF": "vref", "BUSY": "busy"}
     known |= {f"Q{bit}": f"q{bit}" for bit in range(stimulus.WORD_BITS)}
     names = []
     for port in ports:
@@ -346,7 +348,7 @@ def transfer_deck(env, vint, levels, rwl_fall_ns, sense_delay_ns):
         "vsae sae 0 0\n"
         "vwwlx wwlx 0 0\n"
         "xpark vint vss wen vpark wbl_park\n"
-        "xref vint vss ren vref_sa sa_ref\n"
+        "xref vint vss vref ren vref_sa vw sa_ref\n"
     )
     rwl = [f"rwl{row}" for row in range(rows)]
     text += "vda a_d 0 0\nvdb b_d 0 0\n"
@@ -393,7 +395,7 @@ def offset_deck(env, vint, count):
     )
     references = math.ceil(count / AMPLIFIERS_PER_REFERENCE)
     for reference in range(references):
-        text += f"xref{reference} vint vss ren vref{reference} sa_ref\n"
+        text += f"xref{reference} vint vss vref ren vref{reference} vw{reference} sa_ref\n"
     for index in range(count):
         reference = index // AMPLIFIERS_PER_REFERENCE
         text += (
