@@ -325,101 +325,38 @@ WRITE_P = [
 ]
 
 # Sense amplifier
-# Both input pairs are split into four fingers a side and drawn as two strips side by side,
-# AABB and BBAA, so that the eight fingers (AABBBBAA) are common-centroid. The end fingers
-# are dummies tied to the shared source.
+# The input pair is split into four fingers a side and drawn as two strips side by side,
+# AABB and BBAA, so that the eight fingers are common-centroid. The end fingers are
+# dummies tied to the shared source.
 
 SENSE_N = [
-    strip("ptail ptail pdr ptail pdb ptail ptail", "dummy rbl rbl refl refl dummy", 1, 0.3),
-    strip("ptail ptail pdb ptail pdr ptail ptail", "dummy refl refl rbl rbl dummy", 1, 0.3, first="rbl"),
-    strip("tail tail xb tail xr tail tail", "dummy pdb pdb pdr pdr dummy", 0.5, 0.5, name="latch"),
-    strip("tail tail xr tail xb tail tail", "dummy pdr pdr pdb pdb dummy", 0.5, 0.5, first="pdb"),
-    strip("ptail tl", "pre", 2, 0.15),
-    strip("tl VSS", "VINT", 0.42, 2),
-    strip("tail VSS", "clk", 2, 0.15),
-    strip("saeb VSS", "SAE", 0.42, 0.15, name="enable"),
-    strip("pre VSS", "saeb", 0.42, 0.15),
-    strip("sae1b VSS", "SAE", 0.42, 1),
-    strip("sae2 VSS", "sae1b", 0.42, 0.15),
-    strip("sae3b VSS", "sae2", 0.42, 1),
-    strip("clk VSS", "sae3b", 1, 0.15),
-    strip("ob xb", "orr", 1, 0.3, name="cross"),
-    strip("orr xr", "ob", 1, 0.3),
-    strip("DONE cmid VSS", "orr ob", 0.84, 0.15),
-    strip("setb VSS", "orr", 0.42, 0.15, name="output"),
-    strip("rstb VSS", "ob", 0.42, 0.15),
-    strip("VSS q0 VSS", "setb q1", 0.84, 0.15),
-    strip("VSS q1 VSS", "rstb q0", 0.84, 0.15),
-    strip("Q VSS", "q0", 1, 0.15),
+    strip("tail tail xr tail xf tail tail", "dummy rbl rbl refl refl dummy", 1, 0.5),
+    strip("tail tail xf tail xr tail tail", "dummy refl refl rbl rbl dummy", 1, 0.5, first="rbl"),
+    strip("tail VSS", "SAE", 2, 0.15),
+    strip("outr xr", "outf", 2, 0.5, name="cross"),
+    strip("outf xf", "outr", 2, 0.5),
+    strip("DONE dmid VSS", "outr outf", 0.84, 0.15),
+    strip("qt s1 VSS", "qn outf", 0.84, 0.15, name="output"),
+    strip("qn r1 VSS", "qt outr", 0.84, 0.15),
+    strip("Q VSS", "qn", 1, 0.15),
 ]
 SENSE_P = [
-    strip("VINT refl", "PCB", 0.5, 0.15),
-    strip("VREF_SA refl", "SAE", 0.84, 0.15),
-    strip("refl refl", "saeb", 0.42, 0.15),
-    strip("xb VINT xr", "clk clk", 0.6, 0.15, align="latch"),
-    strip("saeb VINT", "SAE", 0.84, 0.15, align="enable"),
-    strip("pre VINT", "saeb", 0.84, 0.15),
-    strip("sae1b VINT", "SAE", 0.84, 0.15),
-    strip("sae2 VINT", "sae1b", 0.84, 0.5),
-    strip("sae3b VINT", "sae2", 0.84, 0.15),
-    strip("clk VINT", "sae3b", 2, 0.15),
-    strip("ob VINT orr", "orr ob", 1, 0.3, align="cross"),
-    strip("ob VINT orr", "clk clk", 0.6, 0.15),
-    strip("setb VINT", "orr", 0.84, 0.15, align="output"),
-    strip("rstb VINT", "ob", 0.84, 0.15),
-    strip("VINT s1 q0", "setb q1", 1.68, 0.15),
-    strip("VINT r1 q1", "rstb q0", 1.68, 0.15),
-    strip("Q VINT", "q0", 2, 0.15),
+    strip("rbl rbl", "SAE", 0.42, 0.15),
+    strip("VREF_SA refl", "SAE", 0.42, 0.3),
+    strip("outr VINT outf", "outf outr", 1, 0.5, align="cross"),
+    strip("outr VINT outf", "SAE SAE", 0.42, 0.15),
+    strip("qt VINT qt", "outf qn", 0.84, 0.15, align="output"),
+    strip("qn VINT qn", "outr qt", 0.84, 0.15),
+    strip("Q VINT", "qn", 2, 0.15),
 ]
 
-# Load resistors under the sense amplifier, side by side as one matched pair: ends of each
-# string, segments, length of each.
-RESISTORS = [
-    [(("pdr", "VINT"), 1, 30), (("pdb", "VINT"), 1, 30)],
-]
-REFERENCE_CAP = ("refl", "VINT", 3.0, 3.0)
+REFERENCE_CAP = ("refl", "VINT", 3.2, 3.2)
 
 SENSE_PORTS = ["VINT", "VSS", "VREF_SA", "PCB", "SAE", "Q", "DONE"]
 WRITE_PORTS = ["VPARK", "WEN", "D"]
 
 
-# Poly resistors and the reference capacitor
-
-def draw_resistors(cell, x, y, strings, row=0):
-    """Horizontal res_high_po segments 0.35 wide at a 1.3 um pitch, stacked downwards from y
-    and joined in series on li. Each string has an odd number of segments, so that its two
-    terminal heads lie at opposite ends. Returns the heads as (net, x, y), and the lowest
-    segment. The met4 stubs of lower heads pass beside the heads above them, so the via
-    stacks step along the heads."""
-    heads = []
-    y_top, left, right = y, x, x
-    for ends, segments, length in strings:
-        ys = [y - 1.3 * k for k in range(segments)]
-        for k, yc in enumerate(ys):
-            rect(cell, POLY, x - 2.08, yc - 0.175, x + length + 2.08, yc + 0.175)
-            rect(cell, POLYRES, x, yc - 0.175, x + length, yc + 0.175)
-            for x0 in (x - 2.0, x + length):
-                rect(cell, LICON, x0, yc - 0.095, x0 + 2.0, yc + 0.095)
-                rect(cell, LI, x0 - 0.08, yc - 0.175, x0 + 2.08, yc + 0.175)
-            if k + 1 < segments:
-                x0 = x + length + 1.3 if k % 2 == 0 else x - 1.8
-                rect(cell, LI, x0, ys[k + 1] - 0.175, x0 + 0.5, yc + 0.175)
-        step = (0.35, 1.0, 1.65)
-        for net, (xh, yh, stack) in zip(ends, ((x - 1.0, ys[0], x - step[row % 3]),
-                                                (x + length + 1.0, ys[-1], x + length + step[(row + segments - 1) % 3]))):
-            for k in range(4):
-                square(cell, MCON, xh - 0.54 + 0.36 * k, yh, 0.17)
-            rect(cell, MET1, xh - 0.685, yh - 0.145, xh + 0.685, yh + 0.145)
-            heads.append((net, stack, yh))
-        right = max(right, x + length)
-        row += segments
-        y -= 1.3 * segments
-    bottom = y + 1.3
-    rect(cell, RPM, left - 2.28, bottom - 0.635, right + 2.28, y_top + 0.635)
-    rect(cell, PSDM, left - 2.19, bottom - 0.285, right + 2.19, y_top + 0.285)
-    rect(cell, NPC, left - 2.175, bottom - 0.27, right + 2.175, y_top + 0.27)
-    return heads, bottom, row
-
+# Reference capacitor
 
 def draw_mim(cell, x, y, width, length):
     """MIM capacitor with its met3 plate. Returns the top plate and plate contact points."""
@@ -541,27 +478,17 @@ def draw_column():
     top = layout.create_cell("gc_column")
     gain_cell = draw_cell()
 
-    # resistors under the NMOS row and the reference capacitor left of it
-    def resistors(cell):
-        heads, y, row = [], -3.0, 0
-        for group in RESISTORS:
-            more, low, row = draw_resistors(cell, ROW_START + 2.0, y, group, row)
-            heads += more
-            y = snap(low - 3.0)
-        return heads
-
+    # reference capacitor below the NMOS row
     net_top, net_plate, width, length = REFERENCE_CAP
     cap = dry_run(draw_mim, 0.5, 0.0, width, length)
     extra = {"rbl": [RBL_X], "VINT": [RISER_X], net_top: [cap[0][0]]}
     extra[net_plate].append(cap[1][0])
-    for net, x, _ in dry_run(resistors):
-        extra.setdefault(net, []).append(x)
 
     # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
-    # The resistors and the capacitor reach their tracks from below on met4, so their tracks
-    # are the lowest, clear of the PMOS stubs that come down from above.
+    # The capacitor reaches its tracks from below on met4, so its tracks are the lowest,
+    # clear of the PMOS stubs that come down from above.
     sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
-    sense.assign(0.0, ["VINT", "refl", "pdr", "pdb"], ["rbl", "VSS"])
+    sense.assign(0.0, ["VINT", "refl"], ["rbl", "VSS"])
     sense.span["VSS"] = (0.2, sense.span["VSS"][1])
     sense.draw()
     base = snap(sense.track_y["rbl"] + 1.1)
@@ -576,9 +503,7 @@ def draw_column():
     rect(top, MET2, RBL_X - 0.15, sense.track_y["rbl"], RBL_X + 0.15, base)
     via2(top, RBL_X, sense.track_y["rbl"])
 
-    # resistors and reference capacitor
-    for net, x, y in resistors(top):
-        sense.up(net, x, y)
+    # reference capacitor
     lowest = min(sense.track_y.values())
     for net, (x, y) in zip((net_top, net_plate), draw_mim(top, 0.5, snap(lowest - 5.0), width, length)):
         stub_p(top, x, y, sense.track_y[net])
