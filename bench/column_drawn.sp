@@ -5,6 +5,8 @@ Drawn column write and read
 .param vint={vdd}
 .param vpark=0.25
 .param tsae=4 $ ns from RWL to SAE, the bitline budget of a read at the slow corner
+* SAE is a stimulus here. It stands for the control's sense enable, which the replica of
+* the weakest 1 fires, and it stays high until the end of the read as the completion would hold it.
 .param cycle=20n
 .param period={33*cycle}
 

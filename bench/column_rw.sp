@@ -3,7 +3,8 @@ Column write and read
 * shared reference and park blocks carry the other fifteen columns' sense amplifiers and
 * write drivers, which write the opposite data. The writes run at vint_write, the reads
 * at vint_read, and VINT moves between the two during the hold.
-* Every strobe edge takes 200 ps. SAE rises tsae after RWL falls.
+* Every strobe edge takes 200 ps. SAE rises tsae after RWL falls, standing in for the
+* control's replica-timed sense enable at the typical corner.
 
 * VINT follows VEXT below the switching point and is regulated to 1.55 V above it,
 * unless the run sets vint_write and vint_read itself.

@@ -3,10 +3,10 @@
 
 * local reference
 * refl follows VREF_SA while SAE is low and floats from its rise, loaded about like the
-* bitline, so the latch kicks both inputs alike. The dummy on RBL takes the same channel
-* charge as the half of the switch that lands on refl when it opens.
+* bitline, so the latch kicks both inputs alike. The switch is kept weak because it still
+* conducts while the tail starts to pull the inputs down. A dummy on RBL was left out,
+* because its gate coupled SAE onto the floating bitline before the switch opened.
 xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, little restore while the tail fires
-xrdum RBL SAE RBL VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the switch's channel
 xcref refl VINT sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22 fF, with the wire about the bitline
 
 * StrongARM latch

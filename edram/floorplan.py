@@ -1,6 +1,7 @@
 """Size of a drawn cell, from its GDS bounding box."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -33,6 +34,18 @@ def cell_size_um(path, name):
     return box.width(), box.height()
 
 
+def check_netlist(path, name):
+    """The extracted netlist that signoff hands over must define the cell that is measured."""
+    path = Path(path)
+    if not path.is_file():
+        raise FloorplanError(f"no netlist at {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return
+    raise FloorplanError(f"{path} defines no subcircuit {name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the width and height of a drawn cell.")
     parser.add_argument("--gds", default=DEFAULT_GDS)
@@ -40,6 +53,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     print(f"floorplan: reading {options.cell} from {options.gds}", file=sys.stderr)
     try:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            check_netlist(os.environ["SIGNOFF_NETLIST"], options.cell)
         width, height = cell_size_um(options.gds, options.cell)
     except FloorplanError as error:
         print(f"floorplan: {error}", file=sys.stderr)

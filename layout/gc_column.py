@@ -341,7 +341,6 @@ SENSE_N = [
     strip("Q VSS", "qn", 1, 0.15),
 ]
 SENSE_P = [
-    strip("rbl rbl", "SAE", 0.42, 0.15),
     strip("VREF_SA refl", "SAE", 0.42, 0.3),
     strip("outr VINT outf", "outf outr", 1, 0.5, align="cross"),
     strip("outr VINT outf", "SAE SAE", 0.42, 0.15),

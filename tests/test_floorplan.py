@@ -68,3 +68,16 @@ def test_empty_cell_fails(tmp_path):
     write_cell(path, "gc_column", [])
     with pytest.raises(floorplan.FloorplanError):
         floorplan.cell_size_um(path, "gc_column")
+
+
+def test_netlist_must_define_the_cell(tmp_path):
+    print("checking the netlist check with and without the cell")
+    good = tmp_path / "good.spice"
+    good.write_text("* extracted\n.subckt gc_column VINT VSS\n.ends\n")
+    floorplan.check_netlist(good, "gc_column")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt sense_amp VINT VSS\n.ends\n")
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.check_netlist(bad, "gc_column")
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.check_netlist(tmp_path / "none.spice", "gc_column")
