@@ -6,8 +6,9 @@
 * bitline, so the latch kicks both inputs alike. The switch is kept weak because it still
 * conducts while the tail starts to pull the inputs down. A dummy on RBL was left out,
 * because its gate coupled SAE onto the floating bitline before the switch opened.
-xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, little restore while the tail fires
-xcref refl VINT sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22 fF, with the wire about the bitline
+xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ settles refl within a clock phase
+xrdum RBL SAE RBL VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the switch
+xcref VSS refl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MOS capacitor about the bitline's
 
 * StrongARM latch
 * A stored 1 pulls RBL below refl, so outf falls.

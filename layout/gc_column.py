@@ -22,13 +22,16 @@ ROWS = 16
 WBL_X, RBL_X = 0.6, 6.24
 
 # Periphery geometry
+# Every device row faces the channel above it and reaches its tracks on met2. Tracks are
+# met3, risers between channels and the two supply spines are met4, so a riser can cross
+# any row. The spines sit at the edges, where no row has a terminal.
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.4
-ROW_START = 8.4
-GAP = {"n": 1.2, "p": 1.5}
-STUB_PITCH = {"n": 0.45, "p": 0.7}
-RAIL_X = ROW_START - 0.8
-RISER_X = 6.9
+PITCH = 0.45
+PAD_PITCH = 0.7
+ROW_LEFT, ROW_RIGHT = 0.4, 5.85
+VSS_SPINE_X, VINT_SPINE_X = 0.35, 6.35
+RISER_LEFT, RISER_RIGHT, RISER_PITCH = 1.0, 5.7, 0.65
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -162,75 +165,94 @@ def draw_cell():
     return cell
 
 
+
 # Periphery strips
 #
 # A strip is one diffusion with its gate fingers. Fingers of the first gate net join a poly
 # bar on the channel side, contacted beyond the left end; fingers of a second net join a bar
 # on the rail side, contacted beyond the right end. A "dummy" finger is tied to the outer
-# diffusion on both sides. Rows are drawn in a local frame with the rail at y = 0 and the
-# channel towards +y; the PMOS row is mirrored.
+# diffusion on both sides. Every row is drawn in a local frame with its rail at y = 0 and
+# its channel above.
 
 BOTTOM = 1.4
 
 
+def strip(diffs, gates, w, l, first=None):
+    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l, "first": first}
+
+
 class Row:
-    def __init__(self, cell, kind, strips, routed):
-        self.cell, self.kind, self.strips, self.routed = cell, kind, strips, routed
-        self.sign = 1 if kind == "n" else -1
+    def __init__(self, kind, strips):
+        self.kind, self.strips = kind, strips
         self.rail = "VSS" if kind == "n" else "VINT"
-        self.origin = 0.0
+        self.top = BOTTOM + max(one["w"] for one in strips) if strips else BOTTOM
+        self.place()
 
-    def y(self, local):
-        return self.origin + self.sign * local
+    def columns(self, x0, one):
+        """Points that need a stub pitch to their neighbours: (x, level), with levels
+        "mid" for diffusion contacts and "top" or "bottom" for gate pads."""
+        length, gates = one["l"], one["gates"]
+        sd = snap(max(0.29, PITCH - length))
+        offset = snap(PITCH - sd / 2)
+        real = [net for net in gates if net != "dummy"]
+        first = one["first"] or real[0]
+        second = next((net for net in real if net != first), None)
+        x1 = x0 + sd + len(gates) * (length + sd)
+        points = [(snap(x0 + sd / 2 + k * (length + sd)), "mid") for k in range(len(one["diffs"]))]
+        points.append((x0 - offset, "top"))
+        if second:
+            points.append((x1 + offset, "bottom"))
+        for k, net in enumerate(gates):
+            if net == "dummy":
+                centre = x0 + sd + k * (length + sd) + length / 2
+                points.append((centre, "top" if k == len(gates) - 1 else "bottom"))
+        return points, x1, sd, offset, first, second
 
-    def rect(self, layer, x1, y1, x2, y2):
-        rect(self.cell, layer, x1, self.y(y1), x2, self.y(y2))
+    def place(self):
+        """Pack the strips left to right, each as close as its stubs and pads allow."""
+        self.placed, previous = [], []
+        for one in self.strips:
+            points, *_ = self.columns(0.0, one)
+            x0 = ROW_LEFT - min(x for x, _ in points)
+            for xp, level_p in previous:
+                for x, level in points:
+                    gap = PAD_PITCH if level == level_p and level != "mid" else PITCH
+                    x0 = max(x0, xp + gap - x)
+            x0 = snap(x0)
+            points, x1, sd, offset, first, second = self.columns(x0, one)
+            if max(x for x, _ in points) > ROW_RIGHT + 1e-6:
+                raise ValueError(f"row {self.kind} does not fit the pitch: {[s['diffs'] for s in self.strips]}")
+            self.placed.append((one, x0, x1, sd, offset, first, second))
+            previous = points
 
-    def place(self, x_start, anchors=None):
-        """Work out where every strip and terminal goes, before anything is drawn."""
-        pitch = STUB_PITCH[self.kind]
-        x = x_start
-        self.anchors, self.terminals, self.placed = {}, [], []
-        for strip in self.strips:
-            if strip["align"]:
-                x = max(x, anchors[strip["align"]])
-            if strip["name"]:
-                self.anchors[strip["name"]] = x
-            width, length, gates = strip["w"], strip["l"], strip["gates"]
-            sd = snap(max(0.29, pitch - length))
-            offset = snap(pitch - sd / 2)
-            real = [net for net in gates if net != "dummy"]
-            first = strip["first"] or real[0]
-            second = next((net for net in real if net != first), None)
-            x0 = x + offset
-            x1 = x0 + sd + len(gates) * (length + sd)
-            self.placed.append((strip, x0, x1, sd, offset, first, second))
-            for k, net in enumerate(strip["diffs"]):
-                if net != self.rail and net in self.routed:
-                    self.terminals.append((net, snap(x0 + sd / 2 + k * (length + sd)), BOTTOM + width / 2))
-            self.terminals.append((first, x0 - offset, BOTTOM + width + 0.505))
+        # terminals that reach the channel
+        self.terminals = []
+        for one, x0, x1, sd, offset, first, second in self.placed:
+            for k, net in enumerate(one["diffs"]):
+                if net != self.rail:
+                    self.terminals.append((net, snap(x0 + sd / 2 + k * (one["l"] + sd)), BOTTOM + one["w"] / 2))
+            self.terminals.append((first, x0 - offset, self.top + 0.505))
             if second:
                 self.terminals.append((second, x1 + offset, BOTTOM - 0.505))
-            x = x1 + offset + GAP[self.kind] + pitch
-        self.start, self.end = x_start - 1.2, x
-        self.top = BOTTOM + max(strip["w"] for strip in self.strips)
 
-    def draw(self, origin):
-        self.origin = origin
-        for strip, x0, x1, sd, offset, first, second in self.placed:
-            width, length = strip["w"], strip["l"]
-            diffs, gates = strip["diffs"], strip["gates"]
+    def draw(self, cell, origin):
+        self.cell, self.origin = cell, origin
+        for one, x0, x1, sd, offset, first, second in self.placed:
+            width, length = one["w"], one["l"]
+            diffs, gates = one["diffs"], one["gates"]
             bottom, top_edge = BOTTOM, BOTTOM + width
 
-            # diffusion and implant
+            # diffusion
             self.rect(DIFF, x0, bottom, x1, top_edge)
-            implant = NSDM if self.kind == "n" else PSDM
-            self.rect(implant, x0 - 0.125, bottom - 0.125, x1 + 0.125, top_edge + 0.125)
+
+            # The upper bars and pads of every strip sit above the widest strip of the row,
+            # clear of its diffusion.
+            top_edge = self.top
 
             # source and drain contacts
             for k, net in enumerate(diffs):
                 xc = snap(x0 + sd / 2 + k * (length + sd))
-                self.contact_column(xc, bottom, top_edge)
+                self.contact_column(xc, bottom, bottom + width)
                 if net == self.rail:
                     self.rect(MET1, xc - 0.13, 0.24, xc + 0.13, bottom + width / 2)
 
@@ -242,12 +264,12 @@ class Row:
                     upper = k == len(gates) - 1
                     pad = top_edge + 0.505 if upper else bottom - 0.505
                     self.rect(POLY, left, bottom - 0.13 if upper else pad - 0.165, left + length,
-                              pad + 0.165 if upper else top_edge + 0.13)
+                              pad + 0.165 if upper else bottom + width + 0.13)
                     self.tie(centre, pad, snap(left + length + sd / 2) if upper else snap(left - sd / 2))
                 elif net == first:
                     self.rect(POLY, left, bottom - 0.13, left + length, top_edge + 0.67)
                 else:
-                    self.rect(POLY, left, bottom - 0.67, left + length, top_edge + 0.13)
+                    self.rect(POLY, left, bottom - 0.67, left + length, bottom + width + 0.13)
 
             # gate bars and their contacts
             last = max(f for f, net in zip(fingers, gates) if net == first) + length
@@ -257,7 +279,16 @@ class Row:
                 start = min(f for f, net in zip(fingers, gates) if net == second)
                 self.rect(POLY, start, bottom - 0.67, x1 + offset, bottom - 0.34)
                 self.gate_contact(x1 + offset, bottom - 0.505)
-        self.draw_rail(self.start, self.end)
+        # one implant over the whole row, so that no notch between strips is too narrow
+        if self.placed:
+            implant = NSDM if self.kind == "n" else PSDM
+            left = min(x0 for _, x0, *_ in self.placed) - 0.125
+            right = max(x1 for _, _, x1, *_ in self.placed) + 0.125
+            self.rect(implant, left, BOTTOM - 0.125, right, self.top + 0.125)
+        self.draw_rail()
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(self.cell, layer, x1, self.origin + y1, x2, self.origin + y2)
 
     def contact_column(self, xc, y0, y1):
         count = max(1, int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6))
@@ -288,209 +319,273 @@ class Row:
         self.rect(LI, min(x - 0.165, diff_x - 0.085), y - 0.165, max(x + 0.165, diff_x + 0.085), y + 0.165)
         self.rect(LI, diff_x - 0.085, min(y, BOTTOM + 0.1), diff_x + 0.085, max(y, BOTTOM + 0.1))
 
-    def draw_rail(self, x0, x1):
-        self.rect(MET1, x0, 0, x1, 0.48)
-        self.rect(TAP, x0 + 0.1, 0.1, x1 - 0.1, 0.38)
-        self.rect(PSDM if self.kind == "n" else NSDM, x0 - 0.025, -0.025, x1 + 0.025, 0.505)
-        count = int((x1 - x0 - 0.7) / 0.34)
+    def draw_rail(self):
+        # The rail, its tap and implant run edge to edge, so neighbouring columns merge them.
+        # The tap stops short of the edges to stay enclosed by the well of a single column.
+        self.rect(MET1, 0, 0, CELL_WIDTH, 0.48)
+        self.rect(TAP, 0.2, 0.1, CELL_WIDTH - 0.2, 0.38)
+        self.rect(PSDM if self.kind == "n" else NSDM, 0, -0.025, CELL_WIDTH, 0.505)
+        count = int((CELL_WIDTH - 0.8) / 0.34)
         for k in range(count):
-            xc = x0 + 0.4 + 0.34 * k
+            xc = 0.5 + 0.34 * k
             self.rect(LICON, xc - 0.085, 0.155, xc + 0.085, 0.325)
-            if k % 2 == 0 and k + 1 < count:
+            if k % 2 == 0 and abs(xc - VSS_SPINE_X) > 0.3 and abs(xc - VINT_SPINE_X) > 0.3:
                 self.rect(MCON, xc - 0.085, 0.155, xc + 0.085, 0.325)
-        self.rect(LI, x0 + 0.1, 0.1, x1 - 0.1, 0.38)
+        self.rect(LI, 0.3, 0.1, CELL_WIDTH - 0.3, 0.38)
         if self.kind == "p":
-            self.rect(NWELL, x0 - 0.3, -0.3, x1 + 0.3, self.top + 1.0)
+            self.rect(NWELL, 0, -0.3, CELL_WIDTH, self.top + 1.0)
+        label(self.cell, MET1, 0.1, self.origin + 0.24, self.rail)
+
+        # rail to its spine
+        x = VSS_SPINE_X if self.kind == "n" else VINT_SPINE_X
+        stack(self.cell, x, self.origin + 0.24, MET1, MET4)
 
 
-def strip(diffs, gates, w, l, name=None, align=None, first=None):
-    return {"diffs": diffs.split(), "gates": gates.split(), "w": w, "l": l, "name": name, "align": align,
-            "first": first}
+# Contacts between layers
+
+def stack(cell, x, y, low, high):
+    """Vias from one metal to a higher one at a point, with their landing pads."""
+    order = [MET1, MET2, MET3, MET4]
+    pads = {MET1: (0.13, 0.16), MET2: (0.14, 0.19), MET3: (0.19, 0.32), MET4: (0.165, 0.165)}
+    vias = {MET1: (VIA1, 0.15), MET2: (VIA2, 0.2), MET3: (VIA3, 0.2)}
+    levels = order[order.index(low):order.index(high) + 1]
+    for layer in levels:
+        half_x, half_y = pads[layer]
+        rect(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
+    for layer in levels[:-1]:
+        via, size = vias[layer]
+        square(cell, via, x, y, size)
 
 
-# Precharge and write driver
-
-PRECHARGE_P = [strip("VINT rbl", "PCB", 0.5, 0.15)]
-
-WRITE_N = [
-    strip("wenb VSS", "WEN", 0.42, 0.15),
-    strip("db dmid VSS", "D WEN", 0.84, 0.15),
-    strip("wbl nmid VSS", "db WEN", 1, 0.15),
-    strip("wbl VPARK", "wenb", 0.84, 0.15),
-]
-WRITE_P = [
-    strip("wenb VINT", "WEN", 0.84, 0.15),
-    strip("VINT db VINT", "D WEN", 0.84, 0.15),
-    strip("VINT pmid wbl", "wenb db", 2, 0.15),
-]
-
-# Sense amplifier
-# The input pair is split into four fingers a side and drawn as two strips side by side,
-# AABB and BBAA, so that the eight fingers are common-centroid. The end fingers are
-# dummies tied to the shared source.
-
-SENSE_N = [
-    strip("tail tail xr tail xf tail tail", "dummy rbl rbl refl refl dummy", 1, 0.5),
-    strip("tail tail xf tail xr tail tail", "dummy refl refl rbl rbl dummy", 1, 0.5, first="rbl"),
-    strip("tail VSS", "SAE", 2, 0.15),
-    strip("outr xr", "outf", 2, 0.5, name="cross"),
-    strip("outf xf", "outr", 2, 0.5),
-    strip("DONE dmid VSS", "outr outf", 0.84, 0.15),
-    strip("qt s1 VSS", "qn outf", 0.84, 0.15, name="output"),
-    strip("qn r1 VSS", "qt outr", 0.84, 0.15),
-    strip("Q VSS", "qn", 1, 0.15),
-]
-SENSE_P = [
-    strip("VREF_SA refl", "SAE", 0.42, 0.3),
-    strip("outr VINT outf", "outf outr", 1, 0.5, align="cross"),
-    strip("outr VINT outf", "SAE SAE", 0.42, 0.15),
-    strip("qt VINT qt", "outf qn", 0.84, 0.15, align="output"),
-    strip("qn VINT qn", "outr qt", 0.84, 0.15),
-    strip("Q VINT", "qn", 2, 0.15),
-]
-
-REFERENCE_CAP = ("refl", "VINT", 3.2, 3.2)
-
-SENSE_PORTS = ["VINT", "VSS", "VREF_SA", "PCB", "SAE", "Q", "DONE"]
-WRITE_PORTS = ["VPARK", "WEN", "D"]
+def vertical(cell, layer, x, y0, y1, half):
+    """A vertical wire that also covers the vias at both ends."""
+    rect(cell, layer, x - half, min(y0, y1) - 0.165, x + half, max(y0, y1) + 0.165)
 
 
-# Reference capacitor
+# Device rows and their channels
 
-def draw_mim(cell, x, y, width, length):
-    """MIM capacitor with its met3 plate. Returns the top plate and plate contact points."""
-    rect(cell, CAPM, x, y, x + width, y + length)
-    rect(cell, MET3, x - 0.14, y - 0.14, x + width + 0.86, y + length + 0.14)
-    top = (x + width / 2, y + length / 2)
-    square(cell, VIA3, *top, 0.2)
-    plate = (x + width + 0.45, y + length - 0.4)
-    square(cell, VIA3, *plate, 0.2)
-    return top, plate
+class Stack:
+    """Rows one above the other, each with a channel of met3 tracks above it. A net with
+    terminals in several channels gets a track in each, joined by met4 risers."""
 
+    def __init__(self, cell, rows, ports, extra=None, high=None, blocked=None, lanes=None):
+        self.cell, self.rows, self.ports = cell, rows, ports
+        self.lanes = lanes
+        self.extra = extra or {}
+        self.high = high or {}
+        self.blocked = blocked or []
 
-# Column
+        # channels in which each net has a terminal
+        self.uses = {}
+        for index, row in enumerate(rows):
+            for net, x, _ in row.terminals:
+                self.uses.setdefault(net, set()).add(index)
+        for (net, index), points in self.extra.items():
+            self.uses.setdefault(net, set()).add(index)
+        counts = {}
+        for index, row in enumerate(rows):
+            for net, _, _ in row.terminals:
+                counts[(net, index)] = counts.get((net, index), 0) + 1
+        self.local = {net for net, channels in self.uses.items()
+                      if len(channels) == 1 and counts.get((net, min(channels)), 0) < 2
+                      and net not in ports and (net, min(channels)) not in self.extra}
 
-def stub_n(cell, x, y, track_y):
-    via1(cell, x, y)
-    rect(cell, MET2, x - 0.14, min(y, track_y), x + 0.14, max(y, track_y))
-    via2(cell, x, track_y)
-
-
-def stack_p(cell, x, y):
-    """Via stack from met1 to met4 at a PMOS or resistor terminal."""
-    square(cell, VIA1, x, y, 0.15)
-    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect(cell, MET2, x - 0.14, y - 0.19, x + 0.14, y + 0.19)
-    square(cell, VIA2, x, y, 0.2)
-    rect(cell, MET3, x - 0.19, y - 0.32, x + 0.19, y + 0.32)
-    square(cell, VIA3, x, y, 0.2)
-
-
-def stub_p(cell, x, y, track_y):
-    rect(cell, MET4, x - 0.165, min(y, track_y) - 0.165, x + 0.165, max(y, track_y) + 0.165)
-    square(cell, VIA3, x, track_y, 0.2)
-
-
-class Block:
-    """An NMOS row, a channel of met3 tracks above it and a PMOS row above the channel."""
-
-    def __init__(self, cell, strips_n, strips_p, ports, extra):
-        self.cell, self.ports = cell, ports
-        uses = [net for one in strips_n + strips_p for net in one["diffs"] + one["gates"]]
-        routed = ({net for net in uses if uses.count(net) > 1} | set(ports) | set(extra)) - {"dummy"}
-        self.row_n = Row(cell, "n", strips_n, routed)
-        self.row_p = Row(cell, "p", strips_p, routed)
-        self.row_n.place(ROW_START)
-        self.row_p.place(ROW_START, self.row_n.anchors)
-
-        # every point at which a net meets its track
-        self.reach = {net: [] for net in routed}
-        for net, x, _ in self.row_n.terminals + self.row_p.terminals:
-            self.reach[net].append(x)
-        self.reach["VSS"].append(RAIL_X)
-        self.reach["VINT"].append(RAIL_X)
-        for net, points in extra.items():
-            self.reach[net] += points
-
-    def assign(self, origin, low, high):
-        """Give each net a track: those of low at the bottom of the channel and those of high at
-        its top, one a track, and the rest packed left to right, several to a track where their
-        spans do not overlap."""
-        span = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in self.reach.items()}
-        tracks = []
-        for net in sorted(set(span) - set(low) - set(high), key=lambda net: span[net]):
-            for track in tracks:
-                if span[track[-1]][1] + 0.3 <= span[net][0]:
-                    track.append(net)
+    def plan_risers(self, more):
+        """A met4 x for every hop of a net between the channels it uses, apart from every
+        other hop whose channel range overlaps. more lists extra hops as (net, low, high)."""
+        hops = []
+        for net, channels in self.uses.items():
+            ordered = sorted(channels)
+            hops += [(net, a, b) for a, b in zip(ordered, ordered[1:])]
+        hops += more
+        hops.sort(key=lambda hop: (hop[2] - hop[1], hop[1]), reverse=True)
+        limits = dict(self.lanes or {})
+        lanes = [snap(RISER_LEFT + RISER_PITCH * k) for k in range(int((RISER_RIGHT - RISER_LEFT) / RISER_PITCH) + 1)]
+        self.risers = []
+        for net, a, b in hops:
+            low, high = limits.get(net, (RISER_LEFT, RISER_RIGHT))
+            for x in [lane for lane in lanes if low - 1e-6 <= lane <= high + 1e-6]:
+                clash = any(abs(x - xo) < RISER_PITCH - 1e-6 and no != net
+                            and (a < bo and ao < b or frozenset(((net, a, b), (no, ao, bo))) in self.apart)
+                            for no, ao, bo, xo in self.risers)
+                clash = clash or any(low <= x <= high and a <= row < b for row, low, high in self.blocked)
+                if not clash:
+                    self.risers.append((net, a, b, x))
                     break
             else:
-                tracks.append([net])
-        order = [[net] for net in low] + tracks + [[net] for net in high]
-        first = snap(origin + self.row_n.top + 1.4)
-        self.span = span
-        self.track_y = {net: snap(first + TRACK_PITCH * k) for k, track in enumerate(order) for net in track}
+                raise ValueError(f"no lane for {net} between channels {a} and {b}")
 
-        # The VSS track joins the wide plate strip, which needs 0.4 um to other met3.
-        self.track_y["VSS"] += -0.1 if low[:1] == ["VSS"] else 0.1
+    def place(self, y0, more=(), ends=None):
+        """Plan the risers, lay out rows and tracks, and plan again with every pair of risers
+        that turned out to overlap kept apart."""
+        self.apart = set()
+        for attempt in range(40):
+            self.layout_once(y0, more, ends)
+            overlaps = self.overlaps()
+            if not overlaps:
+                return
+            self.apart |= overlaps
+        raise ValueError("risers still overlap after 40 plans")
 
-        self.origin = origin
-        high_edge = max(self.track_y.values()) + TRACK_WIDTH / 2
-        self.p_origin = snap(high_edge + 0.3 + self.row_p.top + 1.025)
+    def span_y(self, net, a, b):
+        ends = [self.track_y[(net, index)] if 0 <= index < len(self.rows) else self.ends.get(net) for index in (a, b)]
+        ends = [self.top if y is None else y for y in ends]
+        return min(ends), max(ends)
+
+    def overlaps(self):
+        found = set()
+        for k, (net, a, b, x) in enumerate(self.risers):
+            y0, y1 = self.span_y(net, a, b)
+            for other, c, d, xo in self.risers[k + 1:]:
+                if other == net or abs(x - xo) >= RISER_PITCH - 1e-6:
+                    continue
+                z0, z1 = self.span_y(other, c, d)
+                if y0 < z1 + 0.5 and z0 < y1 + 0.5:
+                    found.add(frozenset(((net, a, b), (other, c, d))))
+        return found
+
+    def layout_once(self, y0, more=(), ends=None):
+        self.ends = dict(ends or {})
+        self.plan_risers(list(more))
+        reach = {}
+        for index, row in enumerate(self.rows):
+            for net, x, _ in row.terminals:
+                reach.setdefault((net, index), []).append(x)
+        for key, points in self.extra.items():
+            reach.setdefault(key, []).extend(points)
+        for net, a, b, x in self.risers:
+            for index in (a, b):
+                if index < len(self.rows):
+                    reach.setdefault((net, index), []).append(x)
+        self.reach = reach
+
+        # rows and tracks from the bottom up
+        self.origins, self.track_y, self.span = [], {}, {}
+        y = y0
+        for index, row in enumerate(self.rows):
+            self.origins.append(y)
+            nets = sorted({net for (net, channel) in reach if channel == index and net not in self.local})
+            span = {}
+            for net in nets:
+                xs = reach[(net, index)]
+                span[net] = (0.0, CELL_WIDTH) if net in self.ports else (min(xs) - 0.3, max(xs) + 0.3)
+            top = [net for net in self.high.get(index, []) if net in span]
+            tracks = []
+            for net in sorted(set(span) - set(top), key=lambda net: span[net]):
+                for track in tracks:
+                    if span[track[-1]][1] + 0.3 <= span[net][0]:
+                        track.append(net)
+                        break
+                else:
+                    tracks.append([net])
+            tracks += [[net] for net in top]
+            first = snap(y + row.top + 1.4)
+            for k, track in enumerate(tracks):
+                for net in track:
+                    self.track_y[(net, index)] = snap(first + TRACK_PITCH * k)
+                    self.span[(net, index)] = span[net]
+            last = first + TRACK_PITCH * (len(tracks) - 1) if tracks else y + row.top + 0.7
+            y = snap(last + TRACK_WIDTH / 2 + 0.7)
+        self.top = y
 
     def draw(self):
         cell = self.cell
-        self.row_n.draw(self.origin)
-        self.row_p.draw(self.p_origin)
+        for index, row in enumerate(self.rows):
+            row.draw(cell, self.origins[index])
 
-        # stubs from the device rows
-        for net, x, y in self.row_n.terminals:
-            stub_n(cell, x, self.row_n.y(y), self.track_y[net])
-        for net, x, y in self.row_p.terminals:
-            self.up(net, x, self.row_p.y(y))
-
-        # rails to their tracks
-        stub_n(cell, RAIL_X, self.origin + 0.24, self.track_y["VSS"])
-        self.up("VINT", RAIL_X, self.p_origin - 0.24)
+            # stubs from the row up to its tracks, or straight joins for local nets
+            local = {}
+            for net, x, y in row.terminals:
+                y = self.origins[index] + y
+                if net in self.local:
+                    local.setdefault(net, []).append((x, y))
+                    continue
+                via1(cell, x, y)
+                track = self.track_y[(net, index)]
+                rect(cell, MET2, x - 0.14, y, x + 0.14, track)
+                via2(cell, x, track)
+            for net, points in local.items():
+                if len(points) > 1:
+                    raise ValueError(f"local net {net} has {len(points)} terminals")
 
         # tracks, labelled where they are ports
-        for net, y in self.track_y.items():
-            x0, x1 = self.span[net]
+        for (net, index), y in self.track_y.items():
+            x0, x1 = self.span[(net, index)]
             rect(cell, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
             if net in self.ports:
                 label(cell, MET3, x0 + 0.2, y, net)
 
-    def up(self, net, x, y):
-        """Reach a track on met4 from a met1 terminal."""
-        stack_p(self.cell, x, y)
-        stub_p(self.cell, x, y, self.track_y[net])
+        # risers between channels
+        for net, a, b, x in self.risers:
+            ends = []
+            for index in (a, b):
+                if 0 <= index < len(self.rows):
+                    ends.append(self.track_y[(net, index)])
+                    square(cell, VIA3, x, ends[-1], 0.2)
+                else:
+                    ends.append(self.ends[net])
+            vertical(cell, MET4, x, ends[0], ends[1], 0.165)
+
+    def riser_x(self, net, a, b):
+        return next(x for n, lo, hi, x in self.risers if (n, lo, hi) == (net, a, b))
 
 
-def dry_run(draw, *args):
-    """What a drawing function returns, without keeping what it draws."""
-    scratch = layout.create_cell("scratch")
-    result = draw(scratch, *args)
-    layout.delete_cell(scratch.cell_index())
-    return result
 
+# Sense amplifier rows, from the bottom edge up
+# The input pair is four fingers a side in two strips, A B and B A in two rows, so the pair
+# is common-centroid. Each strip ends in a dummy tied to the drain beside it, one on each
+# drain, so both drains carry the same.
+
+SENSE_ROWS = [
+    ("n", [strip("qn r1 VSS", "qt outr", 0.84, 0.15), strip("qt s1 VSS", "qn outf", 0.84, 0.15),
+           strip("Q VSS", "qn", 1, 0.15)]),
+    ("p", [strip("qt VINT qt", "outf qn", 0.84, 0.15), strip("qn VINT qn", "outr qt", 0.84, 0.15),
+           strip("Q VINT", "qn", 2, 0.15)]),
+    ("n", [strip("DONE dmid VSS", "outr outf", 0.84, 0.15), strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
+    ("p", [strip("outr VINT outf", "outf outr", 1, 0.5), strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
+    ("n", [strip("VSS VSS VSS VSS", "refl refl refl", 1, 1)]),
+    ("n", [strip("outr xr", "outf", 2, 0.5), strip("outf xf", "outr", 2, 0.5)]),
+    ("n", [strip("xr xr tail xf xf", "dummy rbl refl dummy", 2, 0.5)]),
+    ("n", [strip("xf xf tail xr xr", "dummy refl rbl dummy", 2, 0.5, first="rbl")]),
+    ("p", [strip("VREF_SA refl", "SAE", 0.84, 0.15), strip("rbl rbl", "SAE", 0.84, 0.15),
+           strip("VINT rbl", "PCB", 0.5, 0.15)]),
+]
+SENSE_PORTS = ["VREF_SA", "PCB", "SAE", "DONE", "VSS"]
+
+# Write driver rows, from the array up
+WRITE_ROWS = [
+    ("n", [strip("wbl nmid VSS", "db WEN", 1, 0.15), strip("wbl VPARK", "wenb", 0.84, 0.15)]),
+    ("p", [strip("wenb VINT", "WEN", 0.84, 0.15), strip("VINT db VINT", "D WEN", 0.84, 0.15),
+           strip("VINT pmid wbl", "wenb db", 2, 0.15)]),
+    ("n", [strip("wenb VSS", "WEN", 0.42, 0.15), strip("db dmid VSS", "D WEN", 0.84, 0.15)]),
+]
+WRITE_PORTS = ["VPARK", "WEN"]
+
+
+# Column
 
 def draw_column():
     top = layout.create_cell("gc_column")
     gain_cell = draw_cell()
 
-    # reference capacitor below the NMOS row
-    net_top, net_plate, width, length = REFERENCE_CAP
-    cap = dry_run(draw_mim, 0.5, 0.0, width, length)
-    extra = {"rbl": [RBL_X], "VINT": [RISER_X], net_top: [cap[0][0]]}
-    extra[net_plate].append(cap[1][0])
+    # sense amplifier and precharge from the bottom edge up to the array
+    # The read bitline comes down from the array into the top channel, and the array's VSS
+    # plate meets the VSS track above it.
+    rows = [Row(kind, strips) for kind, strips in SENSE_ROWS]
+    last = len(rows) - 1
+    sense = Stack(top, rows, SENSE_PORTS, extra={("rbl", last): [RBL_X], ("VSS", last): [VSS_SPINE_X]},
+                  high={last: ["rbl", "VSS"]})
+    sense.place(0.0, more=[("Q", -1, 0)], ends={"Q": 0.0})
 
-    # sense amplifier and precharge below the array, read bitline and VSS on the top tracks
-    # The capacitor reaches its tracks from below on met4, so its tracks are the lowest,
-    # clear of the PMOS stubs that come down from above.
-    sense = Block(top, SENSE_N, PRECHARGE_P + SENSE_P, SENSE_PORTS, extra)
-    sense.assign(0.0, ["VINT", "refl"], ["rbl", "VSS"])
-    sense.span["VSS"] = (0.2, sense.span["VSS"][1])
+    # The VSS track joins the wide plate, which needs 0.4 um to other met3.
+    sense.track_y[("VSS", last)] += 0.1
     sense.draw()
-    base = snap(sense.track_y["rbl"] + 1.1)
+    vss_y = sense.track_y[("VSS", last)]
+    square(top, VIA3, VSS_SPINE_X, vss_y, 0.2)
+    square(top, MET4, VSS_SPINE_X, vss_y, 0.33)
+    vertical(top, MET4, VSS_SPINE_X, 0.24, vss_y, 0.15)
+    label(top, MET4, sense.riser_x("Q", -1, 0), 0.1, "Q")
+    base = snap(vss_y + 1.0)
 
     # array
     for row in range(ROWS):
@@ -498,31 +593,37 @@ def draw_column():
         label(top, MET1, 0.1, base + CELL_PITCH * row + 0.9, f"WWL{row}")
         label(top, MET1, 0.1, base + CELL_PITCH * row + 3.55, f"RWL{row}")
     height = base + CELL_PITCH * ROWS
-    rect(top, MET3, 0.2, sense.track_y["VSS"], 3.68, base)
-    rect(top, MET2, RBL_X - 0.15, sense.track_y["rbl"], RBL_X + 0.15, base)
-    via2(top, RBL_X, sense.track_y["rbl"])
+    rect(top, MET3, 0.2, vss_y - TRACK_WIDTH / 2, 3.68, base)
+    rbl_y = sense.track_y[("rbl", last)]
+    rect(top, MET2, RBL_X - 0.1, rbl_y, RBL_X + 0.1, base)
+    via2(top, RBL_X, rbl_y)
 
-    # reference capacitor
-    lowest = min(sense.track_y.values())
-    for net, (x, y) in zip((net_top, net_plate), draw_mim(top, 0.5, snap(lowest - 5.0), width, length)):
-        stub_p(top, x, y, sense.track_y[net])
-
-    # write driver above the array, write bitline and VSS on the bottom tracks
-    write = Block(top, WRITE_N, WRITE_P, WRITE_PORTS, {"wbl": [WBL_X], "VINT": [RISER_X], "VSS": [0.2]})
-    write.assign(snap(height + 0.4 - write.row_n.top - 1.4), ["VSS", "wbl"], [])
-    write.span["VSS"] = (0.2, write.span["VSS"][1])
+    # write driver above the array
+    # The write bitline leaves the array on met2, steps onto met3 clear of the VSS plate and
+    # climbs on met4 to its track. The plate reaches the first rail on met3 beside it.
+    rows = [Row(kind, strips) for kind, strips in WRITE_ROWS]
+    start = snap(height + 2.4)
+    jog = snap(height + 1.5)
+    write = Stack(top, rows, WRITE_PORTS, lanes={"wbl": (RISER_LEFT, RISER_LEFT)})
+    write.place(start, more=[("wbl", -1, 0), ("D", 2, 3)], ends={"wbl": jog, "D": None})
+    write.ends["D"] = write.top
     write.draw()
-    rect(top, MET3, 0.2, height, 3.68, write.track_y["VSS"])
-    rect(top, MET2, WBL_X - 0.15, height, WBL_X + 0.15, write.track_y["wbl"])
-    via2(top, WBL_X, write.track_y["wbl"])
+    wbl_x = write.riser_x("wbl", -1, 0)
+    rect(top, MET2, WBL_X - 0.1, height, WBL_X + 0.1, jog)
+    via2(top, WBL_X, jog)
+    rect(top, MET3, WBL_X - 0.2, jog - 0.2, wbl_x + 0.2, jog + 0.2)
+    square(top, VIA3, wbl_x, jog, 0.2)
+    rect(top, MET3, 2.6, height, 3.68, start + 0.6)
+    for x in (2.9, 3.4):
+        stack(top, x, start + 0.24, MET1, MET3)
+    label(top, MET4, write.riser_x("D", 2, 3), write.top - 0.1, "D")
 
-    # VINT riser beside the array, from the sense amplifier's track to the write driver's
-    rect(top, MET4, RISER_X - 0.165, sense.track_y["VINT"] - 0.165, RISER_X + 0.165, write.track_y["VINT"] + 0.165)
-    square(top, VIA3, RISER_X, sense.track_y["VINT"], 0.2)
-    square(top, VIA3, RISER_X, write.track_y["VINT"], 0.2)
+    # supply spines
+    vertical(top, MET4, VINT_SPINE_X, 0.0, write.origins[1] + 0.4, 0.15)
+    vertical(top, MET4, VSS_SPINE_X, start + 0.1, write.origins[2] + 0.4, 0.15)
 
     # outline
-    box = top.dbbox()
+    box = db.DBox(0, 0, CELL_WIDTH, write.top)
     rect(top, BOUNDARY, box.left, box.bottom, box.right, box.top)
     return top
 
