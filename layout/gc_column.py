@@ -534,23 +534,28 @@ class Stack:
 # Sense amplifier rows, from the bottom edge up
 # The input pair is four fingers a side in two strips, A B and B A in two rows, so the pair
 # is common-centroid. Each strip ends in a dummy tied to the drain beside it, one on each
-# drain, so both drains carry the same.
+# drain, so both drains carry the same. The bitline's gates are contacted on the right,
+# nearest the bitline, to keep its wire short.
 
 SENSE_ROWS = [
     ("n", [strip("qn r1 VSS", "qt outr", 0.84, 0.15), strip("qt s1 VSS", "qn outf", 0.84, 0.15),
            strip("Q VSS", "qn", 1, 0.15)]),
     ("p", [strip("qt VINT qt", "outf qn", 0.84, 0.15), strip("qn VINT qn", "outr qt", 0.84, 0.15),
            strip("Q VINT", "qn", 2, 0.15)]),
-    ("n", [strip("DONE dmid VSS", "outr outf", 0.84, 0.15), strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
+    ("n", [strip("DONE dmid VSS", "outr outf", 0.84, 0.15)]),
     ("p", [strip("outr VINT outf", "outf outr", 1, 0.5), strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
+    ("n", [strip("outr xr", "outf", 2, 0.5), strip("outf xf", "outr", 2, 0.5), strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
+    ("n", [strip("xr xr tail xf xf", "dummy rbl refl dummy", 2, 0.5, first="refl")]),
+    ("n", [strip("xf xf tail xr xr", "dummy refl rbl dummy", 2, 0.5, first="refl")]),
+    ("p", [strip("VREF_SA refl", "SAE", 0.84, 0.15), strip("VINT rbl", "PCB", 0.5, 0.15),
+           strip("rbl rbl", "SAE", 0.84, 0.15)]),
     ("n", [strip("VSS VSS VSS VSS", "refl refl refl", 1, 1)]),
-    ("n", [strip("outr xr", "outf", 2, 0.5), strip("outf xf", "outr", 2, 0.5)]),
-    ("n", [strip("xr xr tail xf xf", "dummy rbl refl dummy", 2, 0.5)]),
-    ("n", [strip("xf xf tail xr xr", "dummy refl rbl dummy", 2, 0.5, first="rbl")]),
-    ("p", [strip("VREF_SA refl", "SAE", 0.84, 0.15), strip("rbl rbl", "SAE", 0.84, 0.15),
-           strip("VINT rbl", "PCB", 0.5, 0.15)]),
 ]
 SENSE_PORTS = ["VREF_SA", "PCB", "SAE", "DONE", "VSS"]
+
+# Both inputs see the same kind of neighbour in the input channels, and the tail, which
+# falls by about a volt when the latch fires, is kept away from both.
+INPUT_TRACKS = ["tail", "xr", "rbl", "refl", "xf"]
 
 # Write driver rows, from the array up
 WRITE_ROWS = [
@@ -574,7 +579,8 @@ def draw_column():
     rows = [Row(kind, strips) for kind, strips in SENSE_ROWS]
     last = len(rows) - 1
     sense = Stack(top, rows, SENSE_PORTS, extra={("rbl", last): [RBL_X], ("VSS", last): [VSS_SPINE_X]},
-                  high={last: ["rbl", "VSS"]})
+                  high={5: INPUT_TRACKS, 6: INPUT_TRACKS, 7: ["PCB", "VREF_SA", "refl", "SAE", "rbl"],
+                        last: ["refl", "rbl", "VSS"]})
     sense.place(0.0, more=[("Q", -1, 0)], ends={"Q": 0.0})
 
     # The VSS track joins the wide plate, which needs 0.4 um to other met3.
