@@ -538,10 +538,10 @@ class Stack:
 # nearest the bitline, to keep its wire short.
 
 SENSE_ROWS = [
-    ("n", [strip("qn r1 VSS", "qt outr", 0.84, 0.15), strip("qt s1 VSS", "qn outf", 0.84, 0.15),
-           strip("Q VSS", "qn", 1, 0.15)]),
-    ("p", [strip("qt VINT qt", "outf qn", 0.84, 0.15), strip("qn VINT qn", "outr qt", 0.84, 0.15),
-           strip("Q VINT", "qn", 2, 0.15)]),
+    ("n", [strip("qn r1 VSS", "qt outr", 1.26, 0.15), strip("qt s1 VSS", "qn outf", 1.26, 0.15),
+           strip("Q VSS", "qn", 1.5, 0.15)]),
+    ("p", [strip("qt VINT qt", "outf qn", 1.68, 0.15), strip("qn VINT qn", "outr qt", 1.68, 0.15),
+           strip("Q VINT", "qn", 3, 0.15)]),
     ("n", [strip("DONE dmid VSS", "outr outf", 0.84, 0.15)]),
     ("p", [strip("outr VINT outf", "outf outr", 1, 0.5), strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
     ("n", [strip("outr xr", "outf", 2, 0.5), strip("outf xf", "outr", 2, 0.5), strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
