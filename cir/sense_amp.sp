@@ -15,10 +15,10 @@ xcref VSS refl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 p
 xinr xr RBL tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 um^2, offset against bitline load
 xinf xf refl tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 um^2, offset against bitline load
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr outr outf xr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2 keeps its share of the offset small
-xnf outf outr xf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2 keeps its share of the offset small
-xpr outr outf VINT VINT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um^2 keeps its share of the offset small
-xpf outf outr VINT VINT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um^2 keeps its share of the offset small
+xnr outr outf xr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um^2, its share of the offset
+xnf outf outr xf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um^2, its share of the offset
+xpr outr outf VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um^2, its share of the offset
+xpf outf outr VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um^2, its share of the offset
 xrr outr SAE VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrf outf SAE VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -543,8 +543,10 @@ SENSE_ROWS = [
     ("p", [strip("qt VINT qt", "outf qn", 1.68, 0.15), strip("qn VINT qn", "outr qt", 1.68, 0.15),
            strip("Q VINT", "qn", 3, 0.15)]),
     ("n", [strip("DONE dmid VSS", "outr outf", 0.84, 0.15)]),
-    ("p", [strip("outr VINT outf", "outf outr", 1, 0.5), strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
-    ("n", [strip("outr xr", "outf", 2, 0.5), strip("outf xf", "outr", 2, 0.5), strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
+    ("p", [strip("outr VINT outf VINT outr", "outf outr outr outf", 2, 0.5)]),
+    ("p", [strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
+    ("n", [strip("xr outr xr", "outf outf", 2, 0.5), strip("xf outf xf", "outr outr", 2, 0.5)]),
+    ("n", [strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
     ("n", [strip("xr xr tail xf xf", "dummy rbl refl dummy", 2, 0.5, first="refl")]),
     ("n", [strip("xf xf tail xr xr", "dummy refl rbl dummy", 2, 0.5, first="refl")]),
     ("p", [strip("VREF_SA refl", "SAE", 0.84, 0.15), strip("VINT rbl", "PCB", 0.5, 0.15),
@@ -579,7 +581,7 @@ def draw_column():
     rows = [Row(kind, strips) for kind, strips in SENSE_ROWS]
     last = len(rows) - 1
     sense = Stack(top, rows, SENSE_PORTS, extra={("rbl", last): [RBL_X], ("VSS", last): [VSS_SPINE_X]},
-                  high={5: INPUT_TRACKS, 6: INPUT_TRACKS, 7: ["PCB", "VREF_SA", "refl", "SAE", "rbl"],
+                  high={7: INPUT_TRACKS, 8: INPUT_TRACKS, 9: ["PCB", "VREF_SA", "refl", "SAE", "rbl"],
                         last: ["refl", "rbl", "VSS"]})
     sense.place(0.0, more=[("Q", -1, 0)], ends={"Q": 0.0})
 

@@ -53,3 +53,30 @@ def test_single_amplifier_fails():
     print("checking that one amplifier gives no sigma")
     with pytest.raises(retention.RetentionError):
         sa_offset.offsets_from_log(log_of([1.37], [1.37]), 1)
+
+
+def test_charge_of_a_read():
+    print("checking the charge figure of a read that flipped Q")
+    assert sa_offset.charge_from_log("charge_pc = 0.0812\nq_end = 1.549\n", 1.55) == pytest.approx(0.0812)
+
+
+def test_charge_without_a_flip_fails():
+    print("checking that a read that left Q low fails")
+    with pytest.raises(retention.RetentionError):
+        sa_offset.charge_from_log("charge_pc = 0.05\nq_end = 0.01\n", 1.55)
+
+
+def test_charge_missing_or_negative_fails():
+    print("checking that a missing or negative charge fails")
+    with pytest.raises(retention.RetentionError):
+        sa_offset.charge_from_log("q_end = 1.55\n", 1.55)
+    with pytest.raises(retention.RetentionError):
+        sa_offset.charge_from_log("charge_pc = -0.02\nq_end = 1.55\n", 1.55)
+
+
+def test_charge_deck_uses_its_own_supply():
+    print("checking that the amplifier in the charge deck has its own supply")
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    deck = sa_offset.charge_deck(env, 1.55)
+    assert "xsa supply vss pcb sae bl vref_sa q done sense_amp" in deck
+    assert "integ i(vsupply)" in deck
