@@ -2,13 +2,13 @@
 .subckt sense_amp VINT VSS PCB SAE RBL VREF_SA Q DONE
 
 * local reference
-* refl follows VREF_SA while SAE is low and floats from its rise, loaded about like the
-* bitline, so the latch kicks both inputs alike. The switch is kept weak because it still
-* conducts while the tail starts to pull the inputs down. A dummy on RBL was left out,
-* because its gate coupled SAE onto the floating bitline before the switch opened.
-xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ settles refl within a clock phase
+* refl follows VREF_SA while SAE is low and floats from its rise. It carries about the
+* bitline's capacitance so that the latch kicks both inputs alike. A MOS capacitor is used
+* because a MIM one moves with the capacitor corner while the bitline in sa_kick does not.
+* The dummy on RBL takes from SAE the channel charge that the switch gives refl.
+xrsw VREF_SA SAE refl VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ settles refl well within a clock phase
 xrdum RBL SAE RBL VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the switch
-xcref VSS refl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MOS capacitor about the bitline's
+xcref VSS refl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 25 fF, tuned in sa_kick
 
 * StrongARM latch
 * A stored 1 pulls RBL below refl, so outf falls.

@@ -7,11 +7,11 @@ import klayout.db as db
 
 # Kit layers (GDS layer, datatype)
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
+POLY, LICON = (66, 20), (66, 44)
 LI, MCON = (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
+NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 BOUNDARY = (235, 4)
 
@@ -368,12 +368,11 @@ class Stack:
     """Rows one above the other, each with a channel of met3 tracks above it. A net with
     terminals in several channels gets a track in each, joined by met4 risers."""
 
-    def __init__(self, cell, rows, ports, extra=None, high=None, blocked=None, lanes=None):
+    def __init__(self, cell, rows, ports, extra=None, high=None, lanes=None):
         self.cell, self.rows, self.ports = cell, rows, ports
         self.lanes = lanes
         self.extra = extra or {}
         self.high = high or {}
-        self.blocked = blocked or []
 
         # channels in which each net has a terminal
         self.uses = {}
@@ -408,7 +407,6 @@ class Stack:
                 clash = any(abs(x - xo) < RISER_PITCH - 1e-6 and no != net
                             and (a < bo and ao < b or frozenset(((net, a, b), (no, ao, bo))) in self.apart)
                             for no, ao, bo, xo in self.risers)
-                clash = clash or any(low <= x <= high and a <= row < b for row, low, high in self.blocked)
                 if not clash:
                     self.risers.append((net, a, b, x))
                     break
