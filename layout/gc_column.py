@@ -536,7 +536,7 @@ class Stack:
 # nearest the bitline, to keep its wire short.
 
 SENSE_ROWS = [
-    ("n", [strip("qn r1 VSS", "qt outr", 1.26, 0.15), strip("qt s1 VSS", "qn outf", 1.26, 0.15),
+    ("n", [strip("qn r1 VSS", "qt outr", 2, 0.15), strip("qt s1 VSS", "qn outf", 2, 0.15),
            strip("Q VSS", "qn", 1.5, 0.15)]),
     ("p", [strip("qt VINT qt", "outf qn", 1.68, 0.15), strip("qn VINT qn", "outr qt", 1.68, 0.15),
            strip("Q VINT", "qn", 3, 0.15)]),
@@ -544,12 +544,12 @@ SENSE_ROWS = [
     ("p", [strip("outr VINT outf VINT outr", "outf outr outr outf", 2, 0.5)]),
     ("p", [strip("outr VINT outf", "SAE SAE", 0.42, 0.15)]),
     ("n", [strip("xr outr xr", "outf outf", 2, 0.5), strip("xf outf xf", "outr outr", 2, 0.5)]),
-    ("n", [strip("VSS tail VSS", "SAE SAE", 1, 0.15)]),
+    ("n", [strip("VSS tail VSS", "SAE SAE", 2, 0.5)]),
     ("n", [strip("xr xr tail xf xf", "dummy rbl refl dummy", 2, 0.5, first="refl")]),
     ("n", [strip("xf xf tail xr xr", "dummy refl rbl dummy", 2, 0.5, first="refl")]),
     ("p", [strip("VREF_SA refl", "SAE", 0.84, 0.15), strip("VINT rbl", "PCB", 0.5, 0.15),
            strip("rbl rbl", "SAE", 0.84, 0.15)]),
-    ("n", [strip("VSS VSS VSS VSS", "refl refl refl", 1, 1)]),
+    ("n", [strip("VSS VSS VSS VSS", "refl refl refl", 1.05, 1)]),
 ]
 SENSE_PORTS = ["VREF_SA", "PCB", "SAE", "DONE", "VSS"]
 
