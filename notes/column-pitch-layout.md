@@ -1,6 +1,6 @@
 # Column at the array's pitch
 
-The column is 6.60 um wide and 174.27 um tall (1150 um^2), so sixteen columns abut. The periphery is drawn as one device row per channel: the sense amplifier and precharge in eleven rows under the array, the write driver in three rows above it. Every row faces the channel above it and reaches its met3 tracks on met2. Nets that appear in several channels are joined by met4 risers, and VINT and VSS run in met4 spines at the two edges (VINT also through the array, beside the read bitline).
+The column is 6.60 um wide and 175.82 um tall (1160 um^2), so sixteen columns abut. The periphery is drawn as one device row per channel: the sense amplifier and precharge in eleven rows under the array, the write driver in three rows above it. Every row faces the channel above it and reaches its met3 tracks on met2. Nets that appear in several channels are joined by met4 risers, and VINT and VSS run in met4 spines at the two edges (VINT also through the array, beside the read bitline).
 
 | Run | Result |
 |---|---|
@@ -9,13 +9,13 @@ The column is 6.60 um wide and 174.27 um tall (1150 um^2), so sixteen columns ab
 
 | Net (extracted, capacitance only) | Wire and coupling |
 |---|---|
-| rbl | 22.8 fF |
+| rbl | 22.8 fF, plus 6.4 fF of amplifier input |
 | wbl | 25.4 fF |
 | refl | 12.9 fF, on top of the MOS capacitor |
-| SAE | 16.1 fF |
-| outr, outf | 20.1 fF, 18.0 fF |
+| SAE | 16.6 fF |
+| outr, outf | 20.2 fF, 18.1 fF |
 
-The SAE load of one column is 23.3 fF at typical, measured as the charge of a 0 to 1.55 V step into the extracted column (gates and wire), so sixteen columns take about 0.37 pF.
+The SAE load of one column is 34.6 fF at typical, measured as the charge of a 0 to 1.55 V step into the extracted column (gates and wire), so sixteen columns take about 0.55 pF. The 4/0.5 um tail alone is about 17 fF of it.
 
 ## Failures met on the way
 

@@ -5,13 +5,13 @@ The sense amplifier is a StrongARM latch with its inputs on RBL and on the local
 | Group | Devices | W/L (um) |
 |---|---|---|
 | Input pair | xinr, xinf | 4/0.5 each, two fingers, common-centroid over two rows with dummies |
-| Tail | xtail | 2/0.15 |
+| Tail | xtail | 4/0.5 |
 | Cross-coupled pair | xnr, xnf, xpr, xpf | 4/0.5 each |
 | Output resets | xrr, xrf | 0.42/0.15 |
 | Reference switch, bitline dummy | xrsw, xrdum | 0.84/0.15 each |
-| Reference capacitor | xcref | NMOS 3/1, about 25 fF |
+| Reference capacitor | xcref | NMOS 3.15/1, about 26 fF |
 | Completion | xdn1, xdn2 | 0.84/0.15 |
-| Output latch | xs1p .. xr1n | PMOS 1.68/0.15, NMOS 1.26/0.15 |
+| Output latch | xs1p .. xr1n | PMOS 1.68/0.15, NMOS 2/0.15 |
 | Output driver | xqp, xqn | 3/0.15 and 1.5/0.15 |
 
 refl follows VREF_SA through the switch while SAE is low and is never precharged to VINT, so VREF_SA only has to be ready at the clock edge.
@@ -30,10 +30,12 @@ The offset bench (`python3 -m edram.sa_offset`, bench sa_offset in signoff/edram
 | 6 | Cross-coupled NMOS 4/0.5, PMOS 2/0.5 | 16 | 9.5 mV slow |
 | 7 | Cross-coupled PMOS 4/0.5 | 16 | 8.9 mV slow |
 | 8 | The same, thirty amplifiers | 30 | 7.83 mV typical, 8.35 mV slow, 6.73 mV fast |
+| 9 | Tail 4/0.5 and output latch NMOS 2/0.15 (final) | 30 | 7.58 mV typical, 9.44 mV slow, 6.32 mV fast |
+| 10 | Cross-coupled PMOS 3/0.5, for the charge | 30 | 10.003 mV slow, withdrawn |
 
 A StrongARM latch has no gain ahead of its cross-coupled pair, so that pair's mismatch counts nearly in full. A longer input pair (attempt 5) did not help. Sixteen amplifiers leave the sigma uncertain by about a fifth, so the bench now reads thirty.
 
-The trade with the bitline is the input gate. Each input device is 2 um^2. With its source floating between reads it sits near threshold, and the extracted read bitline carries 22.8 fF of wire and coupling on top of the devices.
+The trade with the bitline is the input gate. Each input device is 2 um^2. With its source floating between reads it sits near threshold, so one amplifier adds 6.4 fF to RBL at 1.45 V and 6.3 fF at 1.30 V (AC at the operating point, typical, schematic), against 22.8 fF of extracted wire and coupling on the read bitline. The 0.5 um^2 input of attempt 1 gave 22 mV of sigma.
 
 ## Kickback
 
@@ -51,12 +53,24 @@ sa_kick against the 10 mV limit (schematic):
 | 8 | Switch and dummy 0.84/0.15, 25 fF MIM | 0.2 | 28.4 | | | |
 | 9 | MOS capacitor 3/1 in place of the MIM | 0.02 | 5.8 | 26.1 | | 0.08 |
 | 10 | Switch and dummy of high threshold | -5.0 | | 26.3 | | |
-| 11 | Larger cross-coupled pair (final) | -8.3 | -0.7 | 10.6 | -1.8 | -9.8 |
+| 11 | Larger cross-coupled pair | -8.3 | -0.7 | 10.6 | -1.8 | -9.8 |
+| 12 | Tail 2/0.5 | -6.1 | -1.8 | -1.6 | | -6.7 |
+| 13 | Tail 2/0.3 | | | -8.7 | | -9.7 |
+| 14 | Tail 4/0.5 | -8.2 | | 2.0 | | |
+| 15 | Capacitor 3.3/1 | 3.7 | | 14.4 | | |
+| 16 | Capacitor 3.15/1, output latch NMOS 2/0.15 (final) | 0.6 | 6.2 | 8.7 | 5.4 | -0.5 |
+| 17 | Cross-coupled PMOS 3/0.5, withdrawn | | | 10.2 | | |
 
-The figures are the floating decision point against VREF_SA in mV. The tail pulls both inputs down by about 0.3 V when it fires, so a capacitance ratio off by a few percent between refl and the bench's ideal 25 fF bitline moves the decision point by tens of millivolts. The MIM capacitor follows the capacitor corner (attempt 8, slow), which the MOS capacitor does not. The switch's channel charge reaches refl and, through the shared VREF_SA, the other amplifiers, and the dummy on RBL balances only the part that lands on refl. The row is missed at fast by 0.6 mV, and the spread over the five corners (20.4 mV) leaves no value of the capacitor that meets it everywhere.
+The figures are the floating decision point against VREF_SA in mV. The tail pulls both inputs down by about 0.3 V when it fires, so a capacitance ratio off by a few percent between refl and the bench's ideal 25 fF bitline moves the decision point by tens of millivolts. The MIM capacitor follows the capacitor corner (attempt 8, slow), which the MOS capacitor does not. A tail of L = 0.5 um stops the common node from falling as far, which narrowed the spread over the corners from 20.4 to 8.7 mV (attempts 11 and 16). The row is met at all five corners, with fast closest at 8.7 mV, and about 12 mV moves with each tenth of the reference capacitor.
 
 ## SAE to Q and charge
 
-The column bench on the extracted column (`signoff run signoff/column.toml`) gives SAE to Q of 0.95 ns at slow, 0.85 to 0.95 ns at typical and 0.84 ns at fast for reads with a full signal. The stored 1s of that bench arrive at SAE at slow about 10 mV short of refl and are read right only after 1.65 to 1.75 ns, because the bench fires SAE a fixed 4 ns after RWL. A first output latch with PMOS set devices against static keepers took 4.05 ns at slow, because the set devices fought the keepers while both latch outputs dipped (wide layout, extracted).
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| SAE to Q, a 0 read with full signal | 0.94 ns | 1.04 ns | 0.88 ns | column bench, extracted, crossings interpolated |
+| SAE to Q, a 1 read | 1.00 ns | 1.52 to 1.61 ns | 0.88 ns | the same |
+| Charge from VINT, a read flipping Q into 20 fF | 0.147 pC | 0.153 pC | 0.152 pC | sa_offset, schematic |
 
-The charge from VINT a read, with Q flipping into 20 fF, is 0.14 pC at fast (sa_offset).
+A read of 1 passes three gates after the latch (both NANDs and the driver), a read of 0 two. At slow the stored 1s of the column bench reach SAE about 10 mV short of refl, 4 ns after RWL, so their time is set by the small signal. Attempts at SAE to Q: the first output latch with PMOS set devices against static keepers took 4.05 ns at slow (wide layout), because the set devices fought the keepers while both latch outputs dipped; the NAND latch 1.16 ns for a 0 read at slow on the first pitch layout; wider NAND devices (1.68/1.26) and driver 0.96 ns; the longer tail that the kickback needs 1.24 ns, won back to 0.98 ns with a 4 um tail; NAND NMOS of 2 um moved the 1 read at typical from 1.04 to 1.00 ns and the 0 read at slow from 0.98 to 1.04 ns.
+
+The charge is over by 2 % at slow and fast. About 60 fC of it is the latch output that falls and is reset, loaded by the 2 um^2 cross-coupled gates that the offset needs. A cross-coupled PMOS of 1.5 um^2 gave 0.148 pC at slow but an offset of 10.003 mV and a kickback of 10.2 mV at fast, and was withdrawn.
