@@ -41,8 +41,8 @@ rsrc_d14 src_d d14 1k
 rsrc_d15 src_d d15 1k
 
 * Periphery under test
-xctl vint 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ pcb wen sae ren wph rph done control
+xctl vint 0 vref vw clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ pcb wen sae ren wph rph done busy control
 xdec vint 0 aq0 aq1 aq2 aq3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 row_decoder
 xwwl0 vint 0 sel0 wph wwl0 wwl_driver
 xwwl1 vint 0 sel1 wph wwl1 wwl_driver
@@ -240,26 +240,27 @@ cdq13 dq13 0 20f
 cdq14 dq14 0 20f
 cdq15 dq15 0 20f
 
-.save v(done) v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rbl0)
+.save v(done) v(clk) v(vint) v(vio) v(pcb) v(wen) v(sae) v(ren) v(sel10) v(wwl10) v(rwl5) v(rwl10) v(rbl0) v(vref_sa) v(vw) v(busy)
++ v(xctl.rrbl) v(xctl.vdet) v(xctl.trip) v(xctl.late) v(xctl.over) v(xctl.rwwl) v(xctl.rwbl) v(xctl.xrcell0.sn) v(xctl.rs) v(xctl.rrwl)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
-.tran 0.05n 100n
+.tran 0.05n 110n
 
 .control
 run
 let mid_vio = v(vio)[0]/2
 let mid_vint = v(vint)[0]/2
 
-* Read cycle at 40 ns
-meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint rise=1
-meas tran s_read_ren_rise trig v(clk) val=$&mid_vio rise=2 targ v(ren) val=$&mid_vint rise=1
-meas tran s_read_rwl_fall trig v(clk) val=$&mid_vio rise=2 targ v(rwl5) val=$&mid_vint fall=1
-meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint rise=1
-meas tran s_read_done_rise trig v(clk) val=$&mid_vio rise=2 targ v(done) val=$&mid_vint rise=1
-meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=2 targ v(ren) val=$&mid_vint fall=1
-meas tran s_read_rwl_rise trig v(clk) val=$&mid_vio rise=2 targ v(rwl5) val=$&mid_vint rise=1
-meas tran s_read_sae_fall trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint fall=1
-meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=2 targ v(pcb) val=$&mid_vint fall=1
+* Read cycle at 80 ns, the first with a written replica
+meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint rise=1
+meas tran s_read_ren_rise trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint rise=1
+meas tran s_read_rwl_fall trig v(clk) val=$&mid_vio rise=4 targ v(rwl10) val=$&mid_vint fall=1
+meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint rise=1
+meas tran s_read_done_rise trig v(clk) val=$&mid_vio rise=4 targ v(done) val=$&mid_vint rise=1
+meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint fall=1
+meas tran s_read_rwl_rise trig v(clk) val=$&mid_vio rise=4 targ v(rwl10) val=$&mid_vint rise=1
+meas tran s_read_sae_fall trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint fall=1
+meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint fall=1
 let read_pcb_rise_ns = s_read_pcb_rise*1e9
 let read_ren_rise_ns = s_read_ren_rise*1e9
 let read_rwl_fall_ns = s_read_rwl_fall*1e9
@@ -278,9 +279,26 @@ echo "read_ren_fall_ns = $&read_ren_fall_ns"
 echo "read_rwl_rise_ns = $&read_rwl_rise_ns"
 echo "read_sae_fall_ns = $&read_sae_fall_ns"
 echo "read_pcb_fall_ns = $&read_pcb_fall_ns"
-meas tran read_bitline_v find v(rbl0) when v(sae)=$&mid_vint rise=1
+meas tran read_bitline_v find v(rbl0) when v(sae)=$&mid_vint rise=2
 let read_sense_delay_ns = read_sae_rise_ns - read_rwl_fall_ns
 echo "read_sense_delay_ns = $&read_sense_delay_ns"
+
+meas tran s_trip trig v(rwl10) val=$&mid_vint fall=1 targ v(xctl.trip) val=$&mid_vint rise=2
+let replica_trip_after_rwl_ns = s_trip*1e9
+echo "replica_trip_after_rwl_ns = $&replica_trip_after_rwl_ns"
+meas tran replica_level_v find v(xctl.xrcell0.sn) at=78n
+meas tran vdet_at_trip find v(xctl.vdet) when v(xctl.trip)=$&mid_vint rise=2
+meas tran vref_sa_at_sae find v(vref_sa) when v(sae)=$&mid_vint rise=2
+let set_offset_mv = (vref_sa_at_sae - vdet_at_trip)*1e3
+echo "set_offset_mv = $&set_offset_mv"
+
+* Read cycle at 40 ns, after power-up, with the replica not yet written
+meas tran s_first_sae trig v(clk) val=$&mid_vio rise=2 targ v(sae) val=$&mid_vint rise=1
+meas tran s_first_end trig v(clk) val=$&mid_vio rise=2 targ v(rwl5) val=$&mid_vint rise=1
+let backstop_sae_ns = s_first_sae*1e9
+let backstop_rwl_rise_ns = s_first_end*1e9
+echo "backstop_sae_ns = $&backstop_sae_ns"
+echo "backstop_rwl_rise_ns = $&backstop_rwl_rise_ns"
 
 * Write cycle at 60 ns
 meas tran s_write_wen_rise trig v(clk) val=$&mid_vio rise=3 targ v(wen) val=$&mid_vint rise=2

@@ -1,6 +1,6 @@
 * Control and strobe timing
-.subckt control VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ PCB WEN SAE REN WPH RPH DONE
+.subckt control VINT VSS VREF VW CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ PCB WEN SAE REN WPH RPH DONE BUSY
 
 * Clock buffers
 xclk0 CLK clkn VINT VSS control_inv wn=0.84 wp=1.68 $ drives the three clock buffers
@@ -95,100 +95,104 @@ xrsbcap VINT rsb VINT VINT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xpcb0 rs pcbn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 4 into the output stage
 xpcb pcbn PCB VINT VSS control_inv wn=3 wp=6 $ 16 precharge gates and the wire in 0.1 ns
 
-* Read phase
+* Read phase and busy output
 xrph0 rs rphn VINT VSS control_inv wn=0.84 wp=1.68 $ fanout of about 3 into the output stage
 xrph1 rphn RPH VINT VSS control_inv wn=2 wp=4 $ 17 word line drivers and the wire
+xbusy rphn BUSY VINT VSS control_inv wn=0.84 wp=1.68 $ the core's output pin and its wire
 
-* Replica write pulse
-* The replica cells are cleared and written with a 1 once in every cycle, for a fixed pulse
-* of about 5 ns, so that they hold the level of a cell written once whatever the clock does.
-* The pulse starts when CLK falls, or when the replica trips if a read is still waiting for
-* it then. It does not wait for the read to end, because a read that the timeout started
-* ends late and would leave the next read a replica that is still being written.
-* The pulse capacitor is held empty while busy is high and charges after it.
-xtripn trip tripn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xwait rs tripn waitn VINT VSS control_nand2 wn=0.84 wp=0.84 $ low while a read waits for the replica
-xbusy1 clkn waitn busy VINT VSS control_nand2 wn=0.84 wp=1.68 $ five gate loads
-xwpu wpr busy VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor after the cycle
-xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
-xwpd wpc busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor during the cycle
-xwpc VSS wpc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
-xwpi1 wpc wpn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xwpi2 wpn wps VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
-xwpd1 wps wpd VINT VSS control_delay
-xbsd1 busy busyd1 VINT VSS control_delay
-xbsd2 busyd1 busyd2 VINT VSS control_delay
-xrwwl busy wps rwwl VINT VSS control_nor2 wn=0.42 wp=1.68 $ five write gates
-xrwbl busyd2 wpd rwbl VINT VSS control_nor2 wn=0.42 wp=1.68 $ five write devices, low for the first 0.8 ns to clear the cells
+* Analog bias, armed for each read
+* The current follows VINT (18 to 32 uA over 1.40 to 1.90 V). Nothing that sets a level
+* depends on it.
+xrsn rs rsn VINT VSS control_inv wn=0.42 wp=0.84 $ four gate loads
+xbr VINT nb VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 37 kOhm
+xbd nb nb nbs VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode
+xbs nbs rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bias branch between reads
 
-* Replica read path
-* Five replica cells discharge a bitline of column load. Each holds a 1 written by one pulse
-* at the present VINT, so SAE comes when a cell written at the same VINT has moved the bitline
-* about 0.15 V. Five rather than six leave time for cells written while VINT sags under a
-* burst of writes, which hold some 40 mV less than the replica.
+* Detector level
+* A copy of the sense reference's drop leg with 9 / 4 of its drop: the loop holds x at
+* VREF, so the leg carries VREF over ten units and vdet sits 2.25 VREF / 10 (0.27 V) below
+* VINT, 0.15 V below VREF_SA. The replica's mean cell has then moved its bitline 0.27 V,
+* while a cell that carries 0.70 of its current has 0.19 V, 69 mV past VREF_SA. Below
+* VINT 1.52 V the pass device runs out of headroom and the leg becomes a divider, which
+* is exact at 1.47 V and 13 mV short of the drop at 1.40 V.
+xdrf VREF vrf VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 93 kOhm, 37 ns with xdcf
+xdcf vrf VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the input pair's channel charge off the host pin
+xdr1a VINT dm1 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ drop unit, 3.8 kOhm
+xdr1b dm1 dm2 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ drop unit
+xdr1c dm2 vdet VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ a quarter drop unit
+xdpass vdet dg dx vdet sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 32 uA, bulk on its source
+xdr2a dx dn1 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units that set the current with VREF
+xdr2b dn1 dn2 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2c dn2 dn3 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2d dn3 dn4 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2e dn4 dn5 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2f dn5 dn6 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2g dn6 dn7 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2h dn7 dn8 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2i dn8 dn9 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdr2j dn9 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
+xdina dd dx dt VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as in the sense reference
+xdinb dg vrf dt VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xdina
+xdla dd dd VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in the sense reference
+xdlb dg dd VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdla
+xdtail dt rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 uA while a read is in progress
+xdoff dg rs VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pass device off between reads
+
+* Replica cells
+* Four cells are written by their own write devices with word line and bitline at VW,
+* so they hold what a cell written at VINT 1.49 V holds. Their bitline carries four times
+* the load of one column, so it moves as one mean cell moves its own.
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
 xrpre VINT rs rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell3 rwbl rrbl rwwl rrwl VSS gc_cell
-xrcell4 rwbl rrbl rwwl rrwl VSS gc_cell
-xrbload rrbl VSS VINT VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ drains of the 11 unselected cells of a column
-xrsa VSS rrbl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate load of a sense input
-xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ read sources of the 11 other cells of a row
+xrwload VINT VSS rrwl VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ read sources of the 12 other cells of a row
 crrwl rrwl VSS 15f $ wire estimate
-crrbl rrbl VSS 13f $ wire estimate
+xrbload rrbl VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, with the cells, the precharge and the detector gate four columns of 25 fF
 
-* Replica detector
-xtrip rrbl trip VINT VSS control_inv wn=0.84 wp=1.68 $ senses the replica bitline
+* Replica detector, armed for each read
+* The trip is the replica bitline falling through vdet. Both inputs sit near VINT, too
+* high for a mirror load, so the first stage has resistor loads and the second stage, a
+* mirror-loaded pair, takes its inputs 0.4 V lower. The first pair is large for an
+* offset sigma of about 3 mV.
+xcina ca vdet ct VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um^2 input
+xcinb cb rrbl ct VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xcina
+xcra VINT ca VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kOhm, 0.4 V at balance
+xcrb VINT cb VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ matches xcra
+xctail ct nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, four bias units for speed
+xc2a c2d cb c2t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, small gate on the first stage
+xc2b co ca c2t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xc2a
+xc2la c2d c2d VINT VINT sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, wide and short to leave the second pair its drain voltage
+xc2lb co c2d VINT VINT sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xc2la
+xc2tail c2t nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, two bias units
+xcoff co rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output at no trip between reads
+xcb1 co con VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xcb2 con trip VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 
-* Earliest sense enable
-* A cell written at the lowest VINT and read at the highest is weaker than the replica,
-* which is written at the present VINT. SAE therefore waits at least this chain after rs.
-xeb0 rs rsn VINT VSS control_inv wn=0.42 wp=0.84 $ keeps the long-channel chain input off rs
-xeb1 rsn rsbuf VINT VSS control_inv wn=0.84 wp=1.68 $ drives the long-channel chain input
-xearly1 rsbuf early1 VINT VSS control_delay
-xearly2 early1 early2 VINT VSS control_delay
-xearly3 early2 early3 VINT VSS control_delay
-xearly4 early3 early4 VINT VSS control_delay
-xearly5 early4 early5 VINT VSS control_delay
-xearly6 early5 early6 VINT VSS control_delay
-xearly7 early6 early7 VINT VSS control_delay
-xearly8 early7 early8 VINT VSS control_delay
-xearly9 early8 early VINT VSS control_delay
-
-* Sense enable timeout
-* If the replica has not tripped about 8 ns after rs rises, as with a 1 written in a deep
-* sag of VINT, the timer pulls the replica bitline down, so that the read still senses the
-* bitline instead of leaving Q at its old value. The timer is cleared when rs falls.
-xtp rcx rsx VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timer through the resistor
-xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ sets the timeout with the capacitor
-xtn rc rsx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the timer when the read ends
-xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timer capacitor, about 50 fF in inversion
+* Backstop and end timers
+* Both charge from the start of the read through a poly resistor into a MOS capacitor and
+* are cleared when the read ends. The backstop fires SAE about 13.5 ns after the edge for
+* a replica that never trips, and the end timer ends the read about 16.5 ns after the edge.
+xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timers through the resistors
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=340 $ sets the backstop with xtc
+xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the backstop when the read ends
+xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
-xtpull rrbl late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the replica bitline in about 0.2 ns
-
-* End timer
-* Nine stages after the timeout the read is ended whether or not the latches have decided,
-* so that RWL and the precharge are back before the next cycle. The extracted sense
-* amplifier clocks its latch about 2.5 ns after SAE at fs_cold, so six stages cut a read
-* that the timeout had started before its latch could decide.
-xover1 late over1 VINT VSS control_delay
-xover2 over1 over2 VINT VSS control_delay
-xover3 over2 over3 VINT VSS control_delay
-xover4 over3 over4 VINT VSS control_delay
-xover5 over4 over5 VINT VSS control_delay
-xover6 over5 over6 VINT VSS control_delay
-xover7 over6 over7 VINT VSS control_delay
-xover8 over7 over8 VINT VSS control_delay
-xover9 over8 over VINT VSS control_delay
+xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=420 $ sets the end timer with xec
+xen re rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the end timer when the read ends
+xec VSS re VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
+xed1 re overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xed2 overn over VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
 * Sense enable
-* The extracted column loads SAE with about 15 fF a column, a third of it to nodes that
-* switch the other way, so the output stage is sized for about 0.25 pF in 0.3 ns at slow.
-xsae rs early trip saen VINT VSS control_nand3 wn=3 wp=1.68 $ fanout of about 4 into the output stage
-xsae1 saen SAE VINT VSS control_inv wn=6 wp=24 $ 16 latch enables and the extracted wire
+* SAE drives the sixteen latches directly, about 0.25 pF with the wire.
+xsor trip late tol VINT VSS control_nor2 wn=0.42 wp=1.68 $ one gate load
+xsorb tol tor VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xsae rs tor saen VINT VSS control_nand2 wn=3 wp=3 $ fanout of about 4 into the output stage
+xsae1 saen SAE VINT VSS control_inv wn=6 wp=24 $ 16 latches and the wire in about 0.3 ns at slow
 
 * Completion
 * DONE is pulled up only while SAE is high. Every latch that has not decided holds it low.
@@ -196,8 +200,33 @@ xdonep DONE saen VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xdone1 DONE donen VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xdone2 donen donek VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
-* Reference enable, from the start of the read until SAE
-xren rs saen renn VINT VSS control_nand2 wn=0.84 wp=0.84 $ fanout of about 3
+* Replica write pulse
+* SAE sets the pulse, which lasts about 5 ns on its own capacitor whatever the clock and
+* the read do next, so the replica is written exactly once after each read. The bitline
+* is low for the first 0.8 ns to clear the cells, then at VW, where it also parks.
+xwq1 SAE wq wqb VINT VSS control_nor2 wn=0.42 wp=1.68 $ set side
+xwq2 wqb wend wq VINT VSS control_nor2 wn=0.42 wp=1.68 $ reset side
+xwpu wpr wqb VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor while the pulse lasts
+xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
+xwpd wpc wqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor after the pulse
+xwpc VSS wpc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
+xwpi1 wpc wpn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xwpi2 wpn wend VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+xwqd1 wq wqd1 VINT VSS control_delay
+xwqd2 wqd1 wqd VINT VSS control_delay
+xwclr wqb wqd wclr VINT VSS control_nor2 wn=0.42 wp=1.68 $ high for the first 0.8 ns of the pulse
+
+* Replica word line and bitline at VW
+* Inputs at VINT turn the PMOS fully off, because VW never exceeds VINT.
+xrwwp rwwl wqb VW VW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four write gates and the wire
+xrwwn rwwl wqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four write gates and the wire
+xrwbp rwbl wclr VW VW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four storage nodes within the pulse
+xrwbn rwbl wclr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears four storage nodes in 0.8 ns
+crwwl rwwl VSS 10f $ wire estimate
+crwbl rwbl VSS 10f $ wire estimate
+
+* Reference enable, for the read and the replica write
+xren rs wq renn VINT VSS control_nor2 wn=0.84 wp=3.36 $ fanout of about 3
 xren1 renn REN VINT VSS control_inv wn=1 wp=2 $ reference enable and the wire
 
 .ends control

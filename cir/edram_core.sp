@@ -4,9 +4,9 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 BUSY
 
 * Control and row selection
-xctl VINT VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+xctl VINT VSS VREF vw CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ pcb wen sae ren wph rph done control
++ pcb wen sae ren wph rph done BUSY control
 xdec VINT VSS aq0 aq1 aq2 aq3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 row_decoder
 
 * Word line drivers
@@ -77,7 +77,7 @@ xcol14 VINT VSS vpark vref_sa pcb wen sae dq14 Q14 done
 xcol15 VINT VSS vpark vref_sa pcb wen sae dq15 Q15 done
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 gc_column
 
-* Sense reference and write bitline park level
+* Sense reference, replica write level and write bitline park level
 xref VINT VSS VREF ren vref_sa vw sa_ref
 xpark VINT VSS wen vpark wbl_park
 
@@ -123,6 +123,7 @@ cdone done VSS 20f $ wire estimate
 cvref vref_sa VSS 20f $ wire estimate
 cvpark vpark VSS 20f $ wire estimate
 cren ren VSS 5f $ wire estimate
+cvw vw VSS 5f $ wire estimate
 
 * Phase wires along the 16 drivers, about 70 um
 cwph wph VSS 12f $ wire estimate
