@@ -46,13 +46,13 @@ crossed: layout
 	  done; \
 	done; exit $$status
 
-# Read through the core over mismatch at slow and fs_cold, ten samples each (about 20 core runs)
+# Read through the replica timing and two columns over mismatch at slow and fs_cold, ten samples each
 mismatch: layout
-	signoff sim sweeps/mismatch.toml read_mismatch --out build/mismatch
+	signoff sim signoff/edram.toml read_mismatch --out build/mismatch
 
-# Run the candidate sense reference derived from VREF at every corner (a few CPU-minutes)
+# Run the sense reference's block bench at every corner (a few CPU-minutes)
 reference:
-	signoff sim sweeps/reference.toml sa_ref_vref --schematic --out build/reference
+	signoff sim signoff/edram.toml sa_ref --out build/reference
 
 clean:
 	rm -rf build

@@ -252,15 +252,15 @@ let mid_vio = v(vio)[0]/2
 let mid_vint = v(vint)[0]/2
 
 * Read cycle at 80 ns, the first with a written replica
-meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint rise=1
-meas tran s_read_ren_rise trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint rise=1
+meas tran s_read_pcb_rise trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint rise=2
+meas tran s_read_ren_rise trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint rise=2
 meas tran s_read_rwl_fall trig v(clk) val=$&mid_vio rise=4 targ v(rwl10) val=$&mid_vint fall=1
-meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint rise=1
-meas tran s_read_done_rise trig v(clk) val=$&mid_vio rise=4 targ v(done) val=$&mid_vint rise=1
-meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint fall=1
+meas tran s_read_sae_rise trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint rise=2
+meas tran s_read_done_rise trig v(clk) val=$&mid_vio rise=4 targ v(done) val=$&mid_vint rise=2
+meas tran s_read_ren_fall trig v(clk) val=$&mid_vio rise=4 targ v(ren) val=$&mid_vint fall=2
 meas tran s_read_rwl_rise trig v(clk) val=$&mid_vio rise=4 targ v(rwl10) val=$&mid_vint rise=1
-meas tran s_read_sae_fall trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint fall=1
-meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint fall=1
+meas tran s_read_sae_fall trig v(clk) val=$&mid_vio rise=4 targ v(sae) val=$&mid_vint fall=2
+meas tran s_read_pcb_fall trig v(clk) val=$&mid_vio rise=4 targ v(pcb) val=$&mid_vint fall=2
 let read_pcb_rise_ns = s_read_pcb_rise*1e9
 let read_ren_rise_ns = s_read_ren_rise*1e9
 let read_rwl_fall_ns = s_read_rwl_fall*1e9
@@ -283,11 +283,11 @@ meas tran read_bitline_v find v(rbl0) when v(sae)=$&mid_vint rise=2
 let read_sense_delay_ns = read_sae_rise_ns - read_rwl_fall_ns
 echo "read_sense_delay_ns = $&read_sense_delay_ns"
 
-meas tran s_trip trig v(rwl10) val=$&mid_vint fall=1 targ v(xctl.trip) val=$&mid_vint rise=2
+meas tran s_trip trig v(rwl10) val=$&mid_vint fall=1 targ v(xctl.trip) val=$&mid_vint rise=1
 let replica_trip_after_rwl_ns = s_trip*1e9
 echo "replica_trip_after_rwl_ns = $&replica_trip_after_rwl_ns"
 meas tran replica_level_v find v(xctl.xrcell0.sn) at=78n
-meas tran vdet_at_trip find v(xctl.vdet) when v(xctl.trip)=$&mid_vint rise=2
+meas tran vdet_at_trip find v(xctl.vdet) when v(xctl.trip)=$&mid_vint rise=1
 meas tran vref_sa_at_sae find v(vref_sa) when v(sae)=$&mid_vint rise=2
 let set_offset_mv = (vref_sa_at_sae - vdet_at_trip)*1e3
 echo "set_offset_mv = $&set_offset_mv"

@@ -7,6 +7,9 @@
 * Supplies
 vvint vint 0 {vint}
 vvio vio 0 {vio}
+vhostref vref_source 0 1.2
+rvref vref_source vref 10k
+vvw vw 0 {min(1.47, vint)}
 
 * Host inputs through 1 kOhm with 200 ps edges
 * Writes at 20, 40, 60 and 80 ns alternate every input; from 100 ns every input is held high.
@@ -38,9 +41,10 @@ rsrc_d14 src_odd d14 1k
 rsrc_d15 src_even d15 1k
 
 * Control under test, with the loads of the core on its outputs
-xctl vint 0 clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xctl vint 0 vref vw clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ pcb wen sae ren wph rph done control
++ pcb wen sae ren wph rph done busy control
+cbusy busy 0 20f
 cpcb pcb 0 50f
 cwen wen 0 80f
 csae sae 0 110f

@@ -143,7 +143,10 @@ xdoff dg rs VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * so they hold what a cell written at VINT 1.49 V holds. Their bitline carries four times
 * the load of one column, so it moves as one mean cell moves its own.
 xrdrv VINT VSS VINT RPH rrwl rwl_driver
-xrpre VINT rs rrbl rbl_precharge
+* The replica precharge lets go about 0.5 ns after the read starts, once the detector's
+* tail has come up, because the tail's step couples through the input gate onto rrbl.
+xrpd1 rs rsd VINT VSS control_delay
+xrpre VINT rsd rrbl rbl_precharge
 xrcell0 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell1 rwbl rrbl rwwl rrwl VSS gc_cell
 xrcell2 rwbl rrbl rwwl rrwl VSS gc_cell
@@ -176,12 +179,12 @@ xcb2 con trip VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 * are cleared when the read ends. The backstop fires SAE about 13.5 ns after the edge for
 * a replica that never trips, and the end timer ends the read about 16.5 ns after the edge.
 xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timers through the resistors
-xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=340 $ sets the backstop with xtc
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ sets the backstop with xtc
 xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the backstop when the read ends
 xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=420 $ sets the end timer with xec
+xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=370 $ sets the end timer with xec
 xen re rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the end timer when the read ends
 xec VSS re VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
 xed1 re overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
@@ -201,13 +204,14 @@ xdone1 DONE donen VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xdone2 donen donek VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
 * Replica write pulse
-* SAE sets the pulse, which lasts about 5 ns on its own capacitor whatever the clock and
-* the read do next, so the replica is written exactly once after each read. The bitline
+* SAE sets the pulse, which lasts about 9 ns on its own capacitor whatever the clock and
+* the read do next, as long as the word line pulse of a write, so the replica is written
+* exactly once after each read. The bitline
 * is low for the first 0.8 ns to clear the cells, then at VW, where it also parks.
 xwq1 SAE wq wqb VINT VSS control_nor2 wn=0.42 wp=1.68 $ set side
 xwq2 wqb wend wq VINT VSS control_nor2 wn=0.42 wp=1.68 $ reset side
 xwpu wpr wqb VINT VINT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges the pulse capacitor while the pulse lasts
-xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 140 kOhm, sets the pulse width with the capacitor
+xwpr wpr wpc VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ 250 kOhm, sets the pulse width with the capacitor
 xwpd wpc wqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the pulse capacitor after the pulse
 xwpc VSS wpc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
 xwpi1 wpc wpn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
