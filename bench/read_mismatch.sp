@@ -140,13 +140,11 @@ crph rph 0 12f
 
 .control
 run
-let mid_vio = v(vio)[0] / 2
-
 * Score every read from its SAE
 compose edges values 120 140 260 280 300 320 440 460 480 500
 compose rows values 3 2 0 1 2 3 0 1 2 3
 compose judged values 0 1 1 1 1 1 1 1 1 1
-compose ones0 values 1 0 1 1
+compose ones0 values 1 0 1 0
 compose ones1 values 0 1 1 0
 let errors = 0
 let bits = 0
@@ -171,15 +169,16 @@ while index < 10
   let want1 = ones1[$&row]
   let signal0 = (v_ref - v_bl0) * (2 * want0 - 1)
   let signal1 = (v_ref - v_bl1) * (2 * want1 - 1)
-  let got0 = v_q0 > v_vint / 2
-  let got1 = v_q1 > v_vint / 2
+  let half = v_vint / 2
+  let got0 = v_q0 gt half
+  let got1 = v_q1 gt half
   echo "read $&count row $&row VINT $&v_vint: SAE $&sae_ns ns, signal $&signal0 $&signal1 V, Q $&got0 $&got1"
   if judged[$&index] > 0
     let bits = bits + 2
-    if got0 <> want0
+    if got0 ne want0
       let errors = errors + 1
     end
-    if got1 <> want1
+    if got1 ne want1
       let errors = errors + 1
     end
     if signal0 < weakest

@@ -121,6 +121,7 @@ xdr1a VINT dm1 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ drop unit, 3.8 kOhm
 xdr1b dm1 dm2 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ drop unit
 xdr1c dm2 vdet VSS sky130_fd_pr__res_high_po w=1.38 l=4 $ a quarter drop unit
 xdpass vdet dg dx vdet sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 32 uA, bulk on its source
+xdhold vdet VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.16 pF, dominant pole of the level loop, as VREF_SA's load is in the sense reference
 xdr2a dx dn1 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units that set the current with VREF
 xdr2b dn1 dn2 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
 xdr2c dn2 dn3 VSS sky130_fd_pr__res_high_po w=1.38 l=16 $ one of ten units
@@ -175,18 +176,18 @@ xcb1 co con VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xcb2 con trip VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 
 * Backstop and end timers
-* Both charge from the start of the read through a poly resistor into a MOS capacitor and
+* Both charge from the start of the read through a poly resistor into a MIM capacitor and
 * are cleared when the read ends. The backstop fires SAE about 13.5 ns after the edge for
 * a replica that never trips, and the end timer ends the read about 16.5 ns after the edge.
 xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timers through the resistors
-xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ sets the backstop with xtc
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ sets the backstop with xtc
 xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the backstop when the read ends
-xtc VSS rc VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
+xtc rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear, so that the time does not move with VINT
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=370 $ sets the end timer with xec
+xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=225 $ sets the end timer with xec
 xen re rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the end timer when the read ends
-xec VSS re VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 50 fF in inversion
+xec re VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear
 xed1 re overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xed2 overn over VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 

@@ -29,12 +29,14 @@ estimated wire loads.
 
 A rising edge of CLK registers WE, A and D. A write raises the selected write word line for most of
 the high phase. A read pulls the selected read word line low, and each sense amplifier compares its
-read bitline with VREF_SA, about 0.2 V below VINT. Sense enable is timed by five replica cells
-that are written for one short pulse from the falling edge of CLK in every cycle, and no earlier
-than a chain of fixed stages.
-The read ends when all 16 latches have decided (a shared completion line), or on a timer from the
-rising edge, and only then do the read word line and the bitline precharge return. Q holds the
-read word until the next read.
+read bitline with VREF_SA, which sa_ref holds VREF / 10 (0.12 V) below VINT. Sense enable comes
+from four replica cells that are written after every read, for one write pulse, with their word
+line and bitline at VW (1.47 V from VREF, or VINT where VINT is lower), so they hold what a cell
+written at the lowest write VINT holds. A two-stage comparator fires SAE when the replica bitline
+falls 0.27 V below VINT, and a timer fires it about 13.5 ns after the edge if the replica has not
+tripped. The read ends when all 16 latches have decided (a shared completion line), or on an end
+timer, and only then do the read word line and the bitline precharge return. BUSY is high for
+the read state. Q holds the read word until the next read.
 
 The first rising edge of CLK after an idle wakes the limiter, which raises its loop gain and its
 second-stage current for some microseconds after the last edge. The droop of VINT under
@@ -98,8 +100,8 @@ occurred. Rows still missed are listed in `signoff/pending` with their cause.
 | Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, CI, extracted |
 | Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, CI, extracted |
 
-Every case of the limiter has one unity-gain crossing. The read mismatch row (`make mismatch`,
-extracted column) is missed at slow and fs_cold; its result is in `signoff/pending`.
+Every case of the limiter has one unity-gain crossing. The read mismatch row
+(read_mismatch_errors, extracted columns) is missed at slow; its result is in `signoff/pending`.
 
 ## The drawn column
 
@@ -136,13 +138,11 @@ This runs the tests of the measurement code:
 
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Three longer sweeps are kept out of CI: `make numerics` reruns the pattern and the read sequence
+Two longer sweeps are kept out of CI, and two block runs are kept as make targets: `make numerics` reruns the pattern and the read sequence
 with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed` runs
-the short benches at crossed corners (notes/crossed-corners.md), and `make mismatch` reads words
-written at the lowest VINT through the core at slow and fs_cold over ten mismatch samples
-(`sweeps/mismatch.toml`). `make reference` runs the block bench of `cir/sa_ref_vref.sp`, a sense
-reference that subtracts VREF / 6 from VINT, at every corner (`sweeps/reference.toml`). That block
-is not instantiated yet, because VREF does not reach the core (notes/reference-ratio-range.md).
+the short benches at crossed corners (notes/crossed-corners.md), and `make mismatch` runs the
+read mismatch bench at slow and fs_cold over ten samples, as CI does. `make reference` runs the
+block bench of the sense reference (`bench/sa_ref.sp`) at every corner.
 
 ## Layout of the repository
 

@@ -1,0 +1,97 @@
+# Read path, second design: reference, replica and control
+
+This note records the first cut of the second read path on the control side and the runs made
+on it. The sense amplifier in these runs is still the first design, with its internal enable
+chain of about 0.6 to 2.5 ns between SAE and its latch.
+
+## Sense reference
+
+sa_ref makes VREF_SA = VINT - VREF / 10 (ΔREF = 0.12 V) with the drop leg of the former
+sa_ref_vref block: one 0.94 kOhm unit from VINT to the output, a PMOS pass device and ten units
+to ground, whose top an amplifier holds at VREF. With one unit in ten the pass device keeps
+80 mV of headroom at VINT 1.40 V, which cures the slow case of the VREF / 6 leg. The output
+switch closes about 0.3 ns after the loop starts and opens about 1 ns before it stops, and a
+half-size dummy takes back its channel charge. VREF_SA keeps its level between reads on the
+amplifiers' local capacitors and 50 fF of its own. REN follows the read state and the replica
+write pulse, so with the clock stopped the block draws leakage only.
+
+VW comes from a second loop that holds the tap of a 2 : 9 divider at VREF, with the upper
+leg trimmed for the amplifier's offset. Its amplifier has a current-source tail, and its hold
+capacitor (about 7.5 pF, MOS) keeps VW between reads, so the loop never starts from an empty
+node.
+
+bench/sa_ref.sp (schematic, one run a corner) reads at 20 ns after a pause in which VINT moves
+from vint_held to vint_read. Errors are VREF_SA at SAE less VINT - 0.12 V, at the last of six
+reads and at the first read after the pause, and VW at the end of a replica write less 1.47 V
+(or VINT below it).
+
+| Figure | typical | slow |
+|---|---|---|
+| Error at 1.40 V | -4.0 mV | -4.2 mV |
+| Error at 1.55 V | -5.6 mV | -6.3 mV |
+| Error at 1.90 V | -5.0 mV | +6.9 mV |
+| First read, held at 1.90 V, read at 1.40 V | +22.8 mV | +40.1 mV |
+| First read, held at 1.40 V, read at 1.90 V | -20.9 mV | -19.0 mV |
+| VW at 1.55 V | +3.5 mV | 0.0 mV |
+| VW at 1.90 V | +12.8 mV | +11.9 mV |
+| VW at 1.40 V (against VINT) | -36.9 mV | -41.3 mV |
+
+Misses: the first read after a step of 0.5 V in VINT with REN low (the output needs about
+3.2 time constants of 0.5 ns after the switch closes, and the bench's SAE comes 3 ns after
+REN), and VW below 1.47 V, where the VW amplifier's output cannot go below its tail node and
+the pass device keeps 37 to 41 mV of drop. The other corners and the ten mismatch samples were
+not run.
+
+Three amplifier variants for VW were simulated at typical before this one: the drop leg's
+amplifier unchanged (+31 mV at 1.55 V and +60 mV at 1.90 V, the amplifier's gain of about
+three leaves a systematic offset), a Miller-compensated loop (underdamped, +48 mV), and long
+devices with a switched tail (the pair starves at VINT 1.55 V, +43 mV).
+
+## Replica and detector
+
+Four gc_cell replicas sit on a bitline of four column loads (25 fF each). They are written once
+after every read: SAE sets a pulse of about 9 ns on its own RC, whatever the clock does, whose
+first 0.8 ns clear the cells; word line and bitline are driven from VW. A second copy of the
+drop leg inside the control makes vdet = VINT - 2.25 VREF / 10 (0.27 V below VINT, 0.15 V
+below VREF_SA), the trip level at which a cell carrying 0.70 of the mean current still has
+69 mV past VREF_SA. The inputs of the detector sit near VINT, too high for a mirror-loaded pair
+at VINT 1.40 V with the kit's PMOS threshold, so the first stage has resistor loads and a
+mirror-loaded second stage takes its inputs 0.4 V lower.
+
+The backstop and end timers charge a MIM capacitor through poly from the start of the read.
+The earliest-SAE chain, the old timeout, its end chain and the inverter detector are gone.
+The control's MOSFET count fell from 664 to 613 and sa_ref rose from 4 to 38, so the core went
+from 2,463 to 2,446 (MOS capacitors included).
+
+## Runs
+
+control_timing (schematic control, second read of the bench, replica written after the first):
+
+| Figure | typical | slow | fs_cold |
+|---|---|---|---|
+| RWL after CLK | 1.5 ns | 2.39 ns | 1.94 ns |
+| Replica trip after RWL | 4.6 ns | no trip | no trip |
+| SAE after CLK | 7.4 ns | 13.33 ns (backstop) | 12.93 ns (backstop) |
+| RWL back after CLK | | 16.50 ns | 15.42 ns |
+| Replica storage level | 0.69 V | 0.65 to 0.70 V | 0.68 V |
+
+At slow the replica bitline falls about 27 mV/ns against 75 mV/ns for the bench's array cell,
+which is written at VINT 1.55 V for a whole write pulse, so the 0.27 V trip needs about 10 ns.
+
+`signoff sim signoff/edram.toml access --corner slow`: 16.52 ns (the run reports schematic),
+every read fired by the backstop.
+
+read_mismatch at slow, sample 1 (extracted columns, 5.4 CPU-minutes): with the detector's level
+loop first left without an output capacitor, vdet rang by up to 0.4 V and SAE chattered; with
+0.16 pF on vdet the reads at 1.90 V fire SAE from the replica at 12.1 ns, those at 1.49 V from
+the backstop at 14.6 ns and those at 1.40 V at 13.9 to 16.0 ns, where the read ends before the
+first-design amplifier's latch has decided, so 6 of 18 bits read wrong.
+
+## What remains
+
+The replica written at VW holds 0.65 to 0.70 V at slow, and a cell at that level carries too
+little current for the plan's 3.6 ns: the access budget cannot be met with this cell at slow,
+whatever the detector does. The levers are the cell's read device and the bitline's
+capacitance. The timers were moved to MIM capacitors after the read mismatch run, because the
+MOS capacitor made the backstop 2.6 ns later at VINT 1.40 V than at 1.55 V. The gating of DCE
+by the read state at the macro (P4) is not built yet.
