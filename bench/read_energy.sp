@@ -22,21 +22,31 @@ cdce dce 0 30f
 cwakeb wakeb 0 20f
 vprobe vint vint_core 0
 
-* Core with all ones written, then one read of row 5
+* Core with ones in every row but row 0; row 0 is read, then row 5
 xcore vint_core 0 vref clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy edram_core
 
-* Pace the time step while SAE is high
-epace pace_gate 0 xcore.sae 0 1
+* Pace the time step while SAE is high, and through the read of ones and the idle cycle.
+* With the clock stopped the step grew to 10 ns and the probe current alternated in sign from
+* point to point, so the idle charge that is subtracted read ten times too high.
+vmeasure measure_window 0 PWL(0 0 {read_from_ns*1n} 0 {read_from_ns*1n + 0.1n} 1
++ {idle_to_ns*1n} 1 {idle_to_ns*1n + 0.1n} 0)
+bpace_gate pace_gate 0 V=max(v(xcore.sae), v(measure_window))
 
-.save v(vint) v(vint_core) i(vprobe)
-.tran 0.1n 22.39u 22.2u 50n
+.save v(vint) v(vint_core) i(vprobe) v(q0) v(q15)
+.tran 0.1n {idle_to_ns*1n + 10n} {first_cycle_ns*1n + 200n} 50n
 
-* Take the read cycle, and an idle cycle after it with the clock stopped
-.meas tran q_read integ i(vprobe) from=22.32u to=22.34u
-.meas tran q_idle integ i(vprobe) from=22.36u to=22.38u
-.meas tran vint_read_v avg v(vint_core) from=22.32u to=22.34u
+* Take the read of ones, and an idle cycle after it with the clock stopped
+.meas tran q_read integ i(vprobe) from={read_from_ns*1n} to={idle_from_ns*1n}
+.meas tran q_idle integ i(vprobe) from={idle_from_ns*1n} to={idle_to_ns*1n}
+.meas tran vint_read_v avg v(vint_core) from={read_from_ns*1n} to={idle_from_ns*1n}
 .meas tran e_read_pj param='(q_read-q_idle)*vint_read_v*1e12'
 .meas tran e_idle_pj param='q_idle*vint_read_v*1e12'
+
+* Check that Q starts low and flips in the read of ones
+.meas tran q0_before_v find v(q0) at={read_from_ns*1n}
+.meas tran q15_before_v find v(q15) at={read_from_ns*1n}
+.meas tran q0_after_v find v(q0) at={idle_from_ns*1n}
+.meas tran q15_after_v find v(q15) at={idle_from_ns*1n}
 
 .end

@@ -74,6 +74,16 @@ def group_errors(results, groups):
     return found
 
 
+def write_vint_minimum(table, spans, first_cycle_ns):
+    """Lowest VINT over the given (start, end) write cycles, in ns from the first cycle."""
+    if not spans:
+        raise ValueError("no write cycles to judge")
+    time = waves.column(table, "time")
+    vint = waves.column(table, "v(vint)")
+    return min(waves.minimum_between(time, vint, (first_cycle_ns + start) * 1e-9, (first_cycle_ns + end) * 1e-9)
+               for start, end in spans)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Count the bit errors of a pattern run.")
     parser.add_argument("--sequence", default="pattern", choices=sorted(stimulus.SEQUENCES))
@@ -90,6 +100,9 @@ def main():
         groups = group_errors(results, spans)
         main_group = stimulus.MAIN_GROUP.get(options.sequence)
         counted = group_results(results, spans[main_group]) if main_group else results
+        write_spans = stimulus.WRITE_SPANS[options.sequence]() if options.sequence in stimulus.WRITE_SPANS else {}
+        write_minima = {name: write_vint_minimum(table, cycles, stimulus.START_NS[options.sequence])
+                        for name, cycles in write_spans.items()}
     except (waves.WaveError, ValueError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
@@ -103,6 +116,8 @@ def main():
             continue
         print(f"{name}_errors = {count}")
         print(f"{name}_bits_read = {sum(result[1] for result in group_results(results, spans[name]))}")
+    for name, low in write_minima.items():
+        print(f"{name}_vint_write_min_v = {low:.4f}")
     return 0
 
 

@@ -91,9 +91,25 @@ def standby_cycles():
     return [Cycle("write", row, checkerboard(row)) for row in range(ROWS)]
 
 
+ENERGY_ZEROS_ROW = 0
+ENERGY_ONES_ROW = 5
+
+
 def energy_cycles():
-    """All ones written to all rows, then one read of a row of ones."""
-    return [Cycle("write", row, 0xFFFF) for row in range(ROWS)] + [Cycle("read", 5)]
+    """Ones written to every row but one, which holds zeros; that row is read, then a row of ones.
+
+    The read of zeros leaves every Q low, so every Q flips in the read of ones, whatever the output
+    latches powered up to.
+    """
+    cycles = [Cycle("write", row, 0x0000 if row == ENERGY_ZEROS_ROW else 0xFFFF) for row in range(ROWS)]
+    return cycles + [Cycle("read", ENERGY_ZEROS_ROW), Cycle("read", ENERGY_ONES_ROW)]
+
+
+def energy_marks():
+    """The read of ones and the idle cycle after it, in ns from the first cycle."""
+    cycles = energy_cycles()
+    read_ns = (len(cycles) - 1) * PERIOD_NS
+    return {"read_from_ns": read_ns, "idle_from_ns": read_ns + PERIOD_NS, "idle_to_ns": read_ns + 2 * PERIOD_NS}
 
 
 def idle_cycles():
@@ -123,9 +139,20 @@ LIMITER_ROWS = range(0, 4)
 DIRECT_ROWS = range(4, 8)
 ONES_ROWS = range(8, 16)
 
-# Clock pauses: a short one in each mode, and one refresh interval in a run of its own
+# Clock pauses: a short one in each mode, and one refresh interval at the end
 SHORT_PAUSE_NS = 10000.0
 REFRESH_INTERVAL_NS = 100000.0
+
+# March rows, and the rows read back after the refresh interval
+MARCH_ROWS = range(0, 8)
+REFRESH_ROWS = range(8, 16)
+
+# Continuous access runs from this long before the typical DCE edge of a ramp to this long after
+# it. The corners move DCE by -40 to +35 ns from typical, so every window holds the change. After
+# the rise the window also covers the limiter's answer to the access load and the takeover sink.
+WINDOW_BEFORE_NS = 300.0
+FALL_WINDOW_AFTER_NS = 300.0
+RISE_WINDOW_AFTER_NS = 1200.0
 
 
 def reads_plan():
@@ -134,13 +161,15 @@ def reads_plan():
     The sequence writes ones to half the rows and reads one of them, so its first read is the first
     after power-up. It then reads words after a short clock pause in limiter mode, straight after
     the change to direct mode, after a short pause in direct mode, at the top of direct mode, and
-    straight after the change back to limiter mode. The read after one refresh interval is a
-    sequence of its own (refresh_cycles), so that both can run at once. VEXT corners
-    are (ns, volts) from the first cycle, which starts at VEXT_HIGH. The clock is stopped on every
-    ramp except where a read follows a change of mode. Groups map a name to (first, last) spans
-    of read indices.
+    straight after the change back to limiter mode. A March sequence follows at the top of VEXT.
+    Then the host accesses the macro every cycle while VEXT falls through the falling point and
+    rises through the rising point, and the rows last written during the rise are read after one
+    refresh interval. VEXT corners are (ns, volts) from the first cycle, which starts at VEXT_HIGH.
+    The clock is stopped on every ramp except where a read follows a change of mode or a window
+    of continuous access runs. Groups map a name to (first, last) spans of read indices. Write
+    spans map a name to the (start, end) of each write cycle, in ns from the first cycle.
     """
-    cycles, supply, marks, groups = [], [], {}, {}
+    cycles, supply, marks, groups, write_spans = [], [], {}, {}, {}
     level = VEXT_HIGH
 
     def now():
@@ -166,6 +195,31 @@ def reads_plan():
         supply.append((end, target))
         level = target
         return start, end
+
+    def march():
+        # Write a burst of ones and zeros, then read ones and zeros by turns
+        cycles.extend(Cycle("write", row, 0xFFFF if row % 2 == 0 else 0x0000) for row in MARCH_ROWS)
+        reads("march", MARCH_ROWS[:4])
+
+        # Write each row and read it at once, with data that flips both the cell and Q
+        for row in reversed(MARCH_ROWS[:4]):
+            cycles.append(Cycle("write", row, 0x0000 if row % 2 == 0 else 0xFFFF))
+            reads("march", [row])
+
+    def continuous(name, change, until):
+        # Write a row and read it back in the next cycle, ones and zeros by turns, from before the
+        # typical DCE edge until after it
+        wait_until(change - WINDOW_BEFORE_NS)
+        marks[f"{name}_window_ns"] = now()
+        marks[f"{name}_change_ns"] = change
+        pair = 0
+        while now() < until:
+            row = pair % ROWS
+            write_spans.setdefault(name, []).append((now(), now() + PERIOD_NS))
+            cycles.append(Cycle("write", row, 0xFFFF if pair % 2 == 0 else 0x0000))
+            reads(name, [row])
+            pair += 1
+        marks[f"{name}_window_end_ns"] = now()
 
     # Fill half the array with ones and read one of them
     writes(ONES_ROWS, word=0xFFFF)
@@ -203,7 +257,28 @@ def reads_plan():
     wait_until(start + (RISE_POINT_V - VEXT_BELOW_RISE) / SLEW_V_PER_NS + DETECTOR_DELAY_NS + MODE_MARGIN_NS)
     marks["limiter_read_ns"] = now()
     reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
-    return cycles, supply, marks, groups
+
+    # Run a March sequence once VEXT has reached the top
+    wait_until(end)
+    march()
+
+    # Fall through the falling point with an access every cycle
+    start, end = ramp(VEXT_LOW)
+    change = start + (VEXT_HIGH - FALL_POINT_V) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
+    continuous("fall", change, change + FALL_WINDOW_AFTER_NS)
+    wait_until(end)
+
+    # Rise through the rising point with an access every cycle
+    start, end = ramp(VEXT_HIGH)
+    change = start + (RISE_POINT_V - VEXT_LOW) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
+    continuous("rise", change, change + RISE_WINDOW_AFTER_NS)
+
+    # Hold the clock low for one refresh interval after the last write, then read
+    last_write = max(begin for spans in write_spans.values() for begin, _ in spans)
+    wait_until(last_write + REFRESH_INTERVAL_NS)
+    marks["refresh_read_ns"] = now()
+    reads("refresh", REFRESH_ROWS)
+    return cycles, supply, marks, groups, write_spans
 
 
 def reads_cycles():
@@ -213,7 +288,7 @@ def reads_cycles():
 def reads_marks():
     """First read after each change of mode, and the first read of all, which ends the writes of
     ones, in ns from the first cycle."""
-    cycles, _, marks, groups = reads_plan()
+    cycles, _, marks, groups, _ = reads_plan()
     starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     return marks | {"first_read_ns": starts[groups["first"][0][0]]}
 
@@ -222,18 +297,8 @@ def reads_groups():
     return reads_plan()[3]
 
 
-def refresh_cycles():
-    """Limiter words and ones written, the clock held low for one refresh interval, then every word read.
-
-    The last word is written one refresh interval before the first read, so every word has been
-    held at least that long.
-    """
-    rows = [*LIMITER_ROWS, *ONES_ROWS[:4]]
-    cycles = [Cycle("write", row, checkerboard(row)) for row in LIMITER_ROWS]
-    cycles += [Cycle("write", row, 0xFFFF) for row in ONES_ROWS[:4]]
-    cycles += [Cycle("idle")] * math.ceil(REFRESH_INTERVAL_NS / PERIOD_NS - 1)
-    cycles += [Cycle("read", row) for row in rows]
-    return cycles
+def reads_write_spans():
+    return reads_plan()[4]
 
 
 def reads_supply(start_ns):
@@ -245,12 +310,14 @@ def reads_supply(start_ns):
 
 
 SEQUENCES = {"pattern": pattern_bench_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
-             "idle": idle_cycles, "reads": reads_cycles, "refresh": refresh_cycles}
-MARKS = {"reads": reads_marks, "pattern": pattern_bench_marks}
+             "idle": idle_cycles, "reads": reads_cycles}
+MARKS = {"reads": reads_marks, "pattern": pattern_bench_marks, "energy": energy_marks}
 GROUPS = {"reads": reads_groups, "pattern": pattern_bench_groups}
 # Group whose reads alone make up bit_errors and bits_read, where a sequence has one
 MAIN_GROUP = {"pattern": "pattern"}
 SUPPLIES = {"reads": reads_supply}
+# Write cycles over which the lowest VINT is judged, by name
+WRITE_SPANS = {"reads": reads_write_spans}
 
 
 def expected_reads(cycles):
@@ -325,7 +392,7 @@ def stimulus_text(name, start_ns):
 
 
 START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0,
-            "reads": 22000.0, "refresh": 22000.0}
+            "reads": 22000.0}
 
 
 def main():

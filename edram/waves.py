@@ -52,6 +52,17 @@ def value_at(time, values, when):
     return float(numpy.interp(when, time, values))
 
 
+def minimum_between(time, values, start, end):
+    """The lowest value from start to end, both inside the table, with both ends interpolated."""
+    if not start < end:
+        raise WaveError(f"empty span {start:.4g} to {end:.4g} s")
+    low = min(value_at(time, values, start), value_at(time, values, end))
+    inside = (time > start) & (time < end)
+    if numpy.any(inside):
+        low = min(low, float(values[inside].min()))
+    return low
+
+
 def first_crossing(time, values, level, after, rising):
     """The first time after a given time at which the values cross a level in one direction, or None."""
     start = int(numpy.searchsorted(time, after))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from edram import pattern, stimulus
+from edram import pattern, stimulus, waves
 
 VINT = 1.55
 START = stimulus.START_NS["reads"]
@@ -44,7 +44,7 @@ def crossing(supply, level, after_ns, rising):
 # Read sequence plan
 
 def test_read_sequence_starts_with_ones_and_pauses_as_planned():
-    cycles, _, marks, groups = stimulus.reads_plan()
+    cycles, _, marks, groups, _ = stimulus.reads_plan()
     print(f"reads: {len(cycles)} cycles")
     assert [cycle.kind for cycle in cycles[:9]] == ["write"] * 8 + ["read"]
     reads = stimulus.expected_reads(cycles)
@@ -53,18 +53,7 @@ def test_read_sequence_starts_with_ones_and_pauses_as_planned():
     # 9 cycles of ones and 16 of limiter words end at 500 ns, then 10 us with no clock edge
     starts = [time for time, _ in reads]
     assert starts[groups["pause"][0][0]] == 500.0 + 10000.0
-    assert "long_pause" not in groups and "refresh_read_ns" not in marks
-
-
-def test_refresh_sequence_holds_every_word_one_interval():
-    cycles = stimulus.refresh_cycles()
-    writes = [index * stimulus.PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "write"]
-    reads = stimulus.expected_reads(cycles)
-    print(f"refresh: {len(cycles)} cycles, last write at {writes[-1]:g} ns, first read at {reads[0][0]:g} ns")
-    assert reads[0][0] - writes[-1] == stimulus.REFRESH_INTERVAL_NS
-    assert len(reads) * stimulus.WORD_BITS == 128
-    assert [word for _, word in reads] == [0xAAAA, 0x5555, 0xAAAA, 0x5555] + [0xFFFF] * 4
-    assert all(cycle.kind == "idle" for cycle in cycles[len(writes):len(writes) + 4999])
+    assert "long_pause" not in groups
 
 
 def test_reads_after_each_change_start_on_the_hand_computed_cycle():
@@ -78,7 +67,7 @@ def test_reads_after_each_change_start_on_the_hand_computed_cycle():
 @pytest.mark.parametrize("delay_ns", [50.0, 160.0])
 @pytest.mark.parametrize("shift_v", [-0.002, 0.002])
 def test_first_read_follows_dce_at_every_corner(delay_ns, shift_v):
-    cycles, supply, marks, _ = stimulus.reads_plan()
+    cycles, supply, marks, _, _ = stimulus.reads_plan()
     fall = crossing(supply, stimulus.FALL_POINT_V + shift_v, 0.0, rising=False) + delay_ns
     rise = crossing(supply, stimulus.RISE_POINT_V + shift_v, fall, rising=True) + delay_ns
     print(f"delay {delay_ns} ns, shift {shift_v} V: DCE falls at {fall:.1f} ns, rises at {rise:.1f} ns")
@@ -101,7 +90,7 @@ def test_vext_plan_keeps_slew_and_range():
 
 
 def test_limiter_words_are_read_in_each_mode_at_their_vext():
-    cycles, supply, marks, groups = stimulus.reads_plan()
+    cycles, supply, marks, groups, _ = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
     limiter_words = [stimulus.checkerboard(row) for row in stimulus.LIMITER_ROWS]
     times = [time for time, _ in reads]
@@ -123,7 +112,10 @@ def test_limiter_words_are_read_in_each_mode_at_their_vext():
 
 def test_read_include_carries_vext_and_marks():
     text = stimulus.stimulus_text("reads", START)
-    assert "direct_read_ns=42380 limiter_read_ns=53900 first_read_ns=22160" in text
+    marks = text.splitlines()[2]
+    for mark in ["direct_read_ns=42380", "limiter_read_ns=53900", "first_read_ns=22160", "rise_window_ns=73900",
+                 "refresh_read_ns=175380"]:
+        assert f" {mark}" in marks
     assert "vvext vext 0 PWL(0n 0 10000n 3.6 32600n 3.6 42600n 1.6 " in text
 
 
@@ -150,8 +142,8 @@ def test_stale_first_read_after_change_counts_every_bit():
     assert misses[0].startswith(f"read at {READS[index][0]:g} ns")
 
 
-def test_run_cut_before_the_last_reads_fails_them():
-    end = START + stimulus.reads_marks()["limiter_read_ns"]
+def test_run_cut_before_the_refresh_reads_fails_them():
+    end = START + stimulus.reads_marks()["refresh_read_ns"]
     errors, bits_read, _ = pattern.score(table_for(READS, START, end_ns=end), READS, START)
     assert errors == 8 * 16
     assert bits_read == (len(READS) - 8) * 16
@@ -161,3 +153,141 @@ def test_garbled_read_table_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads", "--data", str(CASES / "garbled_wave.dat")])
     assert pattern.main() == 1
     assert "garbled_wave.dat:3" in capsys.readouterr().err
+
+
+# March, continuous access and the refresh interval
+
+def group_reads(name):
+    cycles, _, _, groups, _ = stimulus.reads_plan()
+    reads = stimulus.expected_reads(cycles)
+    return [reads[index] for first, last in groups[name] for index in range(first, last + 1)]
+
+
+def test_march_reads_ones_and_zeros_by_turns_and_each_row_after_its_write():
+    cycles = stimulus.reads_cycles()
+    march = group_reads("march")
+    print("march words:", [f"{word:#06x}" for _, word in march])
+    assert [word for _, word in march] == [0xFFFF, 0x0000] * 4
+    first = int(march[0][0] // stimulus.PERIOD_NS)
+    # Eight writes straight before the first read, then each row read in the cycle after its write
+    assert [cycle.kind for cycle in cycles[first - 8:first]] == ["write"] * 8
+    for time, _ in march[4:]:
+        index = int(time // stimulus.PERIOD_NS)
+        assert cycles[index - 1].kind == "write" and cycles[index - 1].row == cycles[index].row
+
+
+def test_march_runs_at_the_top_of_vext():
+    supply = stimulus.reads_plan()[1]
+    for time, _ in group_reads("march"):
+        assert vext_at(supply, time) == stimulus.VEXT_HIGH
+
+
+@pytest.mark.parametrize("name", ["fall", "rise"])
+def test_access_windows_run_every_cycle(name):
+    cycles, _, marks, _, spans = stimulus.reads_plan()
+    first = int(marks[f"{name}_window_ns"] // stimulus.PERIOD_NS)
+    last = int(marks[f"{name}_window_end_ns"] // stimulus.PERIOD_NS)
+    kinds = [cycle.kind for cycle in cycles[first:last]]
+    print(f"{name}: {len(kinds)} cycles from {marks[f'{name}_window_ns']:g} ns")
+    assert kinds == ["write", "read"] * (len(kinds) // 2)
+    assert [start for start, _ in spans[name]] == [index * stimulus.PERIOD_NS for index in range(first, last, 2)]
+    # Ones and zeros by turns, so that every Q flips in every read
+    words = [word for _, word in group_reads(name)]
+    assert words[:4] == [0xFFFF, 0x0000, 0xFFFF, 0x0000]
+
+
+@pytest.mark.parametrize("delay_ns", [50.0, 160.0])
+@pytest.mark.parametrize("shift_v", [-0.02, 0.02])
+def test_access_windows_hold_each_change_at_every_corner(delay_ns, shift_v):
+    _, supply, marks, _, _ = stimulus.reads_plan()
+    fall = crossing(supply, stimulus.FALL_POINT_V + shift_v, marks["fall_window_ns"] - 1000.0, rising=False) + delay_ns
+    rise = crossing(supply, stimulus.RISE_POINT_V + shift_v, fall, rising=True) + delay_ns
+    print(f"delay {delay_ns} ns, shift {shift_v} V: DCE falls at {fall:.1f} ns, rises at {rise:.1f} ns")
+    assert marks["fall_window_ns"] + 100 < fall < marks["fall_window_end_ns"] - 100
+    assert marks["rise_window_ns"] + 100 < rise < marks["rise_window_end_ns"] - 1000
+
+
+def test_access_windows_ramp_at_the_slew_limit():
+    _, supply, marks, _, _ = stimulus.reads_plan()
+    for name in ("fall", "rise"):
+        begin, end = marks[f"{name}_window_ns"], marks[f"{name}_window_end_ns"]
+        slew = abs(vext_at(supply, end) - vext_at(supply, begin)) / (end - begin)
+        print(f"{name}: VEXT {vext_at(supply, begin):.3f} to {vext_at(supply, end):.3f} V")
+        assert slew == pytest.approx(stimulus.SLEW_V_PER_NS)
+    # Each window starts well on the near side of its switching point and ends past it
+    assert vext_at(supply, marks["fall_window_ns"]) > stimulus.FALL_POINT_V + 0.03
+    assert vext_at(supply, marks["fall_window_end_ns"]) < stimulus.FALL_POINT_V - 0.03
+    assert vext_at(supply, marks["rise_window_ns"]) < stimulus.RISE_POINT_V - 0.03
+    assert vext_at(supply, marks["rise_window_end_ns"]) > stimulus.RISE_POINT_V + 0.2
+
+
+def test_refresh_reads_follow_one_interval_after_the_last_write():
+    cycles, _, marks, _, spans = stimulus.reads_plan()
+    last_write = max(index for index, cycle in enumerate(cycles) if cycle.kind == "write") * stimulus.PERIOD_NS
+    refresh = group_reads("refresh")
+    print(f"last write at {last_write:g} ns, first refresh read at {refresh[0][0]:g} ns")
+    assert refresh[0][0] == marks["refresh_read_ns"]
+    assert 0 <= refresh[0][0] - last_write - stimulus.REFRESH_INTERVAL_NS < stimulus.PERIOD_NS
+    assert len(refresh) * stimulus.WORD_BITS == 128
+    # Every row read back was last written inside the window of the rise
+    rows = [cycles[int(time // stimulus.PERIOD_NS)].row for time, _ in refresh]
+    last_written = {cycle.row: index * stimulus.PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "write"}
+    assert all(marks["rise_window_ns"] <= last_written[row] < marks["rise_window_end_ns"] for row in rows)
+    assert {word for _, word in refresh} == {0xFFFF, 0x0000}
+
+
+# Lowest VINT during the writes of the windows
+
+SPANS = stimulus.reads_write_spans()
+
+
+def dipped(table, dips):
+    """The table with VINT pulled down to each (time in ns from the first cycle, level)."""
+    time_ns = table["time"] * 1e9
+    vint = table["v(vint)"].copy()
+    for when, level in dips:
+        vint[numpy.abs(time_ns - (START + when)) < 0.26] = level
+    return table | {"v(vint)": vint}
+
+
+def test_write_vint_minimum_finds_a_dip_in_a_write():
+    table = table_for(READS, START)
+    start, _ = SPANS["rise"][5]
+    low = pattern.write_vint_minimum(dipped(table, [(start + 7.0, 1.47)]), SPANS["rise"], START)
+    assert low == pytest.approx(1.47)
+    # The same dip in the read cycle after that write is not a write's
+    later = pattern.write_vint_minimum(dipped(table, [(start + 27.0, 1.47)]), SPANS["rise"], START)
+    assert later == pytest.approx(VINT)
+
+
+@pytest.mark.parametrize("order", [(1.47, 1.52), (1.52, 1.47)])
+def test_write_vint_minimum_takes_the_lower_of_two_dips(order):
+    table = table_for(READS, START)
+    dips = [(SPANS["fall"][2][0] + 5.0, order[0]), (SPANS["fall"][9][0] + 5.0, order[1])]
+    assert pattern.write_vint_minimum(dipped(table, dips), SPANS["fall"], START) == pytest.approx(1.47)
+
+
+def test_write_vint_minimum_without_vint_fails():
+    table = table_for(READS, START)
+    del table["v(vint)"]
+    with pytest.raises(waves.WaveError, match="no column v\\(vint\\)"):
+        pattern.write_vint_minimum(table, SPANS["rise"], START)
+
+
+def test_write_vint_minimum_past_the_table_fails():
+    table = table_for(READS, START, end_ns=START + SPANS["rise"][3][0])
+    with pytest.raises(waves.WaveError, match="outside the table"):
+        pattern.write_vint_minimum(table, SPANS["rise"], START)
+
+
+def test_read_bench_prints_every_group_and_both_write_minima(monkeypatch, capsys, tmp_path):
+    table = dipped(table_for(READS, START), [(SPANS["rise"][0][0] + 3.0, 1.43)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads"])
+    monkeypatch.setattr(waves, "read_table", lambda path: table)
+    assert pattern.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(figures)
+    assert figures["bit_errors"] == "0" and figures["bits_read"] == str(len(READS) * 16)
+    assert figures["refresh_bits_read"] == "128" and figures["march_bits_read"] == "128"
+    assert (figures["rise_vint_write_min_v"], figures["fall_vint_write_min_v"]) == ("1.4300", "1.5500")

@@ -84,7 +84,7 @@ def test_group_beyond_the_reads_is_refused():
 
 
 def test_read_sequence_groups_cover_every_read_once():
-    cycles, _, _, groups = stimulus.reads_plan()
+    cycles, _, _, groups, _ = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
     spans = sorted(span for name in groups for span in groups[name])
     assert spans[0][0] == 0 and spans[-1][1] == len(reads) - 1
@@ -94,7 +94,7 @@ def test_read_sequence_groups_cover_every_read_once():
 
 
 def test_flipped_bit_lands_in_its_group():
-    cycles, _, _, groups = stimulus.reads_plan()
+    cycles, _, _, groups, _ = stimulus.reads_plan()
     reads = stimulus.expected_reads(cycles)
     index = groups["pause"][1][0] + 1
     results = pattern.score_each(table_for(reads, wrong=(index, 2), end_ns=START + reads[-1][0] + 40.0), reads, START)
