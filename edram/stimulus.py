@@ -105,11 +105,16 @@ def energy_cycles():
     return cycles + [Cycle("read", ENERGY_ZEROS_ROW), Cycle("read", ENERGY_ONES_ROW)]
 
 
+# The core has settled this long after the read of ones
+ENERGY_SETTLED_NS = 500.0
+
+
 def energy_marks():
-    """The read of ones and the idle cycle after it, in ns from the first cycle."""
+    """The read of ones, the idle cycle after it and a settled idle cycle, in ns from the first cycle."""
     cycles = energy_cycles()
     read_ns = (len(cycles) - 1) * PERIOD_NS
-    return {"read_from_ns": read_ns, "idle_from_ns": read_ns + PERIOD_NS, "idle_to_ns": read_ns + 2 * PERIOD_NS}
+    return {"read_from_ns": read_ns, "tail_from_ns": read_ns + PERIOD_NS, "tail_to_ns": read_ns + 2 * PERIOD_NS,
+            "settled_from_ns": read_ns + ENERGY_SETTLED_NS, "settled_to_ns": read_ns + ENERGY_SETTLED_NS + PERIOD_NS}
 
 
 def idle_cycles():

@@ -72,3 +72,21 @@ def test_pattern_bench_marks_span_the_writes_and_the_ones():
 def test_pattern_bench_groups_split_the_reads():
     groups = stimulus.pattern_bench_groups()
     assert groups == {"pattern": [(0, 31)], "ones": [(32, 47)]}
+
+
+def test_energy_read_of_ones_follows_a_read_of_zeros():
+    reads = stimulus.expected_reads(stimulus.energy_cycles())
+    print("energy reads:", reads)
+    # Every Q is low before the read of ones, so all sixteen flip in it
+    assert reads == [(16 * stimulus.PERIOD_NS, 0x0000), (17 * stimulus.PERIOD_NS, 0xFFFF)]
+    marks = stimulus.energy_marks()
+    assert (marks["read_from_ns"], marks["tail_from_ns"], marks["tail_to_ns"]) == (340.0, 360.0, 380.0)
+    assert (marks["settled_from_ns"], marks["settled_to_ns"]) == (840.0, 860.0)
+    assert len(stimulus.energy_cycles()) * stimulus.PERIOD_NS <= marks["tail_from_ns"]
+
+
+def test_energy_array_holds_ones_but_in_the_row_of_zeros():
+    words = {cycle.row: cycle.word for cycle in stimulus.energy_cycles() if cycle.kind == "write"}
+    assert len(words) == stimulus.ROWS
+    assert [row for row, word in words.items() if word != 0xFFFF] == [stimulus.ENERGY_ZEROS_ROW]
+    assert "read_from_ns=22340 " in stimulus.stimulus_text("energy", 22000.0)
