@@ -2,7 +2,8 @@ Read mismatch: the replica, the reference and two columns
 * Four words are written at VINT 1.49 V and read at 1.49, 1.90 and 1.40 V. The control
 * times every read from its replica, the sense reference drives all sixteen amplifiers,
 * and two extracted columns hold the data. The other fourteen amplifiers sit on idle
-* bitlines so that SAE, DONE and VREF_SA carry their real loads.
+* bitlines so that SAE, DONE and VREF_SA carry their real loads. Q is judged just before
+* the next edge.
 
 .include read_mismatch.inc
 
@@ -160,7 +161,7 @@ while index < 10
   meas tran v_ref find v(vref_sa) at=$&t_sae
   meas tran v_bl0 find v(xcol0.rbl) at=$&t_sae
   meas tran v_bl1 find v(xcol1.rbl) at=$&t_sae
-  let t_q = edge + 17e-9
+  let t_q = edge + 19.5e-9
   meas tran v_vint find v(vint) at=$&t_q
   meas tran v_q0 find v(q0) at=$&t_q
   meas tran v_q1 find v(q1) at=$&t_q

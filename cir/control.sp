@@ -178,14 +178,16 @@ xcb2 con trip VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 * Backstop and end timers
 * Both charge from the start of the read through a poly resistor into a MIM capacitor and
 * are cleared when the read ends. The backstop fires SAE about 13.5 ns after the edge for
-* a replica that never trips, and the end timer ends the read about 16.5 ns after the edge.
+* a replica that never trips, and the end timer ends the read by 17 ns after the edge.
+* Both are set at slow and VINT 1.40 V, where they are slowest: the inverter threshold does
+* not scale with VINT, so they come about 30 % earlier at 1.90 V.
 xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timers through the resistors
-xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ sets the backstop with xtc
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=138 $ sets the backstop with xtc
 xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the backstop when the read ends
 xtc rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear, so that the time does not move with VINT
 xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=225 $ sets the end timer with xec
+xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ sets the end timer with xec
 xen re rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the end timer when the read ends
 xec re VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear
 xed1 re overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load

@@ -58,40 +58,54 @@ below VREF_SA), the trip level at which a cell carrying 0.70 of the mean current
 at VINT 1.40 V with the kit's PMOS threshold, so the first stage has resistor loads and a
 mirror-loaded second stage takes its inputs 0.4 V lower.
 
-The backstop and end timers charge a MIM capacitor through poly from the start of the read.
+The backstop and end timers charge a 50 fF MIM capacitor through poly from the start of the
+read.
 The earliest-SAE chain, the old timeout, its end chain and the inverter detector are gone.
 The control's MOSFET count fell from 664 to 613 and sa_ref rose from 4 to 38, so the core went
 from 2,463 to 2,446 (MOS capacitors included).
 
 ## Runs
 
-control_timing (schematic control, second read of the bench, replica written after the first):
+control_timing (schematic control, VINT 1.55 V, second read of the bench, replica written after
+the first). The typical column is from the timers' first values; slow and fs_cold are from the
+final ones (poly 138 and 172 um on 50 fF MIM).
 
 | Figure | typical | slow | fs_cold |
 |---|---|---|---|
-| RWL after CLK | 1.5 ns | 2.39 ns | 1.94 ns |
+| RWL after CLK | 1.5 ns | 2.42 ns | 1.98 ns |
 | Replica trip after RWL | 4.6 ns | no trip | no trip |
-| SAE after CLK | 7.4 ns | 13.33 ns (backstop) | 12.93 ns (backstop) |
-| RWL back after CLK | | 16.50 ns | 15.42 ns |
-| Replica storage level | 0.69 V | 0.65 to 0.70 V | 0.68 V |
+| SAE after CLK | 7.4 ns | backstop | 9.88 ns (backstop) |
+| RWL back after CLK | | | 12.2 ns |
+| Replica storage level | 0.69 V | 0.70 V | 0.70 V |
 
-At slow the replica bitline falls about 27 mV/ns against 75 mV/ns for the bench's array cell,
-which is written at VINT 1.55 V for a whole write pulse, so the 0.27 V trip needs about 10 ns.
+With the timers' earlier values slow gave the backstop at 14.04 ns and the end of the read at
+17.24 ns (over 17 ns), which set the final lengths. At slow the replica bitline falls about
+27 mV/ns, so the 0.27 V trip needs about 10 ns after RWL.
 
-`signoff sim signoff/edram.toml access --corner slow`: 16.52 ns (the run reports schematic),
-every read fired by the backstop.
+`signoff sim signoff/edram.toml access --corner slow` (before the timers were shortened):
+16.52 ns, every read fired by the backstop; the run names the core schematic.
 
-read_mismatch at slow, sample 1 (extracted columns, 5.4 CPU-minutes): with the detector's level
-loop first left without an output capacitor, vdet rang by up to 0.4 V and SAE chattered; with
-0.16 pF on vdet the reads at 1.90 V fire SAE from the replica at 12.1 ns, those at 1.49 V from
-the backstop at 14.6 ns and those at 1.40 V at 13.9 to 16.0 ns, where the read ends before the
-first-design amplifier's latch has decided, so 6 of 18 bits read wrong.
+read_mismatch at slow, sample 1 (extracted columns, 4.6 to 5.4 CPU-minutes a run), in order of
+the changes:
+
+| Change | SAE at 1.90 / 1.49 / 1.40 V | Weakest signal at SAE | Bit errors of 18 |
+|---|---|---|---|
+| Detector level without capacitor | chatter (vdet rang by 0.4 V) | | 18 (scoring also wrong) |
+| 0.16 pF on vdet, MOS timer capacitors | 12.1 / 14.6 / 13.9 to 16.0 ns | 141 mV | 6 |
+| MIM timer capacitors, shortened | 9.7 / 12.7 / 14.1 ns | 94 mV | 6 |
+
+Every read is fired by the backstop, every bitline is at least 94 mV on the right side of
+VREF_SA at SAE, and the six errors are ones at 1.49 and 1.40 V whose latch, behind the
+first-design amplifier's enable chain, has not decided when the end timer ends the read. The
+other nine samples and fs_cold were not run (signoff runs the ten samples of a row at once,
+more than this machine's share allows while designing).
 
 ## What remains
 
 The replica written at VW holds 0.65 to 0.70 V at slow, and a cell at that level carries too
 little current for the plan's 3.6 ns: the access budget cannot be met with this cell at slow,
 whatever the detector does. The levers are the cell's read device and the bitline's
-capacitance. The timers were moved to MIM capacitors after the read mismatch run, because the
-MOS capacitor made the backstop 2.6 ns later at VINT 1.40 V than at 1.55 V. The gating of DCE
+capacitance. The timers still follow VINT (9.7 ns at 1.90 V against 14.1 ns at 1.40 V at slow), because
+the first inverter's threshold does not scale with VINT; charging them from VW was tried and
+withdrawn, because VW starts from 0 V at power-up and the first read would then not end. The gating of DCE
 by the read state at the macro (P4) is not built yet.
