@@ -100,6 +100,12 @@ first-design amplifier's enable chain, has not decided when the end timer ends t
 other nine samples and fs_cold were not run (signoff runs the ten samples of a row at once,
 more than this machine's share allows while designing).
 
+column_rw at typical (signoff sim, the run names the column schematic): 0 bit errors with
+sa_ref as it stands (margin 159 mV on the 0, 405 mV on the 1; the bench's vref_error_mv of
++78.5 mV is taken against VINT - 0.2 V, the first design's level), and 1 bit error with
+tests/faults/long_drop_unit.patch applied to a copy, where VREF_SA sits 221 mV below the
+first design's level.
+
 ## What remains
 
 The replica written at VW holds 0.65 to 0.70 V at slow, and a cell at that level carries too
