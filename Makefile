@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference clean
+.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference reads-corners clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -53,6 +53,13 @@ mismatch: layout
 # Run the sense reference's block bench at every corner (a few CPU-minutes)
 reference:
 	signoff sim signoff/edram.toml sa_ref --out build/reference
+
+# Run the read sequence at the four corners that CI leaves out (about 5 CPU-hours; make -j2 runs two at once)
+READS_CORNERS := slow fast sf_cold fs_cold
+reads-corners: $(addprefix reads-corner-,$(READS_CORNERS))
+
+reads-corner-%: layout
+	signoff sim signoff/edram.toml reads --corner $* --out build/reads-corners/$*
 
 clean:
 	rm -rf build
