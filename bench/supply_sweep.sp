@@ -52,6 +52,7 @@ meas tran vint_min_step_1v6_v min v(vint) from=32u to=40u
 meas tran vint_min_held_fall_v min v(vint) from=30.6u to=32.6u
 meas tran vint_min_held_rise_v min v(vint) from=39.8u to=41.8u
 meas tran vint_max_held_fall_v max v(vint) from=30.6u to=32.6u
+meas tran vint_min_before_fall_v min v(vint) from=31.1u to=31.6u
 let t_limiter_us = t_lim_s * 1e6
 let t_direct_us = t_dir_s * 1e6
 let t_limiter2_us = t_lim2_s * 1e6

@@ -21,6 +21,6 @@ e_read = (q_read + q_tail − 2 q_idle) · VINT
 | Run (typical, extracted column) | q_read | q_tail | q_idle | e_read |
 |---|---|---|---|---|
 | Read of zeros first, idle cycle right after the read subtracted (commit bb27739) | 11.12 pC | | 0.214 pC | 16.49 pJ |
-| Same, tail counted, settled idle subtracted (commit b53186e) | | | | |
+| Same, tail counted, settled idle subtracted (commit b53186e) | 11.12 pC | 0.214 pC | 0.0078 pC | 17.10 pJ |
 
-The row is still missed on the read path of this commit (edram:spec:read_energy in signoff/pending).
+The settled idle current is 0.39 uA, so the idle term is now 0.01 pJ, and the figure agrees with the 17.1 pJ that notes/read-energy-extracted.md estimated by hand for every Q flipping and no ringing. The second run took 6.7 CPU-minutes and held 2.33 GB. The row is still missed on the read path of this commit (edram:spec:read_energy in signoff/pending).

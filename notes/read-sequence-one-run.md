@@ -20,8 +20,18 @@ The whole run reads 1,728 bits. The bench prints the lead and the tail of each a
 | Corner | Bit errors (of 1,728) | first, limiter, pause, mode | march | fall | rise | refresh | Lowest write VINT, fall and rise | CPU time | Peak memory |
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 0 | 0, 0, 0, 0 | 0 | 0 | 0 | 0 | 1.4394 V, 1.4724 V | 76.5 min (4,590 s analysis) | 2.34 GB |
+| fs_cold | 472 | 0, 0, 16, 104 | 16 | 64 | 208 | 64 | 1.4690 V, 1.4794 V | 78.4 min (4,702 s user) | 2.34 GB |
 
 All runs are `signoff sim signoff/edram.toml reads --corner CORNER` on the extracted column at commit bb27739, one thread, with one other macro run beside them. The lowest write VINT misses 1.49 V at typical in both windows (notes/write-floor-at-switching-points.md). The first read after each change of mode at typical found VREF_SA 98 mV above VINT − 0.2 V after the change to direct mode and 86 mV after the change back (direct_ref_error_mv, limiter_ref_error_mv).
+
+At fs_cold 448 of the 472 lost bits are ones read as 0, which is the weakest stored 1 of notes/weakest-one-sense-time.md on today's read path:
+
+- Through the falling point every read of ones before DCE falls (four reads, 279 to 39 ns before it) loses all 16 bits. Those ones were written a cycle earlier at 1.469 to 1.481 V, with the pass device out of headroom.
+- Through the rising point every read of ones from 206 ns after DCE to the end of the window (thirteen reads) loses all 16 bits, written while VINT sat at 1.479 to 1.487 V and the limiter recovered.
+- After the refresh interval the four rows of ones, written during that recovery, are lost; the four rows of zeros read right.
+- The pause and mode reads lose the ones of the limiter words as in notes/reads-at-other-corners.md (16 and 104 bits, against 24 and 104 there).
+
+The other 24 are zeros read as 1. The first read after the change to direct mode (20,380 ns) loses 16: Q0 stays high until about 25 ns after the edge, so the read finishes after the next rising edge. In the March, the read of row 2 straight after zeros were written over its ones (41,240 ns) returns all ones, with Q high for the whole cycle. The bench saves only VINT, DCE, SAE, VREF_SA and Q, so whether that write or that read failed is not traced. In the other March reads at fs_cold Q settles 12 to 15 ns after the edge.
 
 ## Cost
 

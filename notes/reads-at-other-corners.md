@@ -16,3 +16,5 @@ Failing case: at fs_cold every lost bit is a stored 1 read as 0, in the reads af
 Cause: the one described in notes/weakest-one-sense-time.md. The replica cells are rewritten at the present VINT in every cycle and the delay chains speed up with VINT, while a 1 written at a low VINT does not get stronger when VINT rises, so at the corner with the slowest NMOS the sense enable comes before the weakest 1 has moved its bitline far enough. The reference error after a change of mode (up to 138 mV, notes/reference-ratio-range.md) takes a further part of that 1's margin.
 
 Fix: none yet. The rows stay at typical in CI, and the other corners are listed as reads-corners in signoff/pending. The refresh bench was not run at fast and sf_cold.
+
+The rows are now judged at every corner, with the refresh interval, a March sequence and continuous access through both switching points in the same run (notes/read-sequence-one-run.md).
