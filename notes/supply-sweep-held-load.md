@@ -14,7 +14,7 @@ Runs: `signoff sim signoff/edram.toml supply_sweep --corner CORNER`, commit bb27
 
 Every run held 2.32 to 2.33 GB.
 
-Failing case: at slow the lowest VINT is 1.3833 V against 1.40 V, 150 ns after the held load steps on at 30.65 us. At every corner the lowest VINT of the sweep now comes in that step, 100 to 150 ns after it.
+Failing case: at slow the lowest VINT is 1.3833 V against 1.40 V, 150 ns after the held load steps on at 30.65 us. At typical, slow, fast and fs_cold the lowest VINT of the sweep now comes in that step, 100 to 150 ns after it. At sf_cold, whose PMOS is slow, it comes 26 ns before DCE falls (1.4082 V at 31.65 us), with the pass device out of headroom.
 
 Cause: the held load starts 1 us before the falling point, when VEXT is about 1.87 V. The core is idle with the clock stopped, so the limiter is in its standby state and the wake does not fire, and the pass gate must swing further with only 0.3 V of headroom than at 3.6 V, where the same step gives 1.4442 V at slow. A rerun at slow (sim, same deck with one more measurement) shows the other effect as well: from 31.1 to 31.6 us, just before the switch closes, VINT sits at 1.4716 V at the lowest, about 0.21 V below VEXT with the pass device fully on (notes/write-floor-at-switching-points.md).
 
