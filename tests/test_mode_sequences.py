@@ -291,3 +291,8 @@ def test_read_bench_prints_every_group_and_both_write_minima(monkeypatch, capsys
     assert figures["bit_errors"] == "0" and figures["bits_read"] == str(len(READS) * 16)
     assert figures["refresh_bits_read"] == "128" and figures["march_bits_read"] == "128"
     assert (figures["rise_vint_write_min_v"], figures["fall_vint_write_min_v"]) == ("1.4300", "1.5500")
+
+
+def test_write_vint_minimum_without_writes_fails():
+    with pytest.raises(ValueError, match="no write cycles"):
+        pattern.write_vint_minimum(table_for(READS, START), [], START)

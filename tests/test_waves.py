@@ -63,3 +63,21 @@ def test_logic_level_near_each_rail_and_between():
     # the shares are of the rail, not absolute
     assert waves.logic_level(1.2, 1.9) is None
     assert waves.logic_level(1.2, 1.6) == 1
+
+
+def test_minimum_between_interpolates_both_ends():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    values = numpy.array([2.0, 0.0, 4.0, 1.0])
+    print("minimum from 1.5 to 2.5:", waves.minimum_between(time, values, 1.5, 2.5))
+    # Only the ends lie in the span: 2.0 at 1.5 and 2.5 at 2.5
+    assert waves.minimum_between(time, values, 1.5, 2.5) == pytest.approx(2.0)
+    assert waves.minimum_between(time, values, 0.5, 2.5) == pytest.approx(0.0)
+
+
+def test_minimum_between_refuses_an_empty_or_outside_span():
+    time = numpy.array([0.0, 1.0])
+    values = numpy.array([1.0, 2.0])
+    with pytest.raises(waves.WaveError, match="empty span"):
+        waves.minimum_between(time, values, 0.5, 0.5)
+    with pytest.raises(waves.WaveError, match="outside the table"):
+        waves.minimum_between(time, values, 0.5, 1.5)
