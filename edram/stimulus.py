@@ -291,8 +291,9 @@ def reads_cycles():
 
 
 def reads_marks():
-    """First read after each change of mode, and the first read of all, which ends the writes of
-    ones, in ns from the first cycle."""
+    """First read after each change of mode, the edges of the access windows, the first read after
+    the refresh interval, and the first read of all, which ends the writes of ones, in ns from the
+    first cycle."""
     cycles, _, marks, groups, _ = reads_plan()
     starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     return marks | {"first_read_ns": starts[groups["first"][0][0]]}
