@@ -19,9 +19,11 @@ estimated wire loads.
    bias_gen ──► vext_detector ─DCE─► vint_switch ─┐
         │              │                          │
         └────► vint_limiter (EA + pass) ──────────┼──► VINT ── vint_decap
- VREF ──┴──────────────┘                          │
-                                                  ▼
- CLK WE A[3:0] D[15:0] ──► control ─► row_decoder ─► wwl/rwl drivers ─► 16 x gc_column ──► Q[15:0]
+ VREF ──┬──────────────┘                          │
+        │                                         ▼
+        └──► sa_ref ──► VREF_SA = VINT − VREF/10, replica write level VW
+ CLK WE A[3:0] D[15:0] ──► control (replica of the weakest 1) ─► row_decoder ─► wwl/rwl drivers
+                                         ─► 16 x gc_column ──► Q[15:0]
                         (each column: 16 gc_cell, rbl_precharge, write_driver, sense_amp)
 ```
 
@@ -106,11 +108,17 @@ Every case of the limiter has one unity-gain crossing. The read mismatch row
 ## The drawn column
 
 `layout/gc_column.py` draws one column with klayout.db: the sixteen gain cells at a pitch of
-4.4 µm under their 3.2 x 3.2 µm MIM storage capacitors, the write driver above the array, and the
-read-bitline precharge and the sense amplifier below it. The input pairs of the sense amplifier
-are split into eight fingers in a common-centroid order with dummies at both ends. The column is
-105.1 x 99.5 µm (10,452 µm²), of which the array takes 6.6 x 70.4 µm. The periphery is not
-pitch-matched to the array yet, so sixteen columns side by side need another floorplan.
+4.4 µm under their 3.2 x 3.2 µm MIM storage capacitors, the write driver in three device rows
+above the array, and the read-bitline precharge and the sense amplifier in eleven rows below it.
+Every part is drawn within the cell's 6.6 µm width, so sixteen columns abut side by side and join
+their horizontal nets (supplies, VPARK, VREF_SA, PCB, WEN, SAE, DONE, word lines) at the column's
+edges. D leaves at the top edge and Q at the bottom. The input pair of the sense amplifier is
+split over two rows in a common-centroid order with dummies, and its input channels order their
+tracks so that the bitline and the local reference see alike neighbours. The column is
+6.60 x 175.82 µm (1,160 µm², `signoff run signoff/column.toml`), against 105.1 x 99.5 µm
+(10,452 µm²) for the first read path's column. On the extracted column the read bitline carries
+22.8 fF of wire and 6.4 fF of amplifier input, and one column loads SAE with 34.6 fF
+(notes/column-pitch-layout.md).
 
 ![The drawn column](doc/column_layout.png)
 
