@@ -176,21 +176,39 @@ xcb1 co con VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xcb2 con trip VINT VSS control_inv wn=0.42 wp=0.84 $ two gate loads
 
 * Backstop and end timers
-* Both charge from the start of the read through a poly resistor into a MIM capacitor and
-* are cleared when the read ends. The backstop fires SAE about 13.5 ns after the edge for
-* a replica that never trips, and the end timer ends the read by 17 ns after the edge.
-* Both are set at slow and VINT 1.40 V, where they are slowest: the inverter threshold does
-* not scale with VINT, so they come about 30 % earlier at 1.90 V.
-xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the timers through the resistors
-xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=138 $ sets the backstop with xtc
-xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the backstop when the read ends
-xtc rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear, so that the time does not move with VINT
-xtd1 rc laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+* One RC ramp from VINT is compared with two taps of a divider across VINT, so the crossing
+* is a fixed fraction of the RC at any VINT. The ramp's start (after rs) and the comparators'
+* delay still follow VINT, about 1.2 and 1.3 ns between 1.90 and 1.40 V at slow. The ramp is
+* cleared and the divider opened between reads.
+xtp rcx rsn VINT VINT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the ramp through the resistor
+xtr rcx rc VSS sky130_fd_pr__res_high_po w=0.35 l=93 $ about 10 ns with xtc at slow
+xtn rc rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the ramp when the read ends
+xtc rc VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear
+
+* Divider taps
+xtv1 VINT tve VSS sky130_fd_pr__res_high_po w=0.35 l=89 $ top leg
+xtv2 tve tvb VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ end tap, 0.72 VINT
+xtv3 tvb tvs VSS sky130_fd_pr__res_high_po w=0.35 l=205 $ backstop tap, 0.64 VINT
+xtvs tvs rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider between reads
+ctve tve VSS 3f $ wire estimate
+ctvb tvb VSS 3f $ wire estimate
+
+* Backstop comparator
+xtba tbd rc tbt VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp input
+xtbb tbo tvb tbt VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xtba
+xtbla tbd tbd VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, wide and short to leave the pair its drain voltage at VINT 1.40 V
+xtblb tbo tbd VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtbla
+xtbt tbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, one bias unit, for speed at VINT 1.40 V
+xtd1 tbo laten VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xtd2 laten late VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
-xer rcx re VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ sets the end timer with xec
-xen re rsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the end timer when the read ends
-xec re VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, linear
-xed1 re overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
+
+* End comparator
+xtea ted rc tet VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp input
+xteb teo tve tet VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xtea
+xtela ted ted VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, wide and short to leave the pair its drain voltage at VINT 1.40 V
+xtelb teo ted VINT VINT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xtela
+xtet tet nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, one bias unit, for speed at VINT 1.40 V
+xed1 teo overn VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 xed2 overn over VINT VSS control_inv wn=0.42 wp=0.84 $ one gate load
 
 * Sense enable
