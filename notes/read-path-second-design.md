@@ -106,12 +106,34 @@ sa_ref as it stands (margin 159 mV on the 0, 405 mV on the 1; the bench's vref_e
 tests/faults/long_drop_unit.patch applied to a copy, where VREF_SA sits 221 mV below the
 first design's level.
 
+## Read mismatch with the new sense amplifier
+
+`signoff sim signoff/edram.toml read_mismatch --samples 2` (extracted columns, the timers
+still charged from VINT into an inverter), two samples a corner, about 3.9 CPU-minutes a run:
+
+| Corner | Sample | Bit errors of 18 | Weakest signal at SAE | SAE at 1.90 / 1.49 / 1.40 V |
+|---|---|---|---|---|
+| slow | 1 | 0 | -17.3 mV | 9.7 / 12.7 / 14.2 ns |
+| slow | 2 | 0 | 5.4 mV | 9.4 / 12.2 / 13.6 ns |
+| fs_cold | 1 | 4 | -111.9 mV | 8.5 / 10.7 / 11.8 ns |
+| fs_cold | 2 | 4 | -109.2 mV | 8.3 / 10.4 / 11.3 ns |
+
+Every read is fired by the backstop. The latch now decides before the end timer, so the six
+errors of the first-design amplifier at slow are gone. The signal is taken where SAE crosses
+0.7 V, after the latch has started to pull its inputs, so a small negative figure can still
+read right. At fs_cold the four errors are weak 1s (rows 0 and 1) read at 1.90 and 1.40 V:
+the backstop fires 8.3 to 11.8 ns after the edge there, well before 13.5 ns, because the
+inverter threshold falls with the faster PMOS and the timer ramp follows VINT. The fix is a
+backstop that holds its time over VINT and corner (next section).
+
 ## What remains
 
 The replica written at VW holds 0.65 to 0.70 V at slow, and a cell at that level carries too
 little current for the plan's 3.6 ns: the access budget cannot be met with this cell at slow,
 whatever the detector does. The levers are the cell's read device and the bitline's
-capacitance. The timers still follow VINT (9.7 ns at 1.90 V against 14.1 ns at 1.40 V at slow), because
+capacitance. The timers followed VINT (9.7 ns at 1.90 V against 14.1 ns at 1.40 V at slow), because
 the first inverter's threshold does not scale with VINT; charging them from VW was tried and
-withdrawn, because VW starts from 0 V at power-up and the first read would then not end. The gating of DCE
+withdrawn, because VW starts from 0 V at power-up and the first read would then not end. They
+now compare one ramp with taps of a VINT divider (notes/read-timers-over-vint.md). The access
+at slow against the cell's read current is worked out in notes/access-slow-cell-current.md. The gating of DCE
 by the read state at the macro (P4) is not built yet.
