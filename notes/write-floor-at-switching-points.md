@@ -37,3 +37,15 @@ VINT passes 1.52 V again about 1.26 us after DCE and 1.54 V after 1.4 us.
 Cause: the change to limiter mode under access, P2 of the design review. The takeover sink and the access load together pull VINT from the direct-mode level to about 1.47 V within 300 ns of DCE, and the limiter recovers over about a microsecond. A change of mode under continuous access has no idle before it, so the wake from the first edge after an idle does not fire.
 
 Fix: not in this bench. The wake must also fire on DCE rising while CLK runs, and the takeover sink must stop before VINT comes within the access droop of 1.55 V (architecture, Supply unit).
+
+## Falling point, limiter near dropout
+
+The held-load case of supply_sweep shows the same mechanism at 300 uA. At slow (sim, commit 9037411, extracted column, node voltages saved in a copy of the bench run) VINT is 1.495 V at VEXT 1.672 V, 60 ns before DCE falls, with the pass gate at 0.44 V. The gate is not near ground, so the pass device is not out of drive: the loop has run out of gain. The pass device sits in triode, the error amplifier's tail node is at 0.10 V with its current source in triode, and a VINT error of 50 mV moves the gate only as far as the 300 uA needs at 0.18 V of dropout.
+
+Attempt 1, a wider pass device (440 um, with the replica, fade, flag and clamp devices scaled by the same 1.47): supply_sweep at slow read 1.4972 V held through the fall against 1.4925 V, and limiter_ac at slow kept 66.3 to 73.7 degrees and 13.6 dB. The gain of 4.7 mV is a tenth of what the reads bench needs at typical, so the change was withdrawn before the burst and startup benches.
+
+A falling point moved up within its range (at most 1.72 V) gains at most 40 mV of VEXT at the switch, and the detector delay of about 96 ns takes 19 mV of that back, so it cannot close the 51 mV that the reads bench misses by on its own either. The remaining lever is the error amplifier's gain at low VEXT: a tail that keeps its current with 1.67 V of VEXT at slow and 0 C, or a second gate pull-down that acts only while VINT is well below target, which would not enter the small-signal loop of the phase margin row. Neither has been simulated.
+
+## Rising point, wake
+
+The wake now fires as DCE rises whether the clock runs or not (notes/wake-at-change-to-limiter-mode.md). With the clock running it was already on at the change, so the 1.472 V of the reads bench at typical is not expected to move. The cause that remains is the pass gate clamped at its light-load level (about 3 uA) at the moment of the change, with the access load and the takeover sink on VINT. A clamp level that follows the access (for example a larger clamp current while the clock runs) is the next lever. It has not been simulated, and the reads bench has not been run on this netlist.
