@@ -17,10 +17,10 @@ The block was checked on its own (ad hoc deck, not a signoff bench, 60 fF on DCE
 
 | Corner | VEXT | BUSY high level | DCE while BUSY high | BUSY low to DCE rising | BUSY low to DCE falling | Static current from VEXT |
 |---|---|---|---|---|---|---|
-| slow, 0 C | 3.6 V | 1.40 V | held | 3.9 ns | 3.0 ns | 0.18 nA |
-| slow, 0 C | 1.68 V | 1.68 V | held | 8.1 ns | 3.7 ns | 0.19 nA |
-| fast, 70 C | 3.6 V | 1.90 V | held | 2.0 ns | 1.3 ns | 0.88 nA |
+| slow, 0 C | 3.6 V | 1.40 V | held | 2.9 ns | 3.1 ns | 0.18 nA |
+| slow, 0 C | 1.68 V | 1.68 V | held | 3.1 ns | 3.7 ns | 0.19 nA |
+| fast, 70 C | 3.6 V | 1.90 V | held | 1.2 ns | 1.3 ns | 1.0 nA |
 
-A change of DCE is therefore late by the rest of the read plus 1 to 8 ns. With the end timer ending every read by 17 ns, the worst case is a change that comes as BUSY rises, and it reaches the switch up to about 25 ns late at slow, against 17 ns. The margin depends on when BUSY rises and falls against the clock edge, which the core sets, and it has not been measured in a macro run yet. A faster shift (wider pull-downs in the pair) is the next step if the reads bench shows the lateness above 17 ns.
+The first version took the latch enable from open, which rises only through the 2 um pull-up, and DCE rose 8.1 ns after BUSY fell at slow with VEXT 1.68 V. The enable now comes from hold through an inverter.
 
-A change of DCE that comes between the clock edge and BUSY rising, plus about 3 ns for the pair, still reaches the switch inside the read.
+A change of DCE is therefore late by the rest of the read plus at most 3.7 ns. The worst case is a change that comes as BUSY rises. With the end timer ending every read by 17 ns, it reaches the switch about 21 ns late, against 17 ns, if BUSY stays high for the whole 17 ns. The figure depends on when BUSY rises and falls against the clock edge, which the core sets, and it has not been measured in a macro run. A change of DCE that comes between the clock edge and BUSY rising, plus about 3 ns for the level shift, still reaches the switch inside the read.
