@@ -16,11 +16,11 @@ estimated wire loads.
 ```
  VEXT ──┬──────────────┬────────────────┐
         │              │                │
-   bias_gen ──► vext_detector ─DCE─► vint_switch ─┐
-        │              │                          │
-        └────► vint_limiter (EA + pass) ──────────┼──► VINT ── vint_decap
- VREF ──┴──────────────┘                          │
-                                                  ▼
+   bias_gen ──► vext_detector ─► dce_hold ─DCE─► vint_switch ─┐
+        │              │                                      │
+        └────► vint_limiter (EA + pass) ───────────────────────┼──► VINT ── vint_decap
+ VREF ──┴──────────────┘                                       │
+                                                               ▼
  CLK WE A[3:0] D[15:0] ──► control ─► row_decoder ─► wwl/rwl drivers ─► 16 x gc_column ──► Q[15:0]
                         (each column: 16 gc_cell, rbl_precharge, write_driver, sense_amp)
 ```
@@ -37,6 +37,9 @@ falls 0.27 V below VINT, and a timer fires it about 13.5 ns after the edge if th
 tripped. The read ends when all 16 latches have decided (a shared completion line), or on an end
 timer, and only then do the read word line and the bitline precharge return. BUSY is high for
 the read state. Q holds the read word until the next read.
+
+A change of supply mode waits for the end of a read: dce_hold passes the detector's output to
+the switch, the limiter and the wake only while BUSY is low (notes/dce-hold-during-reads.md).
 
 The first rising edge of CLK after an idle wakes the limiter, which raises its loop gain and its
 second-stage current for some microseconds after the last edge. The droop of VINT under
