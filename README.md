@@ -16,8 +16,8 @@ estimated wire loads.
 ```
  VEXT ──┬──────────────┬────────────────┐
         │              │                │
-   bias_gen ──► vext_detector ─► dce_hold ─DCE─► vint_switch ─┐
-        │              │                                      │
+   bias_gen ──► vext_detector ─► dce_hold ─DCE─► vint_switch ──┐
+        │              │                                       │
         └────► vint_limiter (EA + pass) ───────────────────────┼──► VINT ── vint_decap
  VREF ──┴──────────────┘                                       │
                                                                ▼
