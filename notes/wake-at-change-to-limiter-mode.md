@@ -13,3 +13,15 @@ Fix: vint_wake now holds its timer empty while DCE is low. The wake then fires a
 | supply_sweep, slow, timer held in direct mode | 1.4925 V | 1.4925 V | 1.5127 V | 1.5310 V |
 
 With the clock running, CLK keeps the timer empty, so the wake was already on as DCE rose. The drop to about 1.47 V after the rising point in the reads bench (notes/write-floor-at-switching-points.md) comes with the wake on, from the clamped gate, the access load and the takeover sink together, and this change does not address it. The startup bench benefits as well, because the wake now runs through the takeover at power-up (startup, typical: 0.95 us after the 10 us ramp, set by the bias, with VINT settled before the ramp ends).
+
+The other supply benches on commit 95c8361 (sim, schematic supply unit, extracted column where the core is present):
+
+| Run | Figures |
+|---|---|
+| startup, typical | 0.95 us after the 10 us ramp, peak VINT 1.762 V |
+| startup, slow | 1.35 us after the 10 us ramp |
+| burst, slow | lowest VINT 1.508 V at VEXT 1.9 V and 1.514 V at 3.6 V, the same as commit ef4cf71 |
+| limiter_ac, slow | phase margin 71.9 to 79.1 degrees, gain margin 15.7 dB or more, one unity crossing |
+| detector, slow | rising point 1.7531 V, falling point 1.6833 V, rising point 1.7359 to 1.7686 V over ten mismatch samples |
+
+The startup figure at typical was taken on commit 9037411, whose supply unit is the same.
