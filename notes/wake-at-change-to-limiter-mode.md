@@ -24,4 +24,4 @@ The other supply benches on commit 95c8361 (sim, schematic supply unit, extracte
 | limiter_ac, slow | phase margin 71.9 to 79.1 degrees, gain margin 15.7 dB or more, one unity crossing |
 | detector, slow | rising point 1.7531 V, falling point 1.6833 V, rising point 1.7359 to 1.7686 V over ten mismatch samples |
 
-The startup figure at typical was taken on commit 9037411, whose supply unit is the same.
+Both startup runs were taken on commit 9037411, whose supply unit differs only in the enable of dce_hold, which an idle core does not exercise. The burst, limiter_ac and detector benches wire the detector straight to the limiter and hold no dce_hold.
