@@ -167,7 +167,7 @@ still open are listed in ``signoff/pending``.
      - The replica cells are written by one short pulse in every cycle, from the falling edge of
        CLK or from the replica's trip if a read still waits for it, and the local reference of
        each sense amplifier is precharged to VINT and brought to VREF_SA within every read.
-     - reads at typical (pause_read_errors, first_read_errors) and refresh at typical (refresh_pause_read_errors); the other corners are open (reads-corners)
+     - reads at typical (pause_read_errors, first_read_errors, refresh_pause_read_errors, which the reads bench now carries with the March sequence and continuous access); the other corners run outside CI (make reads-corners) and are open (reads-corners)
      - reads at typical (CI, extracted column, commit f0b9c59): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (CI, extracted column, commit aff3dbc): 0 of 128 bits after the 100 µs refresh interval, once the stimulus gave the edges after 100 µs their rise time (notes/stimulus-edges-after-100us.md). core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. reads at the other corners (sim, extracted column, commits 39fb5b6 and 4bdc35b): 0 of 624 bits lost at slow, fast and sf_cold, and refresh 0 of 128 at slow and fs_cold; at fs_cold the first read is right but 24 bits are lost after the pauses and 104 after the mode changes, all ones written at a low VINT (notes/reads-at-other-corners.md). The other corners of reads and refresh are open (reads-corners).
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
@@ -215,8 +215,9 @@ still open are listed in ``signoff/pending``.
      - A macro run holds about 1.8 GB, and the extracted column adds nodes.
      - medium
      - The reads of ones follow the pattern in its macro run, the first read after power-up, the
-       pauses and the mode changes share one macro run (reads), the refresh interval has a run of
-       its own (refresh), and the peak memory of a run with the extracted column is checked.
+       pauses, the mode changes, a March sequence, continuous access through both switching
+       points and the refresh interval share one macro run (reads), and the peak memory of a run
+       with the extracted column is checked.
      - pattern at every corner; reads at typical
      - A macro run with the extracted column holds 2.33 GB (pattern runs of `signoff sim`, nine at once in 21 GB; largest process of the clean-clone CI run at commit f0b9c59: 2.34 GB). The first read after power-up, the pauses and the mode changes share one macro run; the refresh interval runs beside it.
    * - C8
@@ -284,3 +285,66 @@ still open are listed in ``signoff/pending``.
      - No second limiter: the wake changes the one loop's bias, so nothing can wind up.
      - burst (back to standby after the last edge)
      - burst (sim, schematic): back to standby 1.9 to 5.6 µs after the last edge.
+
+Second read path
+----------------
+
+The read path was replaced as one piece: VREF enters the core, sa_ref makes VREF_SA = VINT − VREF/10
+and the replica write level VW from it, sense enable comes from four replica cells written at VW
+and a continuous two-stage detector, and a 24-device latch comparator sits at the column's pitch.
+The macro holds 2,197 MOSFETs against 2,566 before (the core 2,094 against 2,463). Figures are
+from ``signoff sim`` runs on the extracted column unless a row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - P1
+     - A replica tracks the corner but not the weakest of 256 cells, so a trip for the mean cell
+       leaves the 3-sigma-weak cell short of 60 mV.
+     - high
+     - Four replica cells written at VW on four column loads; the detector trips at
+       VINT − 2.25 VREF/10, where a cell carrying 0.70 of the mean current still has 69 mV past
+       VREF_SA; a backstop timer fires SAE and an end timer ends the read.
+     - read_mismatch at slow and fs_cold, 10 samples (CI row read_mismatch_errors)
+     - Samples 1 and 2 (sim, extracted columns, new amplifier): 0 of 18 bits lost at slow, 5 and 7 of
+       18 at fs_cold, every one a weakest 1 read as 0, because the replica never trips there and the
+       backstop fires 8.9 to 11.6 ns after the edge (notes/read-timers-over-vint.md). Open.
+   * - P2
+     - At a change to limiter mode under continuous access no idle wakes the limiter, and writes
+       fall below 1.49 V.
+     - high
+     - The wake timer is held empty while DCE is low, so the wake fires as DCE rises whether or not
+       the clock runs; the reads bench runs continuous access through both switching points, and
+       supply_sweep holds 300 µA through each change of mode.
+     - reads (rise_access_vint_write_min, fall_access_vint_write_min); supply_sweep at every corner
+     - supply_sweep with the held load (sim): lowest VINT 1.4437 V (sf_cold) to 1.5062 V (fs_cold),
+       from 1.3833 V at slow before the wake change. reads at typical on the first read path: lowest
+       write VINT 1.4724 V through the rising point and 1.4394 V through the falling point, where the
+       limiter runs out of loop gain near dropout (notes/write-floor-at-switching-points.md). Open.
+   * - P3
+     - The replica's detector was in neither the margin nor the access budget.
+     - medium
+     - A continuous comparator with a 4/1 µm resistor-loaded input pair (sigma near 3 mV) and a
+       mirror-loaded second stage; its trip level carries the margin for the weak cell.
+     - access at slow; read_mismatch
+     - access at slow: 13.9 ns against 8 ns, every read fired by the backstop. A replica cell written
+       at VW holds about 0.70 V at slow and moves its bitline 27 mV/ns, so its trip needs about
+       11.5 ns after RWL; the largest cell that fits the pitch would give about 9.3 ns by hand
+       (notes/access-slow-cell-current.md). Open.
+   * - P4
+     - A change to direct mode inside a read lifts VINT and VREF_SA but not the bitlines, so a 0
+       reads as 1.
+     - medium
+     - dce_hold passes the detector's DCE to the switch and the limiter only while the core's BUSY
+       is low (level-shifted latch, all g5v0d10v5 devices, no static current).
+     - dce_hold block deck at slow and fast; reads (continuous access through both switching points)
+     - dce_hold (block deck, sim): DCE held while BUSY is high and passed 1.2 to 3.7 ns after BUSY
+       falls, 0.2 to 1 nA static. The delay in a macro run against the 17 ns budget has not been
+       measured (dce-read-gating, open).
