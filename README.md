@@ -149,11 +149,13 @@ This runs the tests of the measurement code:
 
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Two longer sweeps are kept out of CI, and two block runs are kept as make targets: `make numerics` reruns the pattern and the read sequence
-with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed` runs
-the short benches at crossed corners (notes/crossed-corners.md), and `make mismatch` runs the
-read mismatch bench at slow and fs_cold over ten samples, as CI does. `make reference` runs the
-block bench of the sense reference (`bench/sa_ref.sp`) at every corner.
+Three longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read
+sequence with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed`
+runs the short benches at crossed corners (notes/crossed-corners.md), and `make -j2 reads-corners`
+runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
+because one run costs about 77 CPU-minutes. Two block runs are also make targets: `make mismatch`
+runs the read mismatch bench at slow and fs_cold over ten samples, as CI does, and
+`make reference` runs the block bench of the sense reference (`bench/sa_ref.sp`) at every corner.
 
 ## Layout of the repository
 
