@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference reads-corners clean
+.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference reads-corners switching clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -60,6 +60,11 @@ reads-corners: $(addprefix reads-corner-,$(READS_CORNERS))
 
 reads-corner-%: layout
 	signoff sim signoff/edram.toml reads --corner $* --out build/reads-corners/$*
+
+# Run the March sequence and continuous access through both switching points at every corner
+# (about 40 CPU-minutes a corner), which CI leaves out for its time
+switching: layout
+	signoff sim sweeps/switching.toml switching --out build/switching
 
 clean:
 	rm -rf build

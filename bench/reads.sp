@@ -1,4 +1,4 @@
-* Reads: power-up, clock pauses, changes of supply mode, March, access through the switching points, refresh interval
+* Reads: first read after power-up, reads after clock pauses, after changes of supply mode and after one refresh interval
 
 .include pins.inc
 .include stimulus/reads.inc
@@ -23,7 +23,7 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 .save v(vint) v(xdut.dce) v(xdut.xcore.sae) v(xdut.xcore.vref_sa)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* Run the read stimulus, which also drives VEXT (3.6 V, then 1.6 V, 1.74 V, 3.6 V, 1.6 V and 3.6 V at 0.2 V/us)
+* Run the read stimulus, which also drives VEXT (3.6 V, then 1.6 V, 1.74 V and 3.6 V at 0.2 V/us)
 .tran 0.1n {end_ns*1n} {first_cycle_ns*1n - 10n} 50n
 
 * Hand the plan times to the control section
@@ -32,10 +32,6 @@ epace pace_gate 0 xdut.xcore.sae 0 1
 .csparam first_read_ns={first_read_ns}
 .csparam direct_read_ns={direct_read_ns}
 .csparam limiter_read_ns={limiter_read_ns}
-.csparam fall_window_ns={fall_window_ns}
-.csparam fall_window_end_ns={fall_window_end_ns}
-.csparam rise_window_ns={rise_window_ns}
-.csparam rise_window_end_ns={rise_window_end_ns}
 
 * Measure in the control section only. Batch ngspice runs the transient a second time when a
 * deck has .meas lines as well as a run command.
@@ -59,7 +55,7 @@ let limiter_lag_ns = limiter_read_ns - t_limiter_s * 1e9
 echo "direct_lag_ns = $&direct_lag_ns"
 echo "limiter_lag_ns = $&limiter_lag_ns"
 
-* Compare the reference with VINT - 0.2 V at the first sense enable after each change
+* Compare the reference with VINT - VREF / 10 at the first sense enable after each change
 let direct_sense = direct_read_ns * 1e-9
 let limiter_sense = limiter_read_ns * 1e-9
 meas tran direct_sae_s when v(xdut.xcore.sae)=0.7 rise=1 td=$&direct_sense
@@ -68,24 +64,10 @@ meas tran direct_vref_v find v(xdut.xcore.vref_sa) at=$&direct_sae_s
 meas tran direct_vint_v find v(vint) at=$&direct_sae_s
 meas tran limiter_vref_v find v(xdut.xcore.vref_sa) at=$&limiter_sae_s
 meas tran limiter_vint_v find v(vint) at=$&limiter_sae_s
-let direct_ref_error_mv = (direct_vref_v - direct_vint_v + 0.2) * 1e3
-let limiter_ref_error_mv = (limiter_vref_v - limiter_vint_v + 0.2) * 1e3
+let direct_ref_error_mv = (direct_vref_v - direct_vint_v + 0.12) * 1e3
+let limiter_ref_error_mv = (limiter_vref_v - limiter_vint_v + 0.12) * 1e3
 echo "direct_ref_error_mv = $&direct_ref_error_mv"
 echo "limiter_ref_error_mv = $&limiter_ref_error_mv"
-
-* Check that each window of continuous access holds its change of mode
-let fall_from = fall_window_ns * 1e-9
-let rise_from = rise_window_ns * 1e-9
-meas tran t_fall_s when v(xdut.dce)=0.8 fall=1 td=$&fall_from
-meas tran t_rise_s when v(xdut.dce)=0.9 rise=1 td=$&rise_from
-let fall_dce_lead_ns = t_fall_s * 1e9 - fall_window_ns
-let fall_dce_tail_ns = fall_window_end_ns - t_fall_s * 1e9
-let rise_dce_lead_ns = t_rise_s * 1e9 - rise_window_ns
-let rise_dce_tail_ns = rise_window_end_ns - t_rise_s * 1e9
-echo "fall_dce_lead_ns = $&fall_dce_lead_ns"
-echo "fall_dce_tail_ns = $&fall_dce_tail_ns"
-echo "rise_dce_lead_ns = $&rise_dce_lead_ns"
-echo "rise_dce_tail_ns = $&rise_dce_tail_ns"
 
 * Hand the outputs to the scoring script
 set wr_singlescale

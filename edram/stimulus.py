@@ -150,7 +150,7 @@ REFRESH_INTERVAL_NS = 100000.0
 
 # March rows, and the rows read back after the refresh interval
 MARCH_ROWS = range(0, 8)
-REFRESH_ROWS = range(8, 16)
+REFRESH_ROWS = [*LIMITER_ROWS, *DIRECT_ROWS]
 
 # Continuous access runs from this long before the typical DCE edge of a ramp to this long after
 # it. The corners move DCE by -40 to +35 ns from typical, so every window holds the change. After
@@ -160,19 +160,20 @@ FALL_WINDOW_AFTER_NS = 300.0
 RISE_WINDOW_AFTER_NS = 1200.0
 
 
-def reads_plan():
-    """Cycles, VEXT corners, marks and named groups of reads of the read sequence.
+def reads_plan(part="reads"):
+    """Cycles, VEXT corners, marks and named groups of reads of the read sequence or of the switching sequence.
 
-    The sequence writes ones to half the rows and reads one of them, so its first read is the first
-    after power-up. It then reads words after a short clock pause in limiter mode, straight after
-    the change to direct mode, after a short pause in direct mode, at the top of direct mode, and
-    straight after the change back to limiter mode. A March sequence follows at the top of VEXT.
-    Then the host accesses the macro every cycle while VEXT falls through the falling point and
-    rises through the rising point, and the rows last written during the rise are read after one
-    refresh interval. VEXT corners are (ns, volts) from the first cycle, which starts at VEXT_HIGH.
-    The clock is stopped on every ramp except where a read follows a change of mode or a window
-    of continuous access runs. Groups map a name to (first, last) spans of read indices. Write
-    spans map a name to the (start, end) of each write cycle, in ns from the first cycle.
+    The read sequence writes ones to half the rows and reads one of them, so its first read is the
+    first after power-up. It then reads words after a short clock pause in limiter mode, straight
+    after the change to direct mode, after a short pause in direct mode, at the top of direct mode,
+    and straight after the change back to limiter mode, and last the limiter and direct words after
+    one refresh interval.
+    The switching sequence runs a March sequence at the top of VEXT, then the host accesses the macro
+    every cycle while VEXT falls through the falling point and rises through the rising point.
+    VEXT corners are (ns, volts) from the first cycle, which starts at VEXT_HIGH. The clock is
+    stopped on every ramp except where a read follows a change of mode or a window of continuous
+    access runs. Groups map a name to (first, last) spans of read indices. Write spans map a name
+    to the (start, end) of each write cycle, in ns from the first cycle.
     """
     cycles, supply, marks, groups, write_spans = [], [], {}, {}, {}
     level = VEXT_HIGH
@@ -226,6 +227,22 @@ def reads_plan():
             pair += 1
         marks[f"{name}_window_end_ns"] = now()
 
+    if part == "switching":
+        # Run a March sequence at the top of VEXT
+        march()
+
+        # Fall through the falling point with an access every cycle
+        start, end = ramp(VEXT_LOW)
+        change = start + (VEXT_HIGH - FALL_POINT_V) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
+        continuous("fall", change, change + FALL_WINDOW_AFTER_NS)
+        wait_until(end)
+
+        # Rise through the rising point with an access every cycle
+        start, end = ramp(VEXT_HIGH)
+        change = start + (RISE_POINT_V - VEXT_LOW) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
+        continuous("rise", change, change + RISE_WINDOW_AFTER_NS)
+        return cycles, supply, marks, groups, write_spans
+
     # Fill half the array with ones and read one of them
     writes(ONES_ROWS, word=0xFFFF)
     reads("first", [ONES_ROWS[0]])
@@ -263,23 +280,8 @@ def reads_plan():
     marks["limiter_read_ns"] = now()
     reads("mode", [*LIMITER_ROWS, *DIRECT_ROWS])
 
-    # Run a March sequence once VEXT has reached the top
-    wait_until(end)
-    march()
-
-    # Fall through the falling point with an access every cycle
-    start, end = ramp(VEXT_LOW)
-    change = start + (VEXT_HIGH - FALL_POINT_V) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
-    continuous("fall", change, change + FALL_WINDOW_AFTER_NS)
-    wait_until(end)
-
-    # Rise through the rising point with an access every cycle
-    start, end = ramp(VEXT_HIGH)
-    change = start + (RISE_POINT_V - VEXT_LOW) / SLEW_V_PER_NS + DETECTOR_DELAY_NS
-    continuous("rise", change, change + RISE_WINDOW_AFTER_NS)
-
     # Hold the clock low for one refresh interval after the last write, then read
-    last_write = max(begin for spans in write_spans.values() for begin, _ in spans)
+    last_write = max(index for index, cycle in enumerate(cycles) if cycle.kind == "write") * PERIOD_NS
     wait_until(last_write + REFRESH_INTERVAL_NS)
     marks["refresh_read_ns"] = now()
     reads("refresh", REFRESH_ROWS)
@@ -291,12 +293,33 @@ def reads_cycles():
 
 
 def reads_marks():
-    """First read after each change of mode, the edges of the access windows, the first read after
-    the refresh interval, and the first read of all, which ends the writes of ones, in ns from the
-    first cycle."""
+    """First read after each change of mode, the first read after the refresh interval, and the
+    first read of all, which ends the writes of ones, in ns from the first cycle."""
     cycles, _, marks, groups, _ = reads_plan()
     starts = [index * PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     return marks | {"first_read_ns": starts[groups["first"][0][0]]}
+
+
+def switching_cycles():
+    return reads_plan("switching")[0]
+
+
+def switching_marks():
+    """The edges of the access windows and the typical changes of mode, in ns from the first cycle."""
+    return reads_plan("switching")[2]
+
+
+def switching_groups():
+    return reads_plan("switching")[3]
+
+
+def switching_write_spans():
+    return reads_plan("switching")[4]
+
+
+def switching_supply(start_ns):
+    ramps = [(start_ns + time, level) for time, level in reads_plan("switching")[1]]
+    return [(0.0, 0.0), (POWER_UP_NS, VEXT_HIGH), *ramps]
 
 
 def reads_groups():
@@ -316,14 +339,14 @@ def reads_supply(start_ns):
 
 
 SEQUENCES = {"pattern": pattern_bench_cycles, "access": access_cycles, "standby": standby_cycles, "energy": energy_cycles,
-             "idle": idle_cycles, "reads": reads_cycles}
-MARKS = {"reads": reads_marks, "pattern": pattern_bench_marks, "energy": energy_marks}
-GROUPS = {"reads": reads_groups, "pattern": pattern_bench_groups}
+             "idle": idle_cycles, "reads": reads_cycles, "switching": switching_cycles}
+MARKS = {"reads": reads_marks, "switching": switching_marks, "pattern": pattern_bench_marks, "energy": energy_marks}
+GROUPS = {"reads": reads_groups, "switching": switching_groups, "pattern": pattern_bench_groups}
 # Group whose reads alone make up bit_errors and bits_read, where a sequence has one
 MAIN_GROUP = {"pattern": "pattern"}
-SUPPLIES = {"reads": reads_supply}
+SUPPLIES = {"reads": reads_supply, "switching": switching_supply}
 # Write cycles over which the lowest VINT is judged, by name
-WRITE_SPANS = {"reads": reads_write_spans}
+WRITE_SPANS = {"switching": switching_write_spans}
 
 
 def expected_reads(cycles):
@@ -398,7 +421,7 @@ def stimulus_text(name, start_ns):
 
 
 START_NS = {"pattern": 22000.0, "access": 22000.0, "standby": 22000.0, "energy": 22000.0, "idle": 0.0,
-            "reads": 22000.0}
+            "reads": 22000.0, "switching": 22000.0}
 
 
 def main():

@@ -113,8 +113,7 @@ def test_limiter_words_are_read_in_each_mode_at_their_vext():
 def test_read_include_carries_vext_and_marks():
     text = stimulus.stimulus_text("reads", START)
     marks = text.splitlines()[2]
-    for mark in ["direct_read_ns=42380", "limiter_read_ns=53900", "first_read_ns=22160", "rise_window_ns=73900",
-                 "refresh_read_ns=175380"]:
+    for mark in ["direct_read_ns=42380", "limiter_read_ns=53900", "first_read_ns=22160", "refresh_read_ns=142660"]:
         assert f" {mark}" in marks
     assert "vvext vext 0 PWL(0n 0 10000n 3.6 32600n 3.6 42600n 1.6 " in text
 
@@ -149,6 +148,16 @@ def test_run_cut_before_the_refresh_reads_fails_them():
     assert bits_read == (len(READS) - 8) * 16
 
 
+def test_read_bench_prints_every_group(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads"])
+    monkeypatch.setattr(waves, "read_table", lambda path: table_for(READS, START))
+    assert pattern.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["bit_errors"] == "0" and figures["bits_read"] == str(len(READS) * 16) == "752"
+    assert figures["refresh_bits_read"] == "128" and "march_bits_read" not in figures
+
+
 def test_garbled_read_table_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads", "--data", str(CASES / "garbled_wave.dat")])
     assert pattern.main() == 1
@@ -157,14 +166,14 @@ def test_garbled_read_table_fails(monkeypatch, capsys):
 
 # March, continuous access and the refresh interval
 
-def group_reads(name):
-    cycles, _, _, groups, _ = stimulus.reads_plan()
+def group_reads(name, part="switching"):
+    cycles, _, _, groups, _ = stimulus.reads_plan(part)
     reads = stimulus.expected_reads(cycles)
     return [reads[index] for first, last in groups[name] for index in range(first, last + 1)]
 
 
 def test_march_reads_ones_and_zeros_by_turns_and_each_row_after_its_write():
-    cycles = stimulus.reads_cycles()
+    cycles = stimulus.switching_cycles()
     march = group_reads("march")
     print("march words:", [f"{word:#06x}" for _, word in march])
     assert [word for _, word in march] == [0xFFFF, 0x0000] * 4
@@ -177,14 +186,14 @@ def test_march_reads_ones_and_zeros_by_turns_and_each_row_after_its_write():
 
 
 def test_march_runs_at_the_top_of_vext():
-    supply = stimulus.reads_plan()[1]
+    supply = stimulus.reads_plan("switching")[1]
     for time, _ in group_reads("march"):
         assert vext_at(supply, time) == stimulus.VEXT_HIGH
 
 
 @pytest.mark.parametrize("name", ["fall", "rise"])
 def test_access_windows_run_every_cycle(name):
-    cycles, _, marks, _, spans = stimulus.reads_plan()
+    cycles, _, marks, _, spans = stimulus.reads_plan("switching")
     first = int(marks[f"{name}_window_ns"] // stimulus.PERIOD_NS)
     last = int(marks[f"{name}_window_end_ns"] // stimulus.PERIOD_NS)
     kinds = [cycle.kind for cycle in cycles[first:last]]
@@ -199,7 +208,7 @@ def test_access_windows_run_every_cycle(name):
 @pytest.mark.parametrize("delay_ns", [50.0, 160.0])
 @pytest.mark.parametrize("shift_v", [-0.02, 0.02])
 def test_access_windows_hold_each_change_at_every_corner(delay_ns, shift_v):
-    _, supply, marks, _, _ = stimulus.reads_plan()
+    _, supply, marks, _, _ = stimulus.reads_plan("switching")
     fall = crossing(supply, stimulus.FALL_POINT_V + shift_v, marks["fall_window_ns"] - 1000.0, rising=False) + delay_ns
     rise = crossing(supply, stimulus.RISE_POINT_V + shift_v, fall, rising=True) + delay_ns
     print(f"delay {delay_ns} ns, shift {shift_v} V: DCE falls at {fall:.1f} ns, rises at {rise:.1f} ns")
@@ -208,7 +217,7 @@ def test_access_windows_hold_each_change_at_every_corner(delay_ns, shift_v):
 
 
 def test_access_windows_ramp_at_the_slew_limit():
-    _, supply, marks, _, _ = stimulus.reads_plan()
+    _, supply, marks, _, _ = stimulus.reads_plan("switching")
     for name in ("fall", "rise"):
         begin, end = marks[f"{name}_window_ns"], marks[f"{name}_window_end_ns"]
         slew = abs(vext_at(supply, end) - vext_at(supply, begin)) / (end - begin)
@@ -222,23 +231,24 @@ def test_access_windows_ramp_at_the_slew_limit():
 
 
 def test_refresh_reads_follow_one_interval_after_the_last_write():
-    cycles, _, marks, _, spans = stimulus.reads_plan()
+    cycles, _, marks, _, _ = stimulus.reads_plan()
     last_write = max(index for index, cycle in enumerate(cycles) if cycle.kind == "write") * stimulus.PERIOD_NS
-    refresh = group_reads("refresh")
+    refresh = group_reads("refresh", "reads")
     print(f"last write at {last_write:g} ns, first refresh read at {refresh[0][0]:g} ns")
     assert refresh[0][0] == marks["refresh_read_ns"]
     assert 0 <= refresh[0][0] - last_write - stimulus.REFRESH_INTERVAL_NS < stimulus.PERIOD_NS
     assert len(refresh) * stimulus.WORD_BITS == 128
-    # Every row read back was last written inside the window of the rise
+    # The limiter and direct words come back, so both data are read after the interval
     rows = [cycles[int(time // stimulus.PERIOD_NS)].row for time, _ in refresh]
-    last_written = {cycle.row: index * stimulus.PERIOD_NS for index, cycle in enumerate(cycles) if cycle.kind == "write"}
-    assert all(marks["rise_window_ns"] <= last_written[row] < marks["rise_window_end_ns"] for row in rows)
-    assert {word for _, word in refresh} == {0xFFFF, 0x0000}
+    assert rows == [*stimulus.LIMITER_ROWS, *stimulus.DIRECT_ROWS]
+    assert {word for _, word in refresh} == {0x5555, 0xAAAA}
 
 
 # Lowest VINT during the writes of the windows
 
-SPANS = stimulus.reads_write_spans()
+SPANS = stimulus.switching_write_spans()
+SWITCH_START = stimulus.START_NS["switching"]
+SWITCH_READS = stimulus.expected_reads(stimulus.switching_cycles())
 
 
 def dipped(table, dips):
@@ -251,7 +261,7 @@ def dipped(table, dips):
 
 
 def test_write_vint_minimum_finds_a_dip_in_a_write():
-    table = table_for(READS, START)
+    table = table_for(SWITCH_READS, SWITCH_START)
     start, _ = SPANS["rise"][5]
     low = pattern.write_vint_minimum(dipped(table, [(start + 7.0, 1.47)]), SPANS["rise"], START)
     assert low == pytest.approx(1.47)
@@ -262,37 +272,37 @@ def test_write_vint_minimum_finds_a_dip_in_a_write():
 
 @pytest.mark.parametrize("order", [(1.47, 1.52), (1.52, 1.47)])
 def test_write_vint_minimum_takes_the_lower_of_two_dips(order):
-    table = table_for(READS, START)
+    table = table_for(SWITCH_READS, SWITCH_START)
     dips = [(SPANS["fall"][2][0] + 5.0, order[0]), (SPANS["fall"][9][0] + 5.0, order[1])]
     assert pattern.write_vint_minimum(dipped(table, dips), SPANS["fall"], START) == pytest.approx(1.47)
 
 
 def test_write_vint_minimum_without_vint_fails():
-    table = table_for(READS, START)
+    table = table_for(SWITCH_READS, SWITCH_START)
     del table["v(vint)"]
     with pytest.raises(waves.WaveError, match="no column v\\(vint\\)"):
         pattern.write_vint_minimum(table, SPANS["rise"], START)
 
 
 def test_write_vint_minimum_past_the_table_fails():
-    table = table_for(READS, START, end_ns=START + SPANS["rise"][3][0])
+    table = table_for(SWITCH_READS, SWITCH_START, end_ns=START + SPANS["rise"][3][0])
     with pytest.raises(waves.WaveError, match="outside the table"):
         pattern.write_vint_minimum(table, SPANS["rise"], START)
 
 
-def test_read_bench_prints_every_group_and_both_write_minima(monkeypatch, capsys, tmp_path):
-    table = dipped(table_for(READS, START), [(SPANS["rise"][0][0] + 3.0, 1.43)])
+def test_switching_bench_prints_every_group_and_both_write_minima(monkeypatch, capsys, tmp_path):
+    table = dipped(table_for(SWITCH_READS, SWITCH_START), [(SPANS["rise"][0][0] + 3.0, 1.43)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "reads"])
+    monkeypatch.setattr("sys.argv", ["pattern", "--sequence", "switching"])
     monkeypatch.setattr(waves, "read_table", lambda path: table)
     assert pattern.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(figures)
-    assert figures["bit_errors"] == "0" and figures["bits_read"] == str(len(READS) * 16)
-    assert figures["refresh_bits_read"] == "128" and figures["march_bits_read"] == "128"
+    assert figures["bit_errors"] == "0" and figures["bits_read"] == str(len(SWITCH_READS) * 16)
+    assert figures["march_bits_read"] == "128" and "refresh_bits_read" not in figures
     assert (figures["rise_vint_write_min_v"], figures["fall_vint_write_min_v"]) == ("1.4300", "1.5500")
 
 
 def test_write_vint_minimum_without_writes_fails():
     with pytest.raises(ValueError, match="no write cycles"):
-        pattern.write_vint_minimum(table_for(READS, START), [], START)
+        pattern.write_vint_minimum(table_for(SWITCH_READS, SWITCH_START), [], START)

@@ -48,3 +48,13 @@ The typical run stored 29,888 time points, about 0.154 s of analysis each. By pa
 | Ramps with the clock stopped | 456 | 2 % |
 
 An access cycle costs about 130 time points, 20 s of analysis, whatever the part, and an idle microsecond about 3 s. The run replaces the reads and refresh runs at typical (about 27 CPU-minutes in CI at commit aff3dbc) with five runs of about 77 CPU-minutes, so CI grows by about 360 CPU-minutes, to about 860. That is at least 107 minutes on eight cores even if perfectly packed, and about 130 minutes at the packing of today's CI run (499 CPU-minutes in 77 minutes), so it does not stay well within 120 minutes. The windows of continuous access take half of each run. The shortest that still shows both write-floor findings would end the rise 0.4 us after DCE (the lowest write came 300 ns after it) and save about 40 cycles, 13 CPU-minutes a corner. The rest must come from a cheaper iteration (fewer transistors in the read path).
+
+## Split into two benches for CI's time
+
+signoff schedules the runs of the locked rows first, so the 77 CPU-minute read sequence would
+start about 45 minutes into the sign-off and end past CI's 120 minutes. The March sequence and the
+two access windows therefore moved to a bench of their own, switching (bench/switching.sp,
+sequence "switching" in edram/stimulus.py), which `make switching` runs at every corner with the
+rows of sweeps/switching.toml. The read sequence keeps the first read after power-up, the pauses,
+the mode changes and, at its end, the limiter and direct words read after one refresh interval
+(752 bits), and stays in CI at typical.
