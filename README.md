@@ -123,6 +123,9 @@ tracks so that the bitline and the local reference see alike neighbours. The col
 22.8 fF of wire and 6.4 fF of amplifier input, and one column loads SAE with 34.6 fF
 (notes/column-pitch-layout.md).
 
+The picture shows the column on its side: the write driver at the left, the sixteen cells, then
+the precharge and the sense amplifier at the right.
+
 ![The drawn column](doc/column_layout.png)
 
 `make layout` writes `build/layout/gc_column.gds`, and `python3 layout/column_png.py` redraws the
