@@ -69,44 +69,47 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 
 ## Results
 
-The figures below come from two kinds of run. Rows marked CI are from the clean-clone run of
-`.ci/run` at commit aff3dbc (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the
-extracted column (77 minutes, 499 CPU-minutes on eight cores). The circuits are those of commit
-f0b9c59, whose CI run gave the same figures apart from the reads after the refresh interval,
-which the stimulus fix of notes/stimulus-edges-after-100us.md mended. The planted fault of each configuration was caught. Rows
-marked sim are from `signoff sim signoff/edram.toml BENCH --corner CORNER` runs of the committed
-benches, and name the netlist of the column that they simulated. The worst value over the corners that a row names is given with the point where it
-occurred. Rows still missed are listed in `signoff/pending` with their cause.
+The figures below are from the clean-clone run of `.ci/run` at commit ebc39fc
+(`signoff run signoff/edram.toml` and `signoff/column.toml`), on the extracted column, unless a
+row says otherwise. That run's read sequence was the longer one of its time and was stopped; the
+read-sequence row below is from `signoff sim signoff/edram.toml reads --corner typical` on the
+committed bench. The worst value over the corners that a row names is given with the point where
+it occurred. Every row still missed is listed in `signoff/pending` with its cause.
 
 | Row | Limit | Result | Worst at | Bench, run |
 |---|---|---|---|---|
-| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 0 of 512 at all ten points and at typical, 3.3 V; at fs_cold, 3.6 V, 8 ones are lost with trtol = 1 and with reltol = 1e-4, and one read with half the paced step, so that point is taken as missed (numerics-final) | fs_cold, 3.6 V | pattern, CI, extracted |
-| Bit errors of back-to-back reads of an array of ones, same points | 0 | 16 of 256 (open); 0 at the other nine points | fs_cold, 3.6 V | pattern, CI, extracted |
-| Lowest VINT during the pattern and the reads of ones | at least 1.40 V | 1.487 V | fs_cold, 3.6 V | pattern, CI, extracted |
-| Highest VINT during the pattern | at most 1.90 V | 1.600 V | fs_cold, 1.6 V | pattern, CI, extracted |
-| Lowest VINT during the pattern's writes | at least 1.49 V | 1.4905 V | fs_cold, 3.6 V | pattern, CI, extracted |
-| Bits read with under 60 mV of signal at sense enable | 0 | 48 (open), all read right; 0 at the other nine points | fs_cold, 3.6 V | pattern, CI, extracted |
-| Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI, extracted |
-| One column with the sense reference, a 1 and a 0 | 0 | 0 of 2 bits | typical | column_rw, CI, extracted |
-| Column area | | 10,452 µm² | | column, CI |
-| Read access at slow, VEXT 1.6 V | at most 8 ns | 10.59 ns (open) | slow | access, CI, extracted |
-| Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 19.98 ms | fast, 3.6 V, sample 1 | retention, CI, extracted |
-| Read energy from VINT per word, all ones | at most 15 pJ | 16.04 pJ (open) | typical | read_energy, CI, extracted |
-| Limiter phase margin, 1 µA and 1 mA, VEXT 1.9 and 3.6 V, standby and woken | at least 45° | 47.1° | fast, 1 mA, 3.6 V | limiter_ac, CI, schematic |
-| Limiter gain margin, same cases | at least 10 dB | 15.7 dB | slow, 1 mA, 3.6 V | limiter_ac, CI, schematic |
-| Lowest VINT, VEXT swept 1.6 to 3.6 V and back, 250 µA steps | at least 1.40 V | 1.426 V | fs_cold | supply_sweep, CI |
-| Highest VINT, VEXT swept | at most 1.90 V | 1.772 V | slow | supply_sweep, CI |
-| Rising switching point, every corner and 10 mismatch samples | at most 1.85 V | 1.767 V | typical, sample 1 | detector, CI |
-| Lowest VINT, burst of access from standby, two tolerance settings | at least 1.49 V | 1.5008 V | fast, 1.9 V | burst, CI |
-| Regulated VINT in standby, 10 mismatch samples | 1.40 to 1.90 V | 1.536 to 1.557 V | typical | burst, CI |
-| Settling after VEXT reaches its final value, 10 and 100 µs ramps | at most 10 µs | 6.78 µs | fs_cold, 10 µs | startup, CI |
-| Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 14.55 µA | typical | standby, CI, extracted |
-| Sense decision shift by kickback | at most 10 mV | 9.7 mV | fast | sa_kick, CI, schematic amplifier |
-| Reads after one refresh interval (100 µs) | 0 errors | 0 of 128 bits | typical | refresh, CI, extracted |
-| Reads after power-up, after 10 µs pauses and after mode changes | 0 errors | 0 of 624 bits | typical | reads, CI, extracted |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 56 of 512 (open); 32 at fast, 3.6 V, 16 and 8 at sf_cold, 0 at the other six points | fs_cold, 3.6 V | pattern, CI |
+| Pattern bit errors at typical, VEXT 3.3 V | 0 | 0 of 512 | typical | pattern, CI |
+| Bit errors of back-to-back reads of an array of ones | 0 | 32 of 256 (open); 0 at the other nine points | fs_cold, 3.6 V | pattern, CI |
+| Lowest VINT during the pattern | at least 1.40 V | 1.486 V | | pattern, CI |
+| Highest VINT during the pattern | at most 1.90 V | 1.597 V | | pattern, CI |
+| Lowest VINT during the pattern's writes | at least 1.49 V | 1.508 V | | pattern, CI |
+| Bits with under 60 mV of signal at sense enable | 0 | 288 (open) | fs_cold, 3.6 V | pattern, CI |
+| Read access at slow, VEXT 1.6 V | at most 8 ns | 13.54 ns (open) | slow | access, CI |
+| Read energy from VINT per word, all ones | at most 15 pJ | 21.95 pJ (open) | typical | read_energy, CI |
+| Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 227.8 µA (open) | typical | standby, CI |
+| Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 24.65 ms | fast | retention, CI |
+| Limiter phase margin, 1 µA and 1 mA, standby and woken | at least 45° | 47.1° | | limiter_ac, CI, schematic |
+| Limiter gain margin, same cases | at least 10 dB | 15.7 dB, one unity crossing | | limiter_ac, CI, schematic |
+| Lowest and highest VINT, VEXT swept, 300 µA steps and held load | 1.40 to 1.90 V | 1.444 to 1.766 V | | supply_sweep, CI |
+| Rising switching point, every corner and 10 mismatch samples | at most 1.85 V | 1.767 V | | detector, CI |
+| Settling after VEXT reaches its final value | at most 10 µs | 1.35 µs | | startup, CI |
+| Lowest VINT, burst of access from standby | at least 1.49 V | 1.5007 V | | burst, CI |
+| Regulated VINT in standby, 10 mismatch samples | 1.40 to 1.90 V | 1.541 V at worst | | burst, CI |
+| Read mismatch, words written at 1.49 V, 10 samples at slow and fs_cold | 0 | 0 at slow, 2 to 7 of 18 at fs_cold (open) | fs_cold, sample 2 | read_mismatch, CI |
+| Sense offset sigma, 30 amplifiers | at most 10 mV | 8.65 mV | slow | sa_offset, CI, schematic amplifier |
+| Charge of one sense amplifier a read | at most 0.15 pC | 0.1516 pC (open) | slow | sa_offset, CI |
+| Sense decision shift by kickback | at most 10 mV | 15.87 mV (open) | fs_cold | sa_kick, CI, schematic amplifier |
+| One column with the sense reference, a 1 and a 0 | 0 | 0 of 2 bits | typical | column_rw, CI |
+| Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI |
+| Column width | at most 6.6 µm | 6.60 µm (1,160 µm²) | | floorplan, CI |
+| Read sequence at typical (power-up, pauses, mode changes, 100 µs refresh interval) | 0 errors | 0 of 752 bits, lowest write VINT 1.530 V | typical | reads, sim |
 
-Every case of the limiter has one unity-gain crossing. The read mismatch row
-(read_mismatch_errors, extracted columns) is missed at slow; its result is in `signoff/pending`.
+The planted fault of signoff/column.toml (a storage plate left floating) is caught by LVS. The
+planted fault of signoff/edram.toml (a long drop unit in sa_ref) is not caught and is listed in
+`signoff/pending`. The March sequence and the continuous access through both switching points
+(bench switching, `make switching`) and the read sequence at the other corners
+(`make -j2 reads-corners`) were not run on the second read path.
 
 ## The drawn column
 
