@@ -13,7 +13,7 @@ The first part is unchanged: the first read after power-up, the limiter words, a
 | Continuous access through the rising point, the same pairs, from 300 ns before to 1.2 us after the typical DCE edge | 1.71 to 2.02 V, rising at 0.2 V/us | 76 | 608 |
 | Clock held low for one refresh interval (100 us) after the last write, then rows 8 to 15 read; they were last written during the rise, 0.67 to 0.95 us after the typical DCE edge, four with ones and four with zeros | 3.6 V | 8 | 128 |
 
-The whole run reads 1,728 bits. The bench prints the lead and the tail of each access window against the DCE edge of the corner, and the rows hold them to 100 ns (1 us for the tail of the rise), so a window that misses its change of mode fails. The lowest VINT during the writes of each window is taken from the write cycles alone (edram/pattern.py), so the droop of the reads between them does not count.
+The combined run read 1,728 bits. The bench prints, for each access window, the time from its start to the DCE edge of the corner and from that edge to its end, and the rows hold them to 100 ns (1 us for the tail of the rise), so a window that misses its change of mode fails. The lowest VINT during the writes of each window is taken from the write cycles alone (edram/pattern.py), so the droop of the reads between them does not count.
 
 ## Runs
 
