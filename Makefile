@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference reads-corners switching clean
+.PHONY: setup stimulus test pattern signoff numerics crossed mismatch reference reads-corners switching decision clean
 
 # Install the Python packages the measurement code imports
 setup:
@@ -65,6 +65,11 @@ reads-corner-%: layout
 # (about 40 CPU-minutes a corner), which CI leaves out for its time
 switching: layout
 	signoff sim sweeps/switching.toml switching --out build/switching
+
+# Step the drawn column's read bitline through VREF_SA with SAE rising in 0.3 and 1.2 ns, at
+# typical, slow and fast (a few CPU-minutes)
+decision: layout
+	signoff sim sweeps/column_decision.toml decision --at trise=0.3,1.2 --out build/decision
 
 clean:
 	rm -rf build

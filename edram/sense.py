@@ -28,6 +28,32 @@ def sense_edge(table, start_ns, first_cycle_ns):
     return edge
 
 
+def rise_times(table, reads, first_cycle_ns):
+    """SAE's 10 to 90 % rise in ns in every read, as (read start ns, rise or None).
+
+    The levels are shares of VINT at the start of the read. None marks a read in which SAE does
+    not reach 90 % of VINT within the cycle.
+    """
+    time = waves.column(table, "time")
+    sae = waves.column(table, "sae")
+    rail = waves.column(table, "rail")
+    found = []
+    for start_ns, _ in reads:
+        begin = (first_cycle_ns + start_ns) * 1e-9
+        end = begin + stimulus.PERIOD_NS * 1e-9
+        if not time[0] <= begin <= time[-1]:
+            found.append((start_ns, None))
+            continue
+        level = waves.value_at(time, rail, begin)
+        low = waves.first_crossing(time, sae, 0.1 * level, begin, rising=True)
+        high = None if low is None else waves.first_crossing(time, sae, 0.9 * level, low, rising=True)
+        if high is None or high > end:
+            found.append((start_ns, None))
+            continue
+        found.append((start_ns, (high - low) * 1e9))
+    return found
+
+
 def signals(table, reads, first_cycle_ns):
     """The signal in mV of every bit of every read, as (read start ns, bit, signal or None).
 
@@ -83,6 +109,7 @@ def main():
         table = waves.read_table(path)
         found = signals(table, stimulus.expected_reads(cycles), first)
         written, at_sense = probe_cell(table, cycles, first)
+        rises = [rise for _, rise in rise_times(table, stimulus.expected_reads(cycles), first) if rise is not None]
     except (waves.WaveError, ValueError) as error:
         print(f"sense: {error}", file=sys.stderr)
         return 1
@@ -94,7 +121,12 @@ def main():
     for start, bit, signal in weak[:20]:
         shown = "no sense enable" if signal is None else f"{signal:.1f} mV"
         print(f"weak: read at {start:g} ns, bit {bit}: {shown}", file=sys.stderr)
+    if not rises:
+        print("sense: SAE reached 90 % of VINT in no read", file=sys.stderr)
+        return 1
     print(f"sense_signal_min_mv = {min(measured):.2f}")
+    print(f"sae_rise_min_ns = {min(rises):.3f}")
+    print(f"sae_rise_max_ns = {max(rises):.3f}")
     print(f"weak_bits = {len(weak)}")
     print(f"sn_written_v = {written:.4f}")
     if at_sense is None:

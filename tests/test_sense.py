@@ -94,3 +94,51 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["sense"])
     assert sense.main() == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+def ramp_table(rises_ns):
+    """SAE ramps linearly from 0 to RAIL over rise / 0.8 ns, 4 ns into each read, so that its
+    10 to 90 % rise is the given one."""
+    reads = [(index * stimulus.PERIOD_NS, 0) for index in range(len(rises_ns))]
+    time_ns = numpy.arange(0.0, START + len(rises_ns) * stimulus.PERIOD_NS, 0.01)
+    sae = numpy.zeros(time_ns.shape)
+    for (start, _), rise in zip(reads, rises_ns):
+        begin = START + start + 4.0
+        full = rise / 0.8
+        inside = (time_ns >= begin) & (time_ns < begin + 10.0)
+        sae[inside] = numpy.clip((time_ns[inside] - begin) / full, 0.0, 1.0) * RAIL
+    return {"time": time_ns * 1e-9, "rail": numpy.full(time_ns.shape, RAIL), "sae": sae}, reads
+
+
+def test_known_rise_is_measured():
+    table, reads = ramp_table([0.3, 1.2])
+    found = sense.rise_times(table, reads, START)
+    assert [rise for _, rise in found] == [pytest.approx(0.3, abs=0.02), pytest.approx(1.2, abs=0.02)]
+
+
+@pytest.mark.parametrize("rises", [[0.4, 1.1], [1.1, 0.4]])
+def test_slowest_rise_is_found_in_either_order(rises):
+    table, reads = ramp_table(rises)
+    found = [rise for _, rise in sense.rise_times(table, reads, START)]
+    assert max(found) == pytest.approx(1.1, abs=0.02)
+    assert min(found) == pytest.approx(0.4, abs=0.02)
+
+
+def test_falling_edge_is_not_taken_for_a_rise():
+    table, reads = ramp_table([0.5])
+    time_ns = table["time"] * 1e9
+    table["sae"] = numpy.clip((START + 4.625 - time_ns) / 0.625, 0.0, 1.0) * RAIL
+    assert sense.rise_times(table, reads, START) == [(0.0, None)]
+
+
+def test_rise_short_of_ninety_percent_is_marked():
+    table, reads = ramp_table([0.5])
+    table["sae"] = table["sae"] * 0.85
+    assert sense.rise_times(table, reads, START) == [(0.0, None)]
+
+
+def test_rise_without_sense_enable_column_fails():
+    table, reads = ramp_table([0.5])
+    del table["sae"]
+    with pytest.raises(waves.WaveError):
+        sense.rise_times(table, reads, START)

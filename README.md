@@ -104,6 +104,7 @@ it occurred. Every row still missed is listed in `signoff/pending` with its caus
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI |
 | Column width | at most 6.6 µm | 6.60 µm (1,160 µm²) | | floorplan, CI |
 | Read sequence at typical (power-up, pauses, mode changes, 100 µs refresh interval) | 0 errors | 0 of 752 bits, lowest write VINT 1.530 V | typical | reads, sim |
+| Pattern bit errors in limiter mode, VEXT held at 1.72 V after 1.80 V | 0 | 8 of 512 (open), every one a 0 read as 1, SAE rising in 0.44 to 1.12 ns | typical | pattern_hold with extra probes, sim |
 
 The planted fault of signoff/column.toml (a storage plate left floating) is caught by LVS. The
 planted fault of signoff/edram.toml (a long drop unit in sa_ref) is not caught and is listed in
@@ -160,8 +161,10 @@ sequence with the time step and tolerances tightened (notes/numerical-settings.m
 runs the short benches at crossed corners (notes/crossed-corners.md), and `make -j2 reads-corners`
 runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
 because one run costs about 77 CPU-minutes. Two block runs are also make targets: `make mismatch`
-runs the read mismatch bench at slow and fs_cold over ten samples, as CI does, and
-`make reference` runs the block bench of the sense reference (`bench/sa_ref.sp`) at every corner.
+runs the read mismatch bench at slow and fs_cold over ten samples, as CI does,
+`make reference` runs the block bench of the sense reference (`bench/sa_ref.sp`) at every corner,
+and `make decision` steps the drawn column's read bitline through VREF_SA with SAE rising in
+0.3 and 1.2 ns and prints where each decision changes.
 
 ## Layout of the repository
 
