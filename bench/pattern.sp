@@ -13,8 +13,8 @@
 xdut vext 0 vref vint clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 edram_macro
 
-* Pace the time step while the latches decide
-epace pace_gate 0 xdut.xcore.sae 0 1
+* Pace the time step through every read, from the comparators to the decisions
+epace pace_gate 0 xdut.xcore.xctl.rs 0 1
 
 * Keep only what the figures need
 .save v(vint) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)

@@ -26,13 +26,13 @@ vprobe vint vint_core 0
 xcore vint_core 0 vref clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 busy edram_core
 
-* Pace the time step while SAE is high, and through the cycles that are integrated. With the
+* Pace the time step through every read, and through the cycles that are integrated. With the
 * clock stopped the step grew to 10 ns and the probe current alternated in sign from point to
 * point, so the idle charge hung on where two or three points fell.
 vmeasure measure_window 0 PWL(0 0 {read_from_ns*1n - 10n} 0 {read_from_ns*1n - 9.9n} 1
 + {tail_to_ns*1n} 1 {tail_to_ns*1n + 0.1n} 0 {settled_from_ns*1n - 10n} 0 {settled_from_ns*1n - 9.9n} 1
 + {settled_to_ns*1n} 1 {settled_to_ns*1n + 0.1n} 0)
-bpace_gate pace_gate 0 V=max(v(xcore.sae), v(measure_window))
+bpace_gate pace_gate 0 V=max(v(xcore.xctl.rs), v(measure_window))
 
 .save v(vint) v(vint_core) i(vprobe) v(q0) v(q15)
 .tran 0.1n {settled_to_ns*1n + 10n} {first_cycle_ns*1n + 200n} 50n
