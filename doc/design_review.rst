@@ -349,8 +349,9 @@ from ``signoff sim`` runs on the extracted column unless a row names the CI run.
        falls, 0.2 to 1 nA static. The delay in a macro run against the 17 ns budget has not been
        measured (dce-read-gating, open).
    * - P5
-     - With VEXT held at 1.72 V in limiter mode a slow SAE edge reads 0s as 1.
+     - VEXT held at 1.72 V, typical: 0s read as 1.
      - high
-     - None yet. A local strobe chain read every bit but moved the amplifier benches off centre.
-     - pattern_hold at typical; column_decision
-     - 8 of 512 bits (open); notes/zeros-read-as-ones-slow-sense-enable.md.
+     - Pacer gated by the read state, not SAE, which left the comparator and SAE edge to coarse
+       steps.
+     - pattern_hold, typical
+     - 0 of 512 bits, SAE rising in 0.41 to 0.46 ns (CI).

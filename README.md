@@ -69,24 +69,22 @@ vio is the host logic rail (1.62 to 1.98 V). WE, A and D are registered on the r
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` at commit ebc39fc
+The figures below are from the clean-clone run of `.ci/run` at commit 078fd50
 (`signoff run signoff/edram.toml` and `signoff/column.toml`), on the extracted column, unless a
-row says otherwise. That run's read sequence was the longer one of its time and was stopped; the
-read-sequence row below is from `signoff sim signoff/edram.toml reads --corner typical` on the
-committed bench. The worst value over the corners that a row names is given with the point where
-it occurred. Every row still missed is listed in `signoff/pending` with its cause.
+row says otherwise. The worst value over the corners that a row names is given with the point
+where it occurred. Every row still missed is listed in `signoff/pending` with its cause.
 
 | Row | Limit | Result | Worst at | Bench, run |
 |---|---|---|---|---|
-| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 56 of 512 (open); 32 at fast, 3.6 V, 16 and 8 at sf_cold, 0 at the other six points | fs_cold, 3.6 V | pattern, CI |
+| Pattern bit errors, VEXT 1.6 and 3.6 V, every corner | 0 | 0 of 512 at all ten points | | pattern, CI |
 | Pattern bit errors at typical, VEXT 3.3 V | 0 | 0 of 512 | typical | pattern, CI |
-| Bit errors of back-to-back reads of an array of ones | 0 | 32 of 256 (open); 0 at the other nine points | fs_cold, 3.6 V | pattern, CI |
-| Lowest VINT during the pattern | at least 1.40 V | 1.486 V | | pattern, CI |
+| Bit errors of back-to-back reads of an array of ones | 0 | 0 of 256 at all ten points | | pattern, CI |
+| Lowest VINT during the pattern | at least 1.40 V | 1.487 V | typical, 3.6 V | pattern, CI |
 | Highest VINT during the pattern | at most 1.90 V | 1.597 V | | pattern, CI |
-| Lowest VINT during the pattern's writes | at least 1.49 V | 1.508 V | | pattern, CI |
-| Bits with under 60 mV of signal at sense enable | 0 | 288 (open) | fs_cold, 3.6 V | pattern, CI |
-| Read access at slow, VEXT 1.6 V | at most 8 ns | 13.54 ns (open) | slow | access, CI |
-| Read energy from VINT per word, all ones | at most 15 pJ | 21.95 pJ (open) | typical | read_energy, CI |
+| Lowest VINT during the pattern's writes | at least 1.49 V | 1.508 V | fs_cold, 3.6 V | pattern, CI |
+| Bits with under 60 mV of signal at sense enable | 0 | 392 (open), all stored 1s; 0 at the other nine points | fs_cold, 3.6 V | pattern, CI |
+| Read access at slow, VEXT 1.6 V | at most 8 ns | 13.55 ns (open) | slow | access, CI |
+| Read energy from VINT per word, all ones | at most 15 pJ | 21.97 pJ (open) | typical | read_energy, CI |
 | Standby current from VEXT at 3.3 V | at most 25 µA (8 µA stretch) | 227.8 µA (open) | typical | standby, CI |
 | Retention at fast, VEXT 1.6 and 3.6 V, 3 mismatch samples | at least 5 µs (20 µs stretch) | 24.65 ms | fast | retention, CI |
 | Limiter phase margin, 1 µA and 1 mA, standby and woken | at least 45° | 47.1° | | limiter_ac, CI, schematic |
@@ -103,8 +101,8 @@ it occurred. Every row still missed is listed in `signoff/pending` with its caus
 | One column with the sense reference, a 1 and a 0 | 0 | 0 of 2 bits | typical | column_rw, CI |
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI |
 | Column width | at most 6.6 µm | 6.60 µm (1,160 µm²) | | floorplan, CI |
-| Read sequence at typical (power-up, pauses, mode changes, 100 µs refresh interval) | 0 errors | 0 of 752 bits, lowest write VINT 1.530 V | typical | reads, sim |
-| Pattern bit errors in limiter mode, VEXT held at 1.72 V after 1.80 V | 0 | 8 of 512 (open), every one a 0 read as 1, SAE rising in 0.44 to 1.12 ns | typical | pattern_hold with extra probes, sim |
+| Read sequence at typical (power-up, pauses, mode changes, 100 µs refresh interval) | 0 errors | 0 of 752 bits, lowest write VINT 1.530 V | typical | reads, CI |
+| Pattern bit errors in limiter mode, VEXT held at 1.72 V after 1.80 V | 0 | 0 of 512, SAE rising in 0.41 to 0.46 ns, lowest signal 148 mV | typical | pattern_hold, CI |
 
 The planted fault of signoff/column.toml (a storage plate left floating) is caught by LVS. The
 planted fault of signoff/edram.toml (a long drop unit in sa_ref) is not caught and is listed in

@@ -74,3 +74,12 @@ the 1.40 V limit, and the settling time 0.04 us longer.
 `.option bypass=1` was tried on the first ten cycles of the pattern (typical, extracted column):
 217 s of analysis against 233 s, with more Newton iterations. The 7 % was not worth a setting
 that would need its own comparison on every macro bench, so it is not used.
+
+## Pacer gated by the read state
+
+The pacer's gate moved from SAE to the control's read state (xctl.rs) in every macro deck that
+reads. Gated by SAE, it started only halfway up the SAE edge, and the replica comparator, the
+gates to the SAE driver and the start of the decision were integrated with steps of up to a
+nanosecond. With VEXT held at 1.72 V at typical that read up to 32 stored 0s as 1
+(notes/zeros-read-as-ones-slow-sense-enable.md). Gated by the read state, the same deck read
+every bit for 7 % more analysis time (971 against 903 s).

@@ -1,86 +1,61 @@
-# Zeros read as ones when sense enable rises slowly
+# Zeros read as ones when sense enable looked slow
 
 ## Symptom
 
-With typical transistors and VEXT held in limiter mode at 1.72 V (reached from 1.80 V), the
-pattern reads stored 0s as 1, a whole word at a time. The held-VEXT pattern deck
-(bench/pattern_hold.sp with extra probes saved, `signoff sim` at typical, vhold 1.72 V, extracted
-column) lost 8 of 512 bits, all in one read of 0x5555 at 340 ns, with SAE rising in 0.44 to
-1.12 ns (10 to 90 %) from read to read. The committed deck is the same apart from its saved
-nodes and the limiter-mode check, and was first run whole in CI.
+With typical transistors and VEXT brought down from 1.80 V and held at 1.72 V in limiter mode,
+the pattern read stored 0s as 1, a whole word at a time (0x5555 or 0xAAAA read as 0xFFFF).
+SAE seemed to rise in anything from 0.44 to 1.25 ns (10 to 90 %) from read to read, and the
+failing reads were the slow ones. Two runs that differed only in the nodes that the deck saved
+and measured lost 8 and 32 of 512 bits (bench/pattern_hold.sp with probes added, `signoff sim`
+at typical, vhold 1.72 V, extracted column).
 
 ## Cause
 
-SAE drove the latch tail, the output resets, the reference switch and the bitline dummy of every
-column directly. The drawn column's decision point therefore moved with SAE's edge rate. On the
-extracted column alone (bench/column_decision.sp, typical, VINT 1.55 V) the bitline had to sit
-+46 to +50 mV above refl for a 0 with a 0.3 ns edge and +18 to +22 mV with a 1.2 ns edge. A slow
-edge leaves the reference switch on while the tail already conducts, so refl takes part of the
-coupling that SAE puts on both inputs and on VREF_SA and RBL keeps all of it. The control makes
-edges between 0.4 and 1.1 ns, so the offset varied from read to read.
+The time step, not the circuit. The pacer (bench/pacer.inc) holds the step to about 0.1 ns
+only while its gate is high, and every macro deck gated it with SAE. It therefore started
+halfway up the SAE edge. Before that, the replica comparator's output, the gates to the
+SAE driver and the first half of the SAE edge were integrated with steps limited only by the
+truncation error, up to about a nanosecond where the comparator output moves slowly. Each
+gate then appeared to switch over the whole step, and the latch's tail turned on inside one
+coarse step, where the decision can land on either side.
 
-Two drawn asymmetries added a fixed part: SAE coupled 2.7 fF onto xr against 0.27 fF onto xf
-(its met4 riser ran beside the xr riser), and outr carried about 2 fF more wire than outf.
+The probes showed it: in the failing run every stage from the comparator output to SAE had a
+10 to 90 % edge of 0.6 to 1.7 ns, and all of them crossed their midpoints within 0.2 ns of
+each other, which no chain of gates does.
 
-## Repair attempt, not landed
+## Fix
 
-In the attempt each column has a local strobe chain of four inverters. SAE only starts it. The third
-stage, sw, opens the reference switch and the dummy, and the fourth, enl, fires the tail and
-releases the resets two gate delays later, both with sharp local edges. SAE keeps a track in
-the chain's channel alone. A 0.42/1.5 MOS capacitor on outf evens the latch outputs, and the
-reference capacitor shrinks from 3.15/1 to 0.95/1 to centre the drawn column. The chain takes
-two new device rows under the resets (NMOS 0.42/0.15 and PMOS 0.84/0.15 for the first three
-stages, 1.5/0.15 and 3/0.15 for the last, whose NMOS shares the tail row and whose PMOS shares
-the reset row), and the column grows from 175.8 to 189.7 um. It passed DRC and LVS
-(`signoff run signoff/column.toml`, SIGNOFF PASS, three corners of the column bench).
+The pacer's gate is now the control's read state (xctl.rs), which rises at the start of a read
+and falls once every latch has decided, in every macro deck that reads (pattern, pattern_hold,
+reads, switching, access, standby and read_energy).
 
-Decision point on the extracted column (bench/column_decision.sp, bitline against refl in mV,
-between the last 1 and the first 0):
+| Run (typical, VEXT held at 1.72 V, extracted column) | Bit errors | SAE rise | Lowest signal at SAE | Analysis time |
+|---|---|---|---|---|
+| Pacer on SAE, extra probes | 32 of 512 | 0.44 to 1.25 ns | 19.7 mV | 903 s |
+| Pacer on the read state | 0 of 512 | 0.41 to 0.46 ns | 148.4 mV | 971 s |
+| Pacer on the read state, half the step (3.2 GHz) | 0 of 512 | 0.40 to 0.46 ns | 154.1 mV | 1209 s |
 
-| Attempt | Change | Typical 0.3 ns | Typical 1.2 ns | Slow 0.3 ns | Fast 0.3 ns |
-|---|---|---|---|---|---|
-| 0 | Before | +46 to +50 | +18 to +22 | | |
-| 1 | SAE riser moved to the right edge | below -30 | below -30 | | |
-| 2 | Reference capacitor halved | -2 to +2 | -26 to -22 | | |
-| 3 | Two-inverter local enable for tail and resets | +78 to +82 | +74 to +78 | | |
-| 4 | Four-inverter chain, switch on sw, reference capacitor 0.95/1 | +54 to +58 | +58 to +62 | | |
-| 5 | The same with the outf capacitor 0.42/1.5 | -2 to +2 | +2 to +6 | +2 to +6 | -6 to -2 |
+## Drawn column decision point
 
-Attempt 1 showed how strongly a single riser moves the decision. Attempt 2 centred the fast edge
-alone, as the slow edge moved it 25 mV. Attempts 3 to 5 remove the edge dependence and then
-centre what is left.
+The drawn column's own decision does move with the SAE edge, which `make decision`
+(bench/column_decision.sp) shows by stepping the read bitline through VREF_SA with an ideal
+SAE source and a 0.1 ns maximum step. At typical the bitline must sit +46 to +50 mV above refl
+for a 0 with a 0.3 ns edge, and +18 to +22 mV with a 1.2 ns edge. The control's real edge,
+0.41 to 0.46 ns, lies near the first. The offset towards 1 is large because refl's capacitor
+was sized against the ideal 25 fF bitline of sa_kick. The drawn refl carries about 13 fF of
+wire that the schematic lacks, so the tail's kick moves refl less than the bitline.
 
-## Macro runs of the attempt (extracted column, `signoff sim`)
+Before the time step was found, circuit changes were tried against that bench (halving refl's
+capacitor, a local chain of four inverters that fires the tail two gate delays after the
+reference switch opens, a balance capacitor on outf). They centred the drawn column on a stiff
+reference, but each was sized against the drawn wiring, which left the schematic amplifier of
+the sa_kick and sa_offset benches far off centre (it read 0 with the bitline 250 mV below
+VREF_SA). None was kept.
 
-| Run | Bit errors | SAE rise | Lowest signal at SAE |
-|---|---|---|---|
-| pattern_hold, typical, VEXT held at 1.72 V | 0 of 512 (8 before) | 0.37 to 0.92 ns | 139.5 mV |
-| pattern_hold, typical, VEXT held at 1.77 V | 0 of 512 | 0.56 to 0.94 ns | 145.0 mV |
-| pattern, typical, VEXT 3.6 V | 0 of 512 | 0.18 to 0.95 ns | 138.7 mV |
-| pattern, fast, VEXT 3.6 V | 0 of 512 (32 before) | 0.30 to 0.72 ns | 136.1 mV |
-| pattern, fs_cold, VEXT 3.6 V | 0 of 512 (56 before), ones 0 of 256 (32 before) | 0.14 to 0.95 ns | -0.2 mV, taken at the global SAE edge, which now comes before the latch fires |
-| pattern, slow, VEXT 1.6 V | 0 of 512 | 0.33 to 0.42 ns | 141.6 mV |
+## Clean-clone run with the fix
 
-SAE itself still rises in up to 0.95 ns. Its load fell by about two thirds, so the slow edges come
-from the path through the replica detector and the NAND, which was not changed. The latch no
-longer depends on that edge.
-
-## Why it was not landed
-
-The drawn amplifier is centred on a stiff reference. Where fifteen columns share one sa_ref and
-the inputs sit near VINT, the sw edges lift VREF_SA by about 47 mV before refl is isolated,
-and the floating decision moves far towards 1: the kickback bench on the drawn column
-(sa_kick, typical) gives +223 mV, and the offset bench needed its search span widened from
-0.1 to 0.25 V. The patterns above read every 0 with 136 to 145 mV of signal, so the macro has
-margin at these points, but the shift is not understood well enough to claim a figure. The
-schematic amplifier alone is no longer balanced, because its two trim capacitors are sized
-against the drawn wiring: on an ideal 25 fF bitline it read 0 down to 250 mV below VREF_SA
-in sa_kick. Moving the amplifier benches (sa_kick, sa_offset and the offset run of retention)
-onto the extracted column made the offset run of thirty columns take over 35 CPU-minutes
-where it took about one, and it had not finished when it was stopped, so the retention row
-could not be shown to hold. The circuit stays as it was, and the held-VEXT row stays open.
-
-The next attempt should keep the chain, which removes the edge dependence, and cancel the sw
-edge on VREF_SA at its source (a half-size dummy on VREF_SA driven by sb, as sa_ref's own
-output switch has), so that the schematic amplifier stays balanced on its own and the
-trim capacitors are not needed.
+`.ci/run` at commit 078fd50 read every bit of the pattern at all ten points (VEXT 1.6 and 3.6 V,
+five corners), every back-to-back read of ones, the held-VEXT pattern at 1.72 V (0 of 512, SAE
+rising in 0.41 to 0.46 ns) and the read sequence at typical (0 of 752). The earlier losses at
+fast and sf_cold, and the 0s with under 60 mV there, are gone with the same circuits, so they too
+came from the time step. The 1s with under 60 mV at fs_cold, VEXT 3.6 V, remain.
