@@ -35,9 +35,7 @@ rdone saesrc done 20k
 cdone done 0 20f
 
 .control
-set wr_singlescale
-set wr_vecnames
-save v(q) v(sae) v(xcol.rbl) v(xcol.xsa.refl) v(vref_sa) v(blsrc)
+save v(q) v(xcol.rbl) v(xcol.xsa.refl)
 tran 0.05n 8.2u 0 0.1n
 * Print the bitline against refl before each decision, and Q after it
 let k = 0

@@ -1,4 +1,4 @@
-* Pattern in limiter mode with VEXT held just above the falling point, reached from above
+* Pattern in limiter mode with VEXT held low, reached from above
 
 .include pins.inc
 .include stimulus/pattern.inc

@@ -162,7 +162,7 @@ because one run costs about 77 CPU-minutes. Two block runs are also make targets
 runs the read mismatch bench at slow and fs_cold over ten samples, as CI does,
 `make reference` runs the block bench of the sense reference (`bench/sa_ref.sp`) at every corner,
 and `make decision` steps the drawn column's read bitline through VREF_SA with SAE rising in
-0.3 and 1.2 ns and prints where each decision changes.
+0.3 and 1.2 ns and prints the bitline against refl and Q at each step.
 
 ## Layout of the repository
 
