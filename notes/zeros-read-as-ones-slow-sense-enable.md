@@ -40,7 +40,9 @@ reads, switching, access, standby and read_energy).
 The drawn column's own decision does move with the SAE edge, which `make decision`
 (bench/column_decision.sp) shows by stepping the read bitline through VREF_SA with an ideal
 SAE source and a 0.1 ns maximum step. At typical the bitline must sit +46 to +50 mV above refl
-for a 0 with a 0.3 ns edge, and +18 to +22 mV with a 1.2 ns edge. The control's real edge,
+for a 0 with a 0.3 ns edge, and +18 to +22 mV with a 1.2 ns edge. `make decision` at commit
+dd20bd5 gave the same at fast (+46 to +50 and +18 to +22 mV) and +42 to +46 and +18 to +22 mV
+at slow. The control's real edge,
 0.41 to 0.46 ns, lies near the first. The offset towards 1 is large because refl's capacitor
 was sized against the ideal 25 fF bitline of sa_kick. The drawn refl carries about 13 fF of
 wire that the schematic lacks, so the tail's kick moves refl less than the bitline.
