@@ -167,7 +167,7 @@ still open are listed in ``signoff/pending``.
      - The replica cells are written by one short pulse in every cycle, from the falling edge of
        CLK or from the replica's trip if a read still waits for it, and the local reference of
        each sense amplifier is precharged to VINT and brought to VREF_SA within every read.
-     - reads at typical (pause_read_errors, first_read_errors, refresh_pause_read_errors, which the reads bench now carries with the March sequence and continuous access); the other corners run outside CI (make reads-corners) and are open (reads-corners)
+     - reads at typical (pause_read_errors, first_read_errors, refresh_pause_read_errors); the other corners run outside CI (make reads-corners) and are open (reads-corners)
      - reads at typical (CI, extracted column, commit f0b9c59): 0 errors in the first read after power-up and after 10 µs pauses in limiter and direct mode (624 bits in all); refresh at typical (CI, extracted column, commit aff3dbc): 0 of 128 bits after the 100 µs refresh interval, once the stimulus gave the edges after 100 µs their rise time (notes/stimulus-edges-after-100us.md). core_read at slow and fs_cold (sim, schematic): the first read after power-up, back-to-back ones and the 10 µs pause read correctly. reads at the other corners (sim, extracted column, commits 39fb5b6 and 4bdc35b): 0 of 624 bits lost at slow, fast and sf_cold, and refresh 0 of 128 at slow and fs_cold; at fs_cold the first read is right but 24 bits are lost after the pauses and 104 after the mode changes, all ones written at a low VINT (notes/reads-at-other-corners.md). The other corners of reads and refresh are open (reads-corners).
    * - C2
      - A read ends on the falling edge of CLK with fixed delays, so a late decision runs across
@@ -321,13 +321,15 @@ from ``signoff sim`` runs on the extracted column unless a row names the CI run.
        fall below 1.49 V.
      - high
      - The wake timer is held empty while DCE is low, so the wake fires as DCE rises whether or not
-       the clock runs; the reads bench runs continuous access through both switching points, and
+       the clock runs; the switching bench runs continuous access through both switching points, and
        supply_sweep holds 300 µA through each change of mode.
-     - reads (rise_access_vint_write_min, fall_access_vint_write_min); supply_sweep at every corner
+     - switching (rise_access_vint_write_min, fall_access_vint_write_min); supply_sweep at every
+       corner
      - supply_sweep with the held load (sim): lowest VINT 1.4437 V (sf_cold) to 1.5062 V (fs_cold),
-       from 1.3833 V at slow before the wake change. reads at typical on the first read path: lowest
-       write VINT 1.4724 V through the rising point and 1.4394 V through the falling point, where the
-       limiter runs out of loop gain near dropout (notes/write-floor-at-switching-points.md). Open.
+       from 1.3833 V at slow before the wake change. switching at typical (sim, commit 4825af7):
+       lowest write VINT 1.4953 V through the rising point and 1.463 V through the falling point,
+       where the limiter runs out of loop gain near dropout
+       (notes/write-floor-at-switching-points.md). Open.
    * - P3
      - The replica's detector was in neither the margin nor the access budget.
      - medium
@@ -344,10 +346,12 @@ from ``signoff sim`` runs on the extracted column unless a row names the CI run.
      - medium
      - dce_hold passes the detector's DCE to the switch and the limiter only while the core's BUSY
        is low (level-shifted latch, all g5v0d10v5 devices, no static current).
-     - dce_hold block deck at slow and fast; reads (continuous access through both switching points)
+     - dce_hold block deck at slow and fast; switching (continuous access through both switching
+       points)
      - dce_hold (block deck, sim): DCE held while BUSY is high and passed 1.2 to 3.7 ns after BUSY
-       falls, 0.2 to 1 nA static. The delay in a macro run against the 17 ns budget has not been
-       measured (dce-read-gating, open).
+       falls, 0.2 to 1 nA static. switching at typical (sim, commit 4825af7): 0 of 848 bits lost
+       through both points. The delay in a macro run against the 17 ns budget has not been measured
+       (dce-read-gating, open).
    * - P5
      - VEXT held at 1.72 V, typical: 0s read as 1.
      - high

@@ -55,7 +55,7 @@ read and rewritten within 100 µs of its last write. The retention at the fast c
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VEXT | supply | 1.6 to 3.6 V | External rail |
+| VEXT | supply | 1.6 to 3.6 V, power-up ramp of 10 µs or longer, at most 0.2 V/µs while running | External rail |
 | VSS | ground | 0 V | |
 | VREF | input | 1.2 V | Reference from the host bandgap, present before VEXT reaches 1.6 V |
 | VINT | output | 1.40 to 1.90 V | Internal rail, brought out for probing only |
@@ -97,18 +97,21 @@ where it occurred. Every row still missed is listed in `signoff/pending` with it
 | Read mismatch, words written at 1.49 V, 10 samples at slow and fs_cold | 0 | 0 at slow, 2 to 7 of 18 at fs_cold (open) | fs_cold, sample 2 | read_mismatch, CI |
 | Sense offset sigma, 30 amplifiers | at most 10 mV | 8.65 mV | slow | sa_offset, CI, schematic amplifier |
 | Charge of one sense amplifier a read | at most 0.15 pC | 0.1516 pC (open) | slow | sa_offset, CI |
-| Sense decision shift by kickback | at most 10 mV | 15.87 mV (open) | fs_cold | sa_kick, CI, schematic amplifier |
+| Sense decision shift by kickback | at most 10 mV | 15.87 mV (open) | fs_cold | sa_kick, CI, schematic amplifier, ideal 25 fF bitline |
 | One column with the sense reference, a 1 and a 0 | 0 | 0 of 2 bits | typical | column_rw, CI |
 | Column read errors, drawn column alone | 0 | 0 of 32 bits | typical, slow, fast | column, CI |
 | Column width | at most 6.6 µm | 6.60 µm (1,160 µm²) | | floorplan, CI |
 | Read sequence at typical (power-up, pauses, mode changes, 100 µs refresh interval) | 0 errors | 0 of 752 bits, lowest write VINT 1.530 V | typical | reads, CI |
-| Pattern bit errors in limiter mode, VEXT held at 1.72 V after 1.80 V | 0 | 0 of 512, SAE rising in 0.41 to 0.46 ns, lowest signal 148 mV | typical | pattern_hold, CI |
+| Pattern bit errors in limiter mode, VEXT held at 1.72 or 1.77 V after 1.80 V | 0 | 0 of 512 at each, SAE rising in 0.41 to 0.47 ns, lowest signal 148 mV | typical | pattern_hold, CI at 1.72 V; `signoff sim` at 1.77 V |
 
 The planted fault of signoff/column.toml (a storage plate left floating) is caught by LVS. The
 planted fault of signoff/edram.toml (a long drop unit in sa_ref) is not caught and is listed in
-`signoff/pending`. The March sequence and the continuous access through both switching points
-(bench switching, `make switching`) and the read sequence at the other corners
-(`make -j2 reads-corners`) were not run on the second read path.
+`signoff/pending`. The March sequence and continuous access through both switching points
+(bench switching, `make switching`) are kept out of CI. At typical (`signoff sim`, extracted
+column, commit 4825af7) they read all 976 bits; the lowest VINT during writes is 1.4953 V
+through the rising point and 1.463 V through the falling point, under the 1.49 V floor (open).
+They and the read sequence (`make -j2 reads-corners`) have not been run at the other corners on
+the second read path.
 
 ## The drawn column
 
@@ -154,15 +157,17 @@ This runs the tests of the measurement code:
 
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Three longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read
+Four longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read
 sequence with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed`
-runs the short benches at crossed corners (notes/crossed-corners.md), and `make -j2 reads-corners`
+runs the short benches at crossed corners (notes/crossed-corners.md), `make -j2 reads-corners`
 runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
-because one run costs about 77 CPU-minutes. Two block runs are also make targets: `make mismatch`
-runs the read mismatch bench at slow and fs_cold over ten samples, as CI does,
-`make reference` runs the block bench of the sense reference (`bench/sa_ref.sp`) at every corner,
-and `make decision` steps the drawn column's read bitline through VREF_SA with SAE rising in
-0.3 and 1.2 ns and prints the bitline against refl and Q at each step.
+because each run costs about 18 CPU-minutes, and `make switching` runs the March sequence and
+continuous access through both switching points at every corner (about 25 CPU-minutes each).
+Three block runs are also make targets: `make mismatch` runs the read mismatch bench at slow and
+fs_cold over ten samples, as CI does, `make reference` runs the block bench of the sense
+reference (`bench/sa_ref.sp`) at every corner, and `make decision` steps the drawn column's read
+bitline through VREF_SA with SAE rising in 0.3 and 1.2 ns and prints the bitline against refl
+and Q at each step.
 
 ## Layout of the repository
 

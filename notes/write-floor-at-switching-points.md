@@ -49,3 +49,7 @@ A falling point moved up within its range (at most 1.72 V) gains at most 40 mV o
 ## Rising point, wake
 
 The wake now fires as DCE rises whether the clock runs or not (notes/wake-at-change-to-limiter-mode.md). With the clock running it was already on at the change, so the 1.472 V of the reads bench at typical is not expected to move. The cause that remains is the pass gate clamped at its light-load level (about 3 uA) at the moment of the change, with the access load and the takeover sink on VINT. A clamp level that follows the access (for example a larger clamp current while the clock runs) is the next lever. It has not been simulated, and the reads bench has not been run on this netlist.
+
+## Second read path
+
+`signoff sim sweeps/switching.toml switching --corner typical` (extracted column, commit 4825af7, pacer on the read state) reads all 976 bits: 128 of the March sequence, 240 through the falling point and 608 through the rising point. The lowest write VINT is 1.463 V through the falling point, still under 1.49 V by the mechanism above, and 1.4953 V through the rising point, which now meets the floor. The run took 1,501 s of analysis on one thread. The other corners were not run.
