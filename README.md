@@ -161,7 +161,7 @@ Four longer sweeps are kept out of CI. `make numerics` reruns the pattern and th
 sequence with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed`
 runs the short benches at crossed corners (notes/crossed-corners.md), `make -j2 reads-corners`
 runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
-because each run costs about 18 CPU-minutes, and `make switching` runs the March sequence and
+because each run costs about 20 CPU-minutes, and `make switching` runs the March sequence and
 continuous access through both switching points at every corner (about 25 CPU-minutes each).
 Three block runs are also make targets: `make mismatch` runs the read mismatch bench at slow and
 fs_cold over ten samples, as CI does, `make reference` runs the block bench of the sense
