@@ -62,7 +62,7 @@ reads-corner-%: layout
 	signoff sim signoff/edram.toml reads --corner $* --out build/reads-corners/$*
 
 # Run the March sequence and continuous access through both switching points at every corner
-# (about 25 CPU-minutes a corner), which CI leaves out for its time
+# (about 25 CPU-minutes at typical), which CI leaves out for its time
 switching: layout
 	signoff sim sweeps/switching.toml switching --out build/switching
 

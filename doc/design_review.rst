@@ -321,8 +321,8 @@ from ``signoff sim`` runs on the extracted column unless a row names the CI run.
        fall below 1.49 V.
      - high
      - The wake timer is held empty while DCE is low, so the wake fires as DCE rises whether or not
-       the clock runs; the switching bench runs continuous access through both switching points, and
-       supply_sweep holds 300 µA through each change of mode.
+       the clock runs; the switching bench runs continuous access through both switching points,
+       and supply_sweep holds 300 µA through each change of mode.
      - switching (rise_access_vint_write_min, fall_access_vint_write_min); supply_sweep at every
        corner
      - supply_sweep with the held load (sim): lowest VINT 1.4437 V (sf_cold) to 1.5062 V (fs_cold),

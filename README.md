@@ -108,8 +108,8 @@ The planted fault of signoff/column.toml (a storage plate left floating) is caug
 planted fault of signoff/edram.toml (a long drop unit in sa_ref) is not caught and is listed in
 `signoff/pending`. The March sequence and continuous access through both switching points
 (bench switching, `make switching`) are kept out of CI. At typical (`signoff sim`, extracted
-column, commit 4825af7) they read all 976 bits; the lowest VINT during writes is 1.4953 V
-through the rising point and 1.463 V through the falling point, under the 1.49 V floor (open).
+column, commit 4825af7) they read all 976 bits. The lowest VINT during writes is 1.463 V
+through the falling point, under the 1.49 V floor (open), and 1.4953 V through the rising point.
 They and the read sequence (`make -j2 reads-corners`) have not been run at the other corners on
 the second read path.
 
@@ -162,7 +162,8 @@ sequence with the time step and tolerances tightened (notes/numerical-settings.m
 runs the short benches at crossed corners (notes/crossed-corners.md), `make -j2 reads-corners`
 runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
 because each run costs about 20 CPU-minutes, and `make switching` runs the March sequence and
-continuous access through both switching points at every corner (about 25 CPU-minutes each).
+continuous access through both switching points at every corner (about 25 CPU-minutes at
+typical).
 Three block runs are also make targets: `make mismatch` runs the read mismatch bench at slow and
 fs_cold over ten samples, as CI does, `make reference` runs the block bench of the sense
 reference (`bench/sa_ref.sp`) at every corner, and `make decision` steps the drawn column's read
