@@ -38,13 +38,21 @@ numerics: layout
 	$(PYTHON) sweeps/numerics.py reads --deck bench/reads.sp --corner slow
 	$(PYTHON) sweeps/numerics.py reads --deck bench/reads.sp --corner fs_cold
 
-# Run the short benches of each block at the crossed corners of sweeps/crossed.toml
-crossed: layout
-	@status=0; for corner in ss_hot ff_cold_low ff_rc_high ss_rc_low; do \
-	  for bench in limiter_ac detector burst supply_sweep startup core_read; do \
-	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner || status=1; \
-	  done; \
-	done; exit $$status
+# Run the short benches of each block at the crossed corners of sweeps/crossed.toml, one run a
+# target, so that make -jN runs N at once
+CROSSED_CORNERS := ss_hot ff_cold_low ff_rc_high ss_rc_low ff_hot_low
+CROSSED_BENCHES := limiter_ac detector burst supply_sweep startup cell_vth park_burst sa_kick sa_ref \
+                   control_timing input_levels column_rw core_read
+CROSSED_RUNS := $(foreach c,$(CROSSED_CORNERS),$(foreach b,$(CROSSED_BENCHES),crossed-$(b).$(c)))
+.PHONY: $(CROSSED_RUNS)
+crossed: $(CROSSED_RUNS)
+
+# The burst's mismatch samples run at the corner's VEXT unless told, and at 1.6 V the limiter is off
+CROSSED_AT_burst := --at vdd=1.9,3.6
+
+$(CROSSED_RUNS): crossed-%: layout
+	signoff sim sweeps/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSED_AT_$(basename $*)) \
+	    --out build/crossed/$*
 
 # Read through the replica timing and two columns over mismatch at slow and fs_cold, ten samples each
 mismatch: layout

@@ -157,13 +157,13 @@ This runs the tests of the measurement code:
 
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Four longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read
-sequence with the time step and tolerances tightened (notes/numerical-settings.md), `make crossed`
-runs the short benches at crossed corners (notes/crossed-corners.md), `make -j2 reads-corners`
-runs the read sequence at slow, fast, sf_cold and fs_cold, which CI judges at typical alone
-because each run costs about 20 CPU-minutes, and `make switching` runs the March sequence and
-continuous access through both switching points at every corner (about 25 CPU-minutes at
-typical).
+Four longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read sequence with
+the time step and tolerances tightened (notes/numerical-settings.md), `make -j7 crossed` runs each
+block's shortest bench at five crossed corners, seven runs at once (36 minutes on this machine,
+notes/crossed-corners.md), `make -j2 reads-corners` runs the read sequence at slow, fast, sf_cold
+and fs_cold, which CI judges at typical alone because each run costs about 20 CPU-minutes, and
+`make switching` runs the March sequence and continuous access through both switching points at
+every corner (about 25 CPU-minutes at typical).
 Three block runs are also make targets: `make mismatch` runs the read mismatch bench at slow and
 fs_cold over ten samples, as CI does, `make reference` runs the block bench of the sense
 reference (`bench/sa_ref.sp`) at every corner, and `make decision` steps the drawn column's read

@@ -1,6 +1,6 @@
 # Crossed corners of the supply unit
 
-Each supply bench was run once, on the schematic, at four cases outside the locked corner list. They are defined in sweeps/crossed.toml, which includes signoff/edram.toml and adds only these corners:
+Each supply bench was run once, on the schematic, at four cases outside the locked corner list, on the first read path. This note keeps that run and the mends that followed; the latest run of every block, with a fifth case, is in crossed-corners.md. The cases are defined in sweeps/crossed.toml, which includes signoff/edram.toml:
 
 | Corner | Process | Temperature | VEXT | Resistors and capacitors |
 |---|---|---|---|---|
