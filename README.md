@@ -158,7 +158,7 @@ This runs the tests of the measurement code:
 `bash .ci/run` does what CI does: it installs the Python packages, runs the tests, draws the
 column, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 Four longer sweeps are kept out of CI. `make numerics` reruns the pattern and the read sequence with
-the time step and tolerances tightened (notes/numerical-settings.md), `make -j7 crossed` runs each
+the time step and tolerances tightened (notes/numerical-settings.md), `make -k -j7 crossed` runs each
 block's shortest bench at five crossed corners, seven runs at once (36 minutes on this machine,
 notes/crossed-corners.md), `make -j2 reads-corners` runs the read sequence at slow, fast, sf_cold
 and fs_cold, which CI judges at typical alone because each run costs about 20 CPU-minutes, and

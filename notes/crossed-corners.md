@@ -1,6 +1,6 @@
 # Crossed corners
 
-Each block's shortest bench was run once, outside CI, at cases that the specification's ranges allow but the locked corners do not cross. sweeps/crossed.toml includes signoff/edram.toml and adds five corners and one row, crossed_core_read (core_read bit errors, at most 0). `make -j7 crossed` runs the 65 runs, seven at once. The locked corners stay as they are.
+Each block's shortest bench was run once, outside CI, at cases that the specification's ranges allow but the locked corners do not cross. sweeps/crossed.toml includes signoff/edram.toml and adds five corners and one row, crossed_core_read (core_read bit errors, at most 0). `make -k -j7 crossed` runs the 65 runs, seven at once; -k keeps it going past the runs that miss. The locked corners stay as they are.
 
 | Corner | Process | Temperature | VEXT | Resistors and capacitors | Crossing |
 |---|---|---|---|---|---|
@@ -48,10 +48,10 @@ Figures in bold miss their limit or stop the block working as designed. crossed_
 | Core read path | ss_rc_low, row written and read at VINT 1.40 V | 8 of 256 bits lost, every 1 of that row, signal -112 mV at SAE | below |
 | Core read path | ss_rc_low, the weakest 1 (written at 1.49 V, held 100 us, read at 1.90 V) | read right, but 18 mV on the wrong side of refl at SAE, 7.70 ns after CLK | below |
 | Control | ss_rc_low | the replica never trips (it holds 0.623 V against a read threshold of 0.640 V); the backstop raises SAE 8.88 ns after CLK and the end timer ends the read 1.7 ns later, before DONE rises, so the bench's DONE and trip figures find nothing | below |
-| Sense amplifier | ss_hot and ss_rc_low | kickback shift 14.07 and 12.92 mV against 10 mV (ideal 25 fF bitline) | the same as at sf_cold and fs_cold on the locked corners (sense-amp-second-design.md) |
-| Sense reference | VINT 1.90 V at ss_hot, ff_rc_high and ff_hot_low | VW 15.1 to 22.3 mV above 1.47 V against 15 mV | the VW amplifier's error at the top of VINT (read-path-second-design.md) |
+| Sense amplifier | ss_hot and ss_rc_low | kickback shift 14.07 and 12.92 mV against 10 mV (ideal 25 fF bitline) | the same row misses at sf_cold and fs_cold on the locked corners (sense-amp-second-design.md); not analysed further at these cases |
+| Sense reference | VINT 1.90 V at ss_hot, ff_rc_high and ff_hot_low | VW 15.1 to 22.3 mV above 1.47 V against 15 mV | VW's error already grows toward the top of VINT at the locked corners (+12.8 mV at typical and +11.9 mV at slow, read-path-second-design.md); not analysed further at these cases |
 
-Cause of the ss_rc_low cases: this corner puts the weakest cell beside the fastest timer. Slow transistors at 0 C give the read device its highest threshold (0.640 V) and the write device its highest (0.775 V with its body effect), so the stored 1 is the lowest of any case (0.770 V after a write at VINT 1.55 V in column_rw, against 0.812 V at ss_hot). The smaller storage MIM of the low capacitor corner may add to this; the two were not separated. A 1 written at VINT 1.40 V then sits near or below the read device's threshold and moves its bitline too little, and the replica, written at VW, never trips. The backstop is an RC ramp of a res_high_po resistor and a MIM capacitor, so the low resistor and capacitor corners make it the shortest of any case, 8.88 ns against 10.74 ns at ss_hot. At the locked slow corner the same transistors meet the high resistor and capacitor corners, where the backstop is at its longest.
+Cause of the ss_rc_low cases: this corner puts the weakest cell beside the fastest timer. Slow transistors at 0 C give the read device its highest threshold (0.640 V) and the write device its highest (0.775 V with its body effect), so the stored 1 is the lowest of the five cases (0.770 V after a write at VINT 1.55 V in column_rw, against 0.812 V at ss_hot). The smaller storage MIM of the low capacitor corner may add to this; the two were not separated. A 1 written at VINT 1.40 V then sits near or below the read device's threshold and moves its bitline too little, and the replica, written at VW, never trips. The backstop is an RC ramp of a res_high_po resistor and a MIM capacitor, so the low resistor and capacitor corners make it the shortest of the five cases, 8.88 ns against 10.74 ns at ss_hot. At the locked slow corner the same transistors meet the high resistor and capacitor corners, where by its construction the backstop is at its longest (not measured in this run).
 
 What would mend them, not tried here: a higher stored 1 (a boosted write word line, which the specification leaves to later work), or a backstop that follows the cell current rather than the passives. The read timers already have three recorded attempts (read-timers-over-vint.md) and the sense-amplifier kickback seventeen, so no fourth change was made. All five cases stay listed as crossed-core in signoff/pending.
 
